@@ -1,0 +1,39 @@
+PYTHON ?= python3.11
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+VENV := .venv
+PY := PYTHONPATH=$(CURDIR)/src $(VENV)/bin/python
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+CELLS := pair ccomp rbias
+GDS := $(CELLS:%=build/gds/%.gds)
+
+.PHONY: all venv layout check-guard test signoff
+.DELETE_ON_ERROR:
+
+all: layout signoff
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
+
+layout: $(GDS)
+
+# magic returns 0 after a script error, so the rule goes by the file it writes
+build/gds/%.gds: layout/%.tcl layout/lib.tcl layout/params/%.tcl
+	@mkdir -p build/gds build/layout/$*
+	@rm -f $@
+	cd build/layout/$* && GDS_OUT=$(CURDIR)/$@ $(MAGIC) $(CURDIR)/layout/$*.tcl </dev/null >magic.log 2>&1
+	@test -s $@ || { tail -n 20 build/layout/$*/magic.log; exit 1; }
+	@grep "^drc $*:" build/layout/$*/magic.log
+
+check-guard: venv layout
+	$(PY) -m icepole.checks.guard $(GDS)
+
+test: venv
+	$(PY) -m pytest -q
+
+signoff: layout
+	signoff run signoff/opamp.toml

@@ -1,0 +1,45 @@
+# Icepole
+
+Icepole turns an op-amp specification into a sized, simulated and laid-out amplifier on the SKY130 PDK. Its first block, `opamp`, is a 3.3 V PMOS-input folded-cascode amplifier with a class-AB output stage and indirect compensation, drawn only with the thick-oxide devices `nfet_g5v0d10v5` and `pfet_g5v0d10v5`, the resistor `res_xhigh_po` and the MIM capacitor `cap_mim_m3_1`. The tool characterises the devices into gm/ID tables, sizes the amplifier, writes its netlists, runs ngspice testbenches over corners and mismatch, lays the block out in Magic and delivers its views.
+
+Today the central cells are built and signed off on their own. The tables, the sizer, the netlists, the benches, the layout of the whole block and the views follow, and `signoff/pending` lists each of them.
+
+## Commands
+
+On a fresh machine:
+
+| Command | What it does |
+|---|---|
+| `make` | builds the layouts from source and runs sign-off |
+| `make test` | builds the venv and runs the tests |
+
+Other targets are `make layout` (GDS of every cell into `build/gds/`), `make check-guard` (the guard-ring check on those GDS files) and `make signoff`. `.ci/run` is the CI job. It installs what it needs, runs the tests, builds every layout from source, runs the guard-ring check and `signoff run signoff/opamp.toml`, and prints `signoff/pending` and the time of each step.
+
+## Sign-off
+
+Sign-off is the `signoff` command, which the project needs but does not contain. `signoff run signoff/opamp.toml` judges DRC, LVS and extraction of every drawn cell and the rows of the specification, and its last line gives the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. The specification is the locked limits file `signoff/opamp.limits.toml`, copied from the lock and never edited. `signoff/opamp.toml` includes it and adds the project's own rows.
+
+## Cells
+
+| Cell | Devices | Size | Ports |
+|---|---|---|---|
+| `pair` | two `pfet_g5v0d10v5` | W = 320 um, L = 2 um each, 20 um fingers, ABBA over BAAB, one dummy finger at each row end and a dummy row above and below, own n-well tied to `s`, n+ ring then p+ ring | `inp inn x1 x2 s vss` |
+| `ccomp` | two `cap_mim_m3_1` | 22.21 x 22.21 um each (1 pF at the typical corner), bottom plates on `x2` and `y2`, top plates joined at `out` on metal4 | `out x2 y2` |
+| `rbias` | one `res_xhigh_po` | w = 1.41 um, l = 6 um, a tied-off dummy strip on each side, p+ ring | `a b vss` |
+
+The sizes are provisional until the sizer writes them. Each cell takes its sizes from a Tcl dict in `layout/params/`, and `ICEPOLE_LAYOUT_PARAMS` can name another folder of such files. The layouts (`layout/*.tcl`) place the PDK's own Magic device generators and draw the rings, taps and wiring around them. The schematics in `cells/` are hand-written SPICE.
+
+## Tools and packages
+
+| Tool or package | Used for | Comes from |
+|---|---|---|
+| SKY130 PDK (`sky130A`, `sky130_fd_pr`) | device models, Magic technology and generators, DRC and LVS set-up | `$PDK_ROOT` (default `/opt/pdk`) on the machine |
+| Magic | layout, GDS, extraction | the machine's `magic` |
+| netgen | LVS | the machine's `netgen` |
+| KLayout | DRC deck and the guard-ring check | the machine's `klayout`, and the `klayout` Python module from PyPI |
+| ngspice | characterisation and testbenches | the machine's `ngspice` |
+| OpenVAF | compiling the Verilog-A view | the machine's `openvaf` |
+| signoff | sign-off | the machine's `signoff` |
+| Python 3.11, numpy, scipy, pytest | the `icepole` package and its tests | `python3.11` on the machine, packages from PyPI into `.venv` |
+| Hdl21 and `sky130-hdl21` | netlist generators, in `.venv-hdl21` | PyPI, once the netlist step exists |
+| make, patch | the build and the fault patches | Debian packages |
