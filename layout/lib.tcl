@@ -91,6 +91,8 @@ proc icepole::pin {name layer x0 y0 x1 y1 index} {
 
 proc icepole::finish {cell out} {
     select top cell
+    drc style drc(full)
+    drc check
     drc catchup
     set errors [drc list count total]
     puts "drc $cell: $errors"

@@ -1,5 +1,7 @@
 import os
+import shutil
 import subprocess
+from collections import defaultdict
 from pathlib import Path
 
 import klayout.db as db
@@ -10,11 +12,12 @@ CASES = ROOT / "tests" / "cases" / "layout"
 MAGICRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic/sky130A.magicrc"
 
 
-def build(cell, case, tmp_path):
+def build(cell, case, tmp_path, sources=ROOT / "layout"):
     out = tmp_path / f"{cell}.gds"
-    env = dict(os.environ, GDS_OUT=str(out), ICEPOLE_LAYOUT_PARAMS=str(CASES / case))
+    params = CASES / case if case else sources / "params"
+    env = dict(os.environ, GDS_OUT=str(out), ICEPOLE_LAYOUT_PARAMS=str(params))
     run = subprocess.run(
-        ["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(ROOT / "layout" / f"{cell}.tcl")],
+        ["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(sources / f"{cell}.tcl")],
         cwd=tmp_path, env=env, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=300,
     )
     return out, run.stdout + run.stderr
@@ -33,6 +36,79 @@ def gates(path):
     diff = region(layout, 65, 20)
     dbu = layout.dbu
     return [(round(g.bbox().width() * dbu, 3), round(g.bbox().height() * dbu, 3)) for g in (poly & diff).each()]
+
+
+# pfets by gate net and drain-source nets, from klayout's own extraction of the flat layout
+def pair_devices(path):
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+
+    def layer(number, datatype=20):
+        return l2n.make_layer(layout.layer(number, datatype))
+
+    nwell, diff, tap, poly = layer(64), layer(65), layer(65, 44), layer(66)
+    stack = [layer(66, 44), layer(67), layer(67, 44), layer(68), layer(68, 44), layer(69), layer(69, 44), layer(70)]
+    pdiff = diff & nwell
+    gate = poly & pdiff
+    sd = pdiff - gate
+    l2n.extract_devices(db.DeviceExtractorMOS4Transistor("PMOS"), {"SD": sd, "G": gate, "P": poly, "W": nwell})
+
+    for region in [poly, sd, tap, nwell] + stack:
+        l2n.connect(region)
+    for region in (sd, tap, poly):
+        l2n.connect(region, stack[0])
+    for lower, upper in zip(stack, stack[1:]):
+        l2n.connect(lower, upper)
+    l2n.connect(tap, nwell)
+    for number, metal in ((67, stack[1]), (68, stack[3]), (69, stack[5]), (70, stack[7])):
+        l2n.connect(metal, l2n.make_text_layer(layout.layer(number, 5)))
+    l2n.extract_netlist()
+
+    netlist = l2n.netlist()
+    netlist.flatten()
+    groups = defaultdict(list)
+    for device in netlist.circuit_by_name(top.name).each_device():
+        nets = tuple(device.net_for_terminal(name).name for name in ("G", "D", "S", "B"))
+        key = (nets[0], tuple(sorted(nets[1:3])), nets[3])
+        groups[key].append((device.parameter("W"), device.parameter("L"), device.trans.disp))
+    return groups
+
+
+def centroid(fingers):
+    total = sum(width for width, _, _ in fingers)
+    return (sum(width * place.x for width, _, place in fingers) / total,
+            sum(width * place.y for width, _, place in fingers) / total)
+
+
+@pytest.mark.parametrize("case, w, l, dummies", [(None, 320, 2, 40), ("pair_small", 80, 1, 32)])
+def test_pair_is_a_common_centroid(tmp_path, case, w, l, dummies):
+    out, log = build("pair", case, tmp_path)
+    assert out.exists(), log
+    groups = pair_devices(out)
+    assert set(groups) == {("inp", ("s", "x1"), "s"), ("inn", ("s", "x2"), "s"), ("s", ("s", "s"), "s")}
+
+    first, second = groups[("inp", ("s", "x1"), "s")], groups[("inn", ("s", "x2"), "s")]
+    for fingers in (first, second):
+        assert sum(width for width, _, _ in fingers) == pytest.approx(w)
+        assert {length for _, length, _ in fingers} == {l}
+    assert len(groups[("s", ("s", "s"), "s")]) == dummies
+    assert centroid(first) == pytest.approx(centroid(second), abs=0.005)
+
+
+def test_broken_pattern_moves_the_centroids_apart(tmp_path):
+    sources = tmp_path / "layout"
+    shutil.copytree(ROOT / "layout", sources)
+    patch = CASES / "pair_not_centroid.patch"
+    applied = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tmp_path, capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    out, log = build("pair", None, tmp_path, sources)
+    assert out.exists(), log
+    groups = pair_devices(out)
+    first = centroid(groups[("inp", ("s", "x1"), "s")])
+    second = centroid(groups[("inn", ("s", "x2"), "s")])
+    assert abs(first[0] - second[0]) > 1.0
 
 
 def test_pair_follows_its_parameters(tmp_path):
