@@ -44,15 +44,18 @@ proc icepole::via2 {x y} {
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
+proc icepole::bus {x0 x1 y} {
+    rect m2 $x0 [expr {$y - 0.2}] $x1 [expr {$y + 0.2}]
+}
+
+# thick-oxide tap diffusion and its contact
+proc icepole::tap_types {kind} {
+    return [dict get {n {mvnsd mvnsc} p {mvpsd mvpsc}} $kind]
+}
+
 # tap ring with its contact, li and metal1 centred on the diffusion
 proc icepole::tap_ring {kind x0 y0 x1 y1 {width 0.5}} {
-    if {$kind eq "n"} {
-        set diff mvnsd
-        set cont mvnsc
-    } else {
-        set diff mvpsd
-        set cont mvpsc
-    }
+    lassign [tap_types $kind] diff cont
     frame $diff $x0 $y0 $x1 $y1 $width
     set inset [expr {($width - 0.17) / 2.0}]
     frame $cont [expr {$x0 + $inset}] [expr {$y0 + $inset}] \
@@ -69,13 +72,7 @@ proc icepole::tap_ring {kind x0 y0 x1 y1 {width 0.5}} {
 
 # horizontal tap bar, same cross-section as a ring side
 proc icepole::tap_bar {kind x0 x1 yc {width 0.5}} {
-    if {$kind eq "n"} {
-        set diff mvnsd
-        set cont mvnsc
-    } else {
-        set diff mvpsd
-        set cont mvpsc
-    }
+    lassign [tap_types $kind] diff cont
     rect $diff $x0 [expr {$yc - $width / 2.0}] $x1 [expr {$yc + $width / 2.0}]
     rect $cont [expr {$x0 + 0.165}] [expr {$yc - 0.085}] [expr {$x1 - 0.165}] [expr {$yc + 0.085}]
     rect li [expr {$x0 + 0.085}] [expr {$yc - 0.165}] [expr {$x1 - 0.085}] [expr {$yc + 0.165}]

@@ -97,6 +97,15 @@ set ring_x1 [expr {$width + $channel + $ring}]
 set ring_y0 [expr {-0.4 - $ring}]
 set ring_y1 [expr {($count - 1) * $row_pitch + $finger + $bar_offset + $ring / 2.0}]
 
+# a bus on metal2 from the left strap across the row, and one from the row to the right strap
+proc strapped {left_y left_x right_y right_x} {
+    global width
+    bus [expr {$left_x - 0.3}] $width $left_y
+    bus 0 [expr {$right_x + 0.3}] $right_y
+    via2 $left_x $left_y
+    via2 $right_x $right_y
+}
+
 # drain, source and gate buses of each row
 for {set r 0} {$r < $count} {incr r} {
     set kind [lindex $kinds $r]
@@ -105,17 +114,11 @@ for {set r 0} {$r < $count} {incr r} {
     set bus_y [dict create s [expr {$y0 + 0.25 * $finger}] x1 [expr {$y0 + 0.5 * $finger}] \
         x2 [expr {$y0 + 0.75 * $finger}]]
 
-    rect m2 [expr {$ring_x0 + 0.1}] [expr {[dict get $bus_y s] - 0.2}] \
-        [expr {$ring_x1 - 0.1}] [expr {[dict get $bus_y s] + 0.2}]
+    bus [expr {$ring_x0 + 0.1}] [expr {$ring_x1 - 0.1}] [dict get $bus_y s]
     via1 [expr {$ring_x0 + $ring / 2.0}] [dict get $bus_y s]
     via1 [expr {$ring_x1 - $ring / 2.0}] [dict get $bus_y s]
     if {$kind ne "dummy"} {
-        rect m2 [expr {$left_inner - 0.3}] [expr {[dict get $bus_y x1] - 0.2}] \
-            $width [expr {[dict get $bus_y x1] + 0.2}]
-        rect m2 0 [expr {[dict get $bus_y x2] - 0.2}] \
-            [expr {$right_inner + 0.3}] [expr {[dict get $bus_y x2] + 0.2}]
-        via2 $left_inner [dict get $bus_y x1]
-        via2 $right_inner [dict get $bus_y x2]
+        strapped [dict get $bus_y x1] $left_inner [dict get $bus_y x2] $right_inner
     }
     for {set k 0} {$k <= $nf} {incr k} {
         via1 [stripe $k] [dict get $bus_y [stripe_net $kind $k]]
@@ -126,12 +129,7 @@ for {set r 0} {$r < $count} {incr r} {
     set gate_y1 [expr {$y1 + $gate_high}]
     set gate_bus [dict create inp [expr {$gate_y0 + 0.3}] inn [expr {$gate_y0 + 0.9}]]
     if {$kind ne "dummy"} {
-        rect m2 [expr {$left_outer - 0.3}] [expr {[dict get $gate_bus inp] - 0.2}] \
-            $width [expr {[dict get $gate_bus inp] + 0.2}]
-        rect m2 0 [expr {[dict get $gate_bus inn] - 0.2}] \
-            [expr {$right_outer + 0.3}] [expr {[dict get $gate_bus inn] + 0.2}]
-        via2 $left_outer [dict get $gate_bus inp]
-        via2 $right_outer [dict get $gate_bus inn]
+        strapped [dict get $gate_bus inp] $left_outer [dict get $gate_bus inn] $right_outer
     }
     set k 0
     while {$k < $nf} {
