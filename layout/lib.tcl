@@ -86,14 +86,15 @@ proc icepole::pin {name layer x0 y0 x1 y1 index} {
     port make $index
 }
 
+# the full drc style loads a cif style of its own that breaks the urpm output, so the gds goes first
 proc icepole::finish {cell out} {
     select top cell
+    gds write $out
     drc style drc(full)
     drc check
     drc catchup
     set errors [drc list count total]
     puts "drc $cell: $errors"
-    gds write $out
     quit -noprompt
 }
 

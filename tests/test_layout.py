@@ -150,3 +150,15 @@ def test_missing_parameter_file_writes_nothing(tmp_path):
     out, log = build("ccomp", "pair_small", tmp_path)
     assert not out.exists()
     assert "couldn't open" in log
+
+
+# with the full drc style loaded before gds write, magic left urpm only in the gaps between strips,
+# which turns every strip into a generic poly resistor
+def test_every_resistor_strip_is_high_sheet_poly(tmp_path):
+    out, log = build("rbias", None, tmp_path)
+    assert out.exists(), log
+    layout = db.Layout()
+    layout.read(str(out))
+    bodies = region(layout, 66, 13)
+    assert bodies.count() == 3
+    assert (bodies - region(layout, 79, 20)).is_empty()
