@@ -7,10 +7,12 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PD
 CELLS := pair ccomp rbias
 GDS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all venv layout check-guard test signoff
+TABLES := build/tables/manifest.json
+
+.PHONY: all venv tables layout check-guard test signoff
 .DELETE_ON_ERROR:
 
-all: layout signoff
+all: tables layout signoff
 
 venv: $(VENV)/.installed
 
@@ -18,6 +20,12 @@ $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check -e '.[test]'
 	touch $@
+
+# the manifest is written last, so its presence marks a whole set
+tables: $(TABLES)
+
+$(TABLES): src/icepole/characterise.py src/icepole/raw.py $(VENV)/.installed
+	$(PY) -m icepole.cli characterise --out build/tables --plots
 
 layout: $(GDS)
 
@@ -32,7 +40,7 @@ build/gds/%.gds: layout/%.tcl layout/lib.tcl layout/params/%.tcl
 check-guard: venv layout
 	$(PY) -m icepole.checks.guard $(GDS)
 
-test: venv
+test: venv tables
 	$(PY) -m pytest -q
 
 signoff: layout

@@ -11,12 +11,14 @@ plan now carries and the testbench or test that will show the change holds.
 Coverage today
 ==============
 
-Only the first step of the order of work is built. It contains the three
-central cells (input pair, compensation capacitors and bias resistor), which
-the sign-off command takes through DRC, LVS and extraction, and the guard-ring
-check ``icepole.checks.guard``. The device tables, the sizer, the netlists, the
-benches, the verification and the views do not exist yet. Almost every test or
-run below is therefore marked as not yet run, with the step that will add it.
+The first two steps of the order of work are built. The first contains the
+three central cells (input pair, compensation capacitors and bias resistor),
+which the sign-off command takes through DRC, LVS and extraction, and the
+guard-ring check ``icepole.checks.guard``. The second contains the device
+tables, described in ``doc/characterisation.md``. The passive tables, the
+sizer, the netlists, the benches, the verification and the views do not exist
+yet. Most tests or runs below are therefore marked as not yet run, with the
+step that will add them.
 
 .. list-table:: Steps of the order of work
    :header-rows: 1
@@ -31,7 +33,7 @@ run below is therefore marked as not yet run, with the step that will add it.
      - Built
    * - Characterisation
      - Device tables from ngspice over the corners and temperatures.
-     - Not built
+     - Built, without the passive tables
    * - Sizing
      - Hand relations with the worked example, and the sizer.
      - Not built
@@ -176,8 +178,11 @@ amplifier has been simulated.
        stack (0.22 V at ``sf_cold`` in a trial).
      - Table lookup at a VSB of 1.3 V. Headroom of the replica stacks at every
        corner.
-     - Not yet run. The lookup comes with characterisation, the stack check
-       with sizing.
+     - The lookup runs in ``tests/test_characterise.py``: at a VSB of 1.3 V,
+       between the grid values 1.2 and 1.5 V, ID/W and gm/ID of both kinds
+       agree with a second simulation within 1.2 %. Noise points out of
+       saturation fail the table build (``tests/test_convert.py``). The stack
+       check comes with sizing.
    * - 10
      - Two faults can go uncaught. Halving Cc fails the ``phase_margin`` row
        only while the worst margin is under about 65 degrees, and doubling RB
@@ -203,7 +208,9 @@ amplifier has been simulated.
        stays out of CI.
      - Timed step log of ``.ci/run``.
      - In place with the central cells. ``.ci/run`` prints the time of each
-       step.
+       step. The tables take one ngspice process for each device, corner and
+       temperature and two for mismatch, 32 in all, in 42 s on 8 workers and
+       123 s on 2 (``doc/characterisation.md``).
    * - 12
      - The unity-gain frequency spans 0.77 to 1.55 times its typical value
        over the corners and is lowest at ``ss_hot``, not at ``ss_cold``.

@@ -1,17 +1,39 @@
 import argparse
 import sys
 
-from icepole.checks import guard
-
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="icepole")
     commands = parser.add_subparsers(dest="command", required=True)
+
     check = commands.add_parser("check-guard", help="guard rings of drawn cells")
     check.add_argument("gds", nargs="+")
+
+    build = commands.add_parser("characterise", help="gm/id, noise and mismatch tables of the 5 V devices")
+    build.add_argument("--out", default="build/tables")
+    build.add_argument("--jobs", type=int, default=None, help="ngspice processes at once (default: one a core)")
+    build.add_argument("--plots", action="store_true", help="also plot the typical tables into --out")
+
+    lookup = commands.add_parser("lookup", help="one point of a device table")
+    lookup.add_argument("kind")
+    lookup.add_argument("--corner", required=True)
+    lookup.add_argument("--temp", type=float, required=True)
+    lookup.add_argument("--l", type=float, required=True)
+    lookup.add_argument("--vgs", type=float, required=True)
+    lookup.add_argument("--vds", type=float, required=True)
+    lookup.add_argument("--vsb", type=float, default=0.0)
+    lookup.add_argument("--tables", default="build/tables")
+
     args = parser.parse_args(argv)
     if args.command == "check-guard":
+        from icepole.checks import guard
         return guard.main(args.gds)
+    if args.command == "characterise":
+        from icepole import characterise
+        return characterise.main(args)
+    if args.command == "lookup":
+        from icepole import tables
+        return tables.main(args)
     return 2
 
 

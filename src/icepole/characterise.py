@@ -1,0 +1,459 @@
+import json
+import os
+import shutil
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from icepole import raw
+
+KINDS = {"nfet_g5v0d10v5": 1, "pfet_g5v0d10v5": -1}
+CORNERS = ("tt", "ss", "ff", "sf", "fs")
+TEMPERATURES = (-40, 27, 125)
+LENGTHS = (0.5, 0.6, 0.8, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0)
+WIDTH = 10.0
+FINGERS = 2
+VGS = tuple(round(step * 0.01, 2) for step in range(331))
+VDS = (0.1, 0.2, 0.3, 0.5, 0.8, 1.2, 1.65, 2.5, 3.3)
+VSB = (0.0, 0.3, 0.6, 0.9, 1.2, 1.5)
+
+# noise bias as gm/id times the thermal voltage, so every temperature reaches it
+NOISE_GM_ID_UT = (0.40, 0.32, 0.24, 0.16, 0.10)
+NOISE_VDS = 1.65
+NOISE_DECADES = (10, 1e7, 10)
+FLICKER_AT = 1e3
+FLICKER_FIT = (1e2, 1e4)
+WHITE_AT = 1e5
+SATURATION_MARGIN = 0.1
+
+JUNCTION_L = 1.0
+JUNCTION_AREAS = (10.0, 30.0)
+JUNCTION_PERIMETERS = (30.0, 60.0)
+JUNCTION_VR = tuple(round(step * 0.1, 1) for step in range(34))
+
+MISMATCH_PAIRS = 40
+MISMATCH_SEED = 1
+MISMATCH_CORNER = "tt"
+MISMATCH_TEMP = 27
+MISMATCH_BIAS = 1.65
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+PARAMETERS = ("id", "gm", "gds", "gmbs", "vth", "vdsat", "cgg", "cgd", "cdd", "css",
+              "cgso", "cgdo", "cgbo", "capbd", "capbs")
+QUANTITIES = ("id_w", "gm_id", "gm_gds", "ft", "cgg_w", "cgd_w", "cdd_w", "css_w", "vth", "vdsat", "gmb_id")
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+def models():
+    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")
+    path = root / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not path.is_file():
+        raise CharacteriseError(f"no model library at {path}")
+    return path
+
+
+def table_name(corner, temp):
+    return f"{corner}_{temp}C.npz"
+
+
+def device(kind, index):
+    return f"@m.xl{index}.msky130_fd_pr__{kind}"
+
+
+def junction(kind, index):
+    return f"@m.xj{index}.msky130_fd_pr__{kind}"
+
+
+def _signed(values, sign):
+    return " ".join(f"{sign * value:g}" for value in values)
+
+
+def _save(kind):
+    return "save v(g) " + " ".join(f"{device(kind, index)}[{name}]" for index in range(len(LENGTHS)) for name in PARAMETERS)
+
+
+def _header(kind, corner, temp, library, title, section=None):
+    return [
+        f"* {title} of {kind} at {corner}, {temp} C",
+        f'.lib "{library}" {section or corner}',
+        f".temp {temp}",
+    ]
+
+
+def sweep_deck(kind, corner, temp, library):
+    sign = KINDS[kind]
+    lines = _header(kind, corner, temp, library, "dc, junction and noise sweeps")
+    lines += ["vg g 0 dc 0 ac 1", "vd d 0 0", "vb b 0 0"]
+    for index, length in enumerate(LENGTHS):
+        lines += [
+            f"vs{index} 0 s{index} 0",
+            f"xl{index} d g s{index} b sky130_fd_pr__{kind} w={WIDTH:g} l={length:g} nf={FINGERS}",
+            f"h{index} n{index} 0 vs{index} 1",
+        ]
+    lines.append("vj dj 0 0")
+    shapes = [(JUNCTION_AREAS[0], JUNCTION_PERIMETERS[0]), (JUNCTION_AREAS[1], JUNCTION_PERIMETERS[0]),
+              (JUNCTION_AREAS[0], JUNCTION_PERIMETERS[1])]
+    for index, (area, perimeter) in enumerate(shapes):
+        lines.append(f"xj{index} dj 0 0 0 sky130_fd_pr__{kind} w={WIDTH:g} l={JUNCTION_L:g} nf={FINGERS} "
+                     f"ad={area:g} as=0 pd={perimeter:g} ps=0")
+
+    lines += [".control", "set filetype=binary", "set appendwrite", _save(kind)]
+
+    # dc sweeps, one plot for each vsb and vds in that order
+    lines += [
+        f"foreach vbulk {_signed(VSB, -sign)}",
+        "alter vb dc = $vbulk",
+        f"foreach vdrain {_signed(VDS, sign)}",
+        "alter vd dc = $vdrain",
+        f"dc vg 0 {sign * VGS[-1]:g} {sign * 0.01:g}",
+        "write dc.raw",
+        "destroy all",
+        "end",
+        "end",
+    ]
+
+    # junction capacitance against reverse bias, devices off
+    lines += [
+        "alter vb dc = 0",
+        "alter vd dc = 0",
+        "alter vg dc = 0",
+        "delete all",
+        "save " + " ".join(f"{junction(kind, index)}[capbd]" for index in range(len(shapes))),
+        f"dc vj 0 {sign * JUNCTION_VR[-1]:g} {sign * 0.1:g}",
+        "write junction.raw",
+        "destroy all",
+    ]
+
+    # noise bias from a gm/id sweep at the noise vds; a failed meas leaves the sentinel
+    lines += ["delete all", _save(kind), f"alter vd dc = {sign * NOISE_VDS:g}",
+              f"dc vg 0 {sign * VGS[-1]:g} {sign * 0.01:g}"]
+    for index in range(len(LENGTHS)):
+        lines.append(f"let gmid{index} = {device(kind, index)}[gm] / abs({device(kind, index)}[id])")
+        for target_index, target in enumerate(noise_targets(temp)):
+            lines += [
+                f"let vbias = {-sign * 9}",
+                f"meas dc vbias when gmid{index}={target:.4f} cross=last",
+                f'set bias{index}_{target_index} = "$&vbias"',
+            ]
+    lines.append("destroy all")
+    start, stop, points = NOISE_DECADES
+    for index in range(len(LENGTHS)):
+        for target_index in range(len(NOISE_GM_ID_UT)):
+            lines += [
+                f"alter vg dc = $bias{index}_{target_index}",
+                "delete all",
+                _save(kind),
+                "op",
+                "write noise.raw",
+                "delete all",
+                f"noise v(n{index}) vg dec {points} {start:g} {stop:g} 1",
+                "setplot previous",
+                "write noise.raw",
+                "destroy all",
+            ]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def mismatch_deck(kind, library, seed, pairs=MISMATCH_PAIRS):
+    sign = KINDS[kind]
+    lines = _header(kind, MISMATCH_CORNER, MISMATCH_TEMP, library, f"threshold mismatch, {pairs} pairs a length",
+                    section=f"{MISMATCH_CORNER}_mm")
+    lines += [f".option seed={seed}", f"vg g 0 {sign * MISMATCH_BIAS:g}", f"vd d 0 {sign * MISMATCH_BIAS:g}"]
+    names = []
+    for index, length in enumerate(LENGTHS):
+        for pair in range(pairs):
+            for side in "ab":
+                name = f"x{side}{index}_{pair}"
+                lines.append(f"{name} d g 0 0 sky130_fd_pr__{kind} w={WIDTH:g} l={length:g} nf={FINGERS}")
+                names.append(f"@m.{name}.msky130_fd_pr__{kind}[vth]")
+    lines += [".control", "set filetype=binary", "save " + " ".join(names), "op", "write mismatch.raw", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+
+def run_ngspice(folder, deck):
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "deck.sp").write_text(deck)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    with open(folder / "ngspice.log", "w") as log:
+        try:
+            run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                 env=environment, timeout=1800)
+        except FileNotFoundError:
+            raise CharacteriseError("ngspice not found") from None
+        except subprocess.TimeoutExpired:
+            raise CharacteriseError(f"ngspice in {folder} did not finish") from None
+    text = (folder / "ngspice.log").read_text(errors="replace")
+    errors = [line for line in text.splitlines() if line.lower().startswith("error") or "failed" in line.lower()]
+    if run.returncode != 0 or errors:
+        shown = "\n".join(errors[:5]) or text[-2000:]
+        raise CharacteriseError(f"ngspice in {folder} ended with status {run.returncode}:\n{shown}")
+    return folder
+
+
+def _plots(path, name, count):
+    plots = raw.read(path)
+    found = [plot for plot in plots if plot.name == name]
+    if len(found) != count or len(found) != len(plots):
+        raise CharacteriseError(f"{path}: {len(found)} '{name}' plots of {count}, {len(plots)} plots in all")
+    return found
+
+
+def thermal_voltage(temp):
+    return BOLTZMANN * (temp + 273.15) / CHARGE
+
+
+def noise_targets(temp):
+    return [ratio / thermal_voltage(temp) for ratio in NOISE_GM_ID_UT]
+
+
+def _quantities(values):
+    current = values["id"]
+    if not np.all(current > 0):
+        raise CharacteriseError(f"drain current not positive at {np.count_nonzero(current <= 0)} points")
+    cgg = values["cgg"] + values["cgso"] + values["cgdo"] + values["cgbo"]
+    return {
+        "id_w": current / WIDTH,
+        "gm_id": values["gm"] / current,
+        "gm_gds": values["gm"] / values["gds"],
+        "ft": values["gm"] / (2 * np.pi * cgg),
+        "cgg_w": cgg / WIDTH,
+        "cgd_w": (-values["cgd"] + values["cgdo"]) / WIDTH,
+        "cdd_w": (values["cdd"] + values["cgdo"] + values["capbd"]) / WIDTH,
+        "css_w": (values["css"] + values["cgso"] + values["capbs"]) / WIDTH,
+        "vth": np.abs(values["vth"]),
+        "vdsat": np.abs(values["vdsat"]),
+        "gmb_id": values["gmbs"] / current,
+    }
+
+
+def _parameters(plot, kind, index):
+    return {name: np.real(plot[f"{device(kind, index)}[{name}]"]) for name in PARAMETERS}
+
+
+def convert_sweep(folder, kind, corner, temp):
+    folder = Path(folder)
+    shape = (len(LENGTHS), len(VDS), len(VSB), len(VGS))
+    cube = {name: np.empty(shape) for name in QUANTITIES}
+
+    plots = _plots(folder / "dc.raw", "DC transfer characteristic", len(VSB) * len(VDS))
+    for number, plot in enumerate(plots):
+        bulk, drain = divmod(number, len(VDS))
+        sweep = np.abs(plot["v(v-sweep)"])
+        if len(sweep) != len(VGS) or not np.allclose(sweep, VGS, atol=1e-6):
+            raise CharacteriseError(f"{folder}: dc plot {number} sweeps {len(sweep)} points, not the vgs grid")
+        for index, length in enumerate(LENGTHS):
+            try:
+                quantities = _quantities(_parameters(plot, kind, index))
+            except CharacteriseError as error:
+                raise CharacteriseError(f"{folder}: l={length:g}, vds={VDS[drain]:g}, vsb={VSB[bulk]:g}: {error}")
+            for name, value in quantities.items():
+                cube[name][index, drain, bulk] = value
+
+    junction_plot = _plots(folder / "junction.raw", "DC transfer characteristic", 1)[0]
+    reverse = np.abs(junction_plot["v(v-sweep)"])
+    if len(reverse) != len(JUNCTION_VR) or not np.allclose(reverse, JUNCTION_VR, atol=1e-6):
+        raise CharacteriseError(f"{folder}: junction sweep does not match its grid")
+    capacitance = [np.real(junction_plot[f"{junction(kind, index)}[capbd]"]) for index in range(3)]
+    cj_area = (capacitance[1] - capacitance[0]) / (JUNCTION_AREAS[1] - JUNCTION_AREAS[0])
+    cj_perimeter = (capacitance[2] - capacitance[0]) / (JUNCTION_PERIMETERS[1] - JUNCTION_PERIMETERS[0])
+
+    noise = convert_noise(folder, kind, temp)
+
+    tables = {name: value.astype(np.float32) for name, value in cube.items()}
+    tables.update(noise)
+    tables.update(
+        l=np.array(LENGTHS), vgs=np.array(VGS), vds=np.array(VDS), vsb=np.array(VSB),
+        junction_vr=np.array(JUNCTION_VR), cj_area=cj_area, cj_perimeter=cj_perimeter,
+        kind=np.array(kind), corner=np.array(corner), temp=np.array(float(temp)),
+        width=np.array(WIDTH), fingers=np.array(FINGERS),
+    )
+    for name, value in tables.items():
+        if value.dtype.kind == "f" and not np.all(np.isfinite(value)):
+            raise CharacteriseError(f"{folder}: {name} holds {np.count_nonzero(~np.isfinite(value))} values "
+                                    f"that are not finite")
+    return tables
+
+
+def _density(frequency, series, where):
+    return float(np.exp(np.interp(np.log(where), np.log(frequency), np.log(series))))
+
+
+def convert_noise(folder, kind, temp):
+    plots = raw.read(Path(folder) / "noise.raw")
+    expected = 2 * len(LENGTHS) * len(NOISE_GM_ID_UT)
+    if len(plots) != expected:
+        raise CharacteriseError(f"{folder}: noise.raw holds {len(plots)} plots of {expected}")
+    shape = (len(LENGTHS), len(NOISE_GM_ID_UT))
+    result = {name: np.empty(shape) for name in
+              ("noise_vgs", "noise_id_w", "noise_gm_id", "noise_vdsat", "gamma", "flicker_k", "flicker_af")}
+    kelvin = temp + 273.15
+    targets = noise_targets(temp)
+    for number in range(len(LENGTHS) * len(NOISE_GM_ID_UT)):
+        index, target_index = divmod(number, len(NOISE_GM_ID_UT))
+        point, spectrum = plots[2 * number], plots[2 * number + 1]
+        if point.name != "Operating Point" or spectrum.name != "Noise Spectral Density Curves":
+            raise CharacteriseError(f"{folder}: noise plot {number} is '{point.name}', '{spectrum.name}'")
+        values = {name: float(np.real(value[0])) for name, value in _parameters(point, kind, index).items()}
+        gm_id = values["gm"] / values["id"]
+        target = targets[target_index]
+        if abs(gm_id - target) > 0.02 * target:
+            raise CharacteriseError(f"{folder}: noise bias of l={LENGTHS[index]:g} gives gm/id {gm_id:.3g}, "
+                                    f"not {target:.3g}")
+        if abs(values["vdsat"]) > NOISE_VDS - SATURATION_MARGIN:
+            raise CharacteriseError(f"{folder}: noise point of l={LENGTHS[index]:g} at gm/id {target:.3g} "
+                                    f"is not saturated (vdsat {abs(values['vdsat']):.3f} V)")
+        frequency = np.real(spectrum["frequency"])
+        name = f"onoise.m.xl{index}.msky130_fd_pr__{kind}"
+        total = np.real(spectrum[name]) ** 2
+        flicker = np.real(spectrum[name + ".1overf"]) ** 2
+        gm = values["gm"]
+
+        band = (frequency >= FLICKER_FIT[0] * 0.999) & (frequency <= FLICKER_FIT[1] * 1.001)
+        slope = np.polyfit(np.log(frequency[band]), np.log(flicker[band]), 1)[0]
+        white = _density(frequency, total, WHITE_AT) - _density(frequency, flicker, WHITE_AT)
+        area = WIDTH * LENGTHS[index]
+        result["noise_vgs"][index, target_index] = abs(float(np.real(point["v(g)"][0])))
+        result["noise_id_w"][index, target_index] = values["id"] / WIDTH
+        result["noise_gm_id"][index, target_index] = gm_id
+        result["noise_vdsat"][index, target_index] = abs(values["vdsat"])
+        result["gamma"][index, target_index] = white / (4 * BOLTZMANN * kelvin * gm)
+        result["flicker_k"][index, target_index] = _density(frequency, flicker, FLICKER_AT) / gm ** 2 * area * FLICKER_AT
+        result["flicker_af"][index, target_index] = -slope
+    result["noise_gm_id_target"] = np.array(targets)
+    result["noise_vds"] = np.array(NOISE_VDS)
+    return result
+
+
+def mismatch(folder, kind, library, seed=MISMATCH_SEED, pairs=MISMATCH_PAIRS):
+    folder = run_ngspice(folder, mismatch_deck(kind, library, seed, pairs))
+    plot = _plots(folder / "mismatch.raw", "Operating Point", 1)[0]
+    sigma = []
+    for index, length in enumerate(LENGTHS):
+        difference = np.array([
+            float(np.real(plot[f"@m.xa{index}_{pair}.msky130_fd_pr__{kind}[vth]"][0]))
+            - float(np.real(plot[f"@m.xb{index}_{pair}.msky130_fd_pr__{kind}[vth]"][0]))
+            for pair in range(pairs)])
+        sigma.append(float(np.std(difference, ddof=1)))
+    sigma = np.array(sigma)
+    return {
+        "l": np.array(LENGTHS), "sigma_dvth": sigma, "avt": sigma * np.sqrt(WIDTH * np.array(LENGTHS)),
+        "pairs": np.array(pairs), "seed": np.array(seed), "kind": np.array(kind),
+        "corner": np.array(MISMATCH_CORNER), "temp": np.array(float(MISMATCH_TEMP)), "width": np.array(WIDTH),
+    }
+
+
+@dataclass
+class Job:
+    kind: str
+    corner: str
+    temp: int | None
+
+    @property
+    def label(self):
+        if self.temp is None:
+            return f"{self.kind} mismatch"
+        return f"{self.kind} {self.corner} {self.temp} C"
+
+
+def _work(job, out, library):
+    started = time.monotonic()
+    if job.temp is None:
+        folder = out / "run" / f"{job.kind}_mismatch"
+        tables = mismatch(folder, job.kind, library)
+        target = out / job.kind / "mismatch.npz"
+    else:
+        folder = out / "run" / f"{job.kind}_{job.corner}_{job.temp}"
+        run_ngspice(folder, sweep_deck(job.kind, job.corner, job.temp, library))
+        tables = convert_sweep(folder, job.kind, job.corner, job.temp)
+        target = out / job.kind / table_name(job.corner, job.temp)
+    target.parent.mkdir(parents=True, exist_ok=True)
+    partial = target.with_suffix(".part.npz")
+    np.savez_compressed(partial, **tables)
+    partial.replace(target)
+    for leftover in folder.glob("*.raw"):
+        leftover.unlink()
+    return time.monotonic() - started
+
+
+def jobs():
+    work = [Job(kind, corner, temp) for kind in KINDS for corner in CORNERS for temp in TEMPERATURES]
+    return work + [Job(kind, MISMATCH_CORNER, None) for kind in KINDS]
+
+
+def characterise(out, workers=None, stream=sys.stdout):
+    out = Path(out)
+    library = models()
+    workers = workers or os.cpu_count() or 1
+    if (out / "manifest.json").exists():
+        (out / "manifest.json").unlink()
+    work = jobs()
+    started = time.monotonic()
+    failures = []
+    seconds = {}
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {pool.submit(_work, job, out, library): job for job in work}
+        for done, future in enumerate(as_completed(futures), 1):
+            job = futures[future]
+            try:
+                seconds[job.label] = future.result()
+                print(f"tables: {job.label} done in {seconds[job.label]:.1f} s ({done}/{len(work)})",
+                      file=stream, flush=True)
+            except (CharacteriseError, raw.RawError) as error:
+                failures.append(f"{job.label}: {error}")
+                print(f"tables: {job.label} failed ({done}/{len(work)})", file=stream, flush=True)
+    if failures:
+        raise CharacteriseError("\n".join(failures))
+    elapsed = time.monotonic() - started
+    manifest = {
+        "models": str(library),
+        "ngspice": _ngspice_version(),
+        "kinds": list(KINDS),
+        "corners": list(CORNERS),
+        "temperatures": list(TEMPERATURES),
+        "lengths": list(LENGTHS),
+        "workers": workers,
+        "processes": len(work),
+        "seconds": round(elapsed, 1),
+        "process_seconds": {label: round(value, 1) for label, value in sorted(seconds.items())},
+    }
+    (out / "manifest.json").write_text(json.dumps(manifest, indent=1) + "\n")
+    print(f"tables: {len(work)} processes on {workers} workers in {elapsed:.1f} s", file=stream, flush=True)
+    return manifest
+
+
+def _ngspice_version():
+    run = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)
+    for line in run.stdout.splitlines():
+        if "ngspice-" in line:
+            return line.strip("* ").strip()
+    return "unknown"
+
+
+def main(args):
+    try:
+        manifest = characterise(args.out, args.jobs)
+        if args.plots:
+            from icepole import plots
+            for path in plots.typical(args.out):
+                print(f"tables: plot {path}", flush=True)
+    except (CharacteriseError, raw.RawError) as error:
+        print(f"characterise: {error}", file=sys.stderr)
+        return 1
+    return 0 if manifest else 1

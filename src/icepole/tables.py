@@ -1,0 +1,321 @@
+import json
+import sys
+import zipfile
+import zlib
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import RegularGridInterpolator
+
+from icepole.characterise import QUANTITIES, table_name
+
+FLOOR = 1e-12
+AXES = ("l", "vds", "vsb", "vgs")
+NOISE = ("noise_gm_id", "noise_id_w", "noise_vgs", "noise_vdsat", "gamma", "flicker_k", "flicker_af")
+JUNCTION = ("cj_area", "cj_perimeter")
+SCALARS = ("kind", "corner", "temp", "width", "fingers", "noise_vds")
+MISMATCH = ("l", "sigma_dvth", "avt", "pairs", "seed")
+UNITS = {"l": "um", "vgs": "V", "vds": "V", "vsb": "V", "vr": "V"}
+MANIFEST_KEYS = ("kinds", "corners", "temperatures", "lengths")
+
+
+class TableError(Exception):
+    pass
+
+
+def _read(path, names):
+    if not path.is_file():
+        raise TableError(f"{path}: no such table file")
+    try:
+        with np.load(path) as stored:
+            if not isinstance(stored, np.lib.npyio.NpzFile):
+                raise ValueError("not an npz archive")
+            arrays = {name: stored[name] for name in stored.files}
+    except (zipfile.BadZipFile, zlib.error, EOFError, ValueError, OSError, KeyError) as error:
+        raise TableError(f"{path}: unreadable ({error})") from None
+
+    missing = [name for name in names if name not in arrays]
+    if missing:
+        raise TableError(f"{path}: no array {', '.join(missing)}")
+    for name, value in arrays.items():
+        if value.dtype.kind in "fc" and not np.all(np.isfinite(value)):
+            raise TableError(f"{path}: {name} holds {np.count_nonzero(~np.isfinite(value))} values that are not finite")
+    return arrays
+
+
+def _shape(path, arrays, name, shape):
+    value = arrays[name]
+    if value.shape != shape:
+        raise TableError(f"{path}: {name} has shape {value.shape}, not {shape}")
+    if shape and value.dtype.kind not in "fiu":
+        raise TableError(f"{path}: {name} is not numeric")
+
+
+def _axis(path, arrays, name):
+    axis = arrays[name]
+    if axis.ndim != 1 or axis.dtype.kind not in "fiu" or len(axis) < 2 or not np.all(np.diff(axis) > 0):
+        raise TableError(f"{path}: axis {name} is not a rising list of two or more values")
+    return axis.astype(float)
+
+
+def _lengths(path, lengths, expected):
+    if len(lengths) != len(expected) or not np.allclose(lengths, expected, rtol=1e-9, atol=0):
+        raise TableError(f"{path}: lengths {_listed(lengths)} um do not match the manifest, {_listed(expected)} um")
+
+
+def _listed(values):
+    return ", ".join(f"{value:g}" for value in values)
+
+
+def _number(where, name, value):
+    try:
+        return float(value)
+    except (TypeError, ValueError):
+        raise TableError(f"{where}: {name} {value!r} is not a number") from None
+
+
+def _inside(where, name, value, axis):
+    unit = UNITS.get(name, "")
+    low, high = float(axis[0]), float(axis[-1])
+    value = _number(where, name, value)
+    if not low <= value <= high:
+        raise TableError(f"{where}: {name} {value:g} {unit} is outside the table, {low:g} to {high:g} {unit}")
+    return value
+
+
+def _between(lengths, l):
+    # rows and weights of a length, linear in 1/l
+    upper = int(np.searchsorted(lengths, l))
+    if lengths[upper] == l:
+        return [(upper, 1.0)]
+    near, far = 1 / float(lengths[upper - 1]), 1 / float(lengths[upper])
+    weight = (1 / l - far) / (near - far)
+    return [(upper - 1, weight), (upper, 1 - weight)]
+
+
+class _Table:
+    def __init__(self, path, arrays, where):
+        self.path = path
+        self.where = where
+        self.axes = {name: _axis(path, arrays, name) for name in AXES}
+        shape = tuple(len(self.axes[name]) for name in AXES)
+        for name in QUANTITIES:
+            _shape(path, arrays, name, shape)
+
+        # noise points, one row a length
+        rows = arrays["noise_gm_id"].shape
+        if len(rows) != 2 or rows[0] != shape[0] or rows[1] < 2:
+            raise TableError(f"{path}: noise_gm_id has shape {rows}, not ({shape[0]}, points)")
+        for name in NOISE:
+            _shape(path, arrays, name, rows)
+        self.noise = {name: [] for name in ("gamma", "flicker_k", "flicker_af")}
+        self.noise_gm_id = []
+        for row in range(rows[0]):
+            order = np.argsort(arrays["noise_gm_id"][row])
+            points = arrays["noise_gm_id"][row][order]
+            if not np.all(np.diff(points) > 0):
+                raise TableError(f"{path}: noise_gm_id repeats a value at l {self.axes['l'][row]:g} um")
+            self.noise_gm_id.append(points)
+            for name in self.noise:
+                self.noise[name].append(arrays[name][row][order])
+
+        # junction
+        self.junction_vr = _axis(path, arrays, "junction_vr")
+        for name in JUNCTION:
+            _shape(path, arrays, name, self.junction_vr.shape)
+        self.junction = {name: arrays[name].astype(float) for name in JUNCTION}
+
+        for name in SCALARS:
+            _shape(path, arrays, name, ())
+
+        # every quantity and a usable flag in one stack, rising in 1/l
+        usable = (arrays["id_w"] >= FLOOR).astype(np.float32)
+        stack = np.stack([arrays[name] for name in QUANTITIES] + [usable], axis=-1)[::-1]
+        inverse = 1 / self.axes["l"][::-1]
+        grid = (inverse, self.axes["vds"], self.axes["vsb"])
+        self.cube = RegularGridInterpolator(grid + (self.axes["vgs"],), stack)
+        self.column = RegularGridInterpolator(grid, stack)
+        self.inverse = inverse
+
+    def coordinates(self, l, vds, vsb, vgs=None):
+        l = _inside(self.where, "l", l, self.axes["l"])
+        vds = _inside(self.where, "vds", vds, self.axes["vds"])
+        vsb = _inside(self.where, "vsb", vsb, self.axes["vsb"])
+        point = [np.clip(1 / l, self.inverse[0], self.inverse[-1]), vds, vsb]
+        if vgs is not None:
+            point.append(_inside(self.where, "vgs", vgs, self.axes["vgs"]))
+        return np.array([point])
+
+
+class Tables:
+    def __init__(self, root="build/tables"):
+        self.root = Path(root)
+        self._tables = {}
+        self._mismatch = {}
+
+        path = self.root / "manifest.json"
+        if not path.is_file():
+            raise TableError(f"{path}: no manifest, so the tables are missing or their build did not finish")
+        try:
+            manifest = json.loads(path.read_text())
+        except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+            raise TableError(f"{path}: unreadable ({error})") from None
+        if not isinstance(manifest, dict):
+            raise TableError(f"{path}: not a json object")
+        for key in MANIFEST_KEYS:
+            if not isinstance(manifest.get(key), list) or not manifest[key]:
+                raise TableError(f"{path}: no list of {key}")
+        for value in manifest["temperatures"] + manifest["lengths"]:
+            if isinstance(value, bool) or not isinstance(value, (int, float)):
+                raise TableError(f"{path}: {value!r} among the temperatures and lengths is not a number")
+        self.manifest = manifest
+        self.kinds = tuple(manifest["kinds"])
+        self.corners = tuple(manifest["corners"])
+        self.temperatures = tuple(manifest["temperatures"])
+        self.lengths = np.array(manifest["lengths"], dtype=float)
+
+    # names
+    def _kind(self, kind):
+        if kind not in self.kinds:
+            raise TableError(f"unknown kind '{kind}', not one of {', '.join(self.kinds)}")
+        return kind
+
+    def _grid_temperature(self, temp):
+        try:
+            value = float(temp)
+        except (TypeError, ValueError):
+            raise TableError(f"temperature {temp!r} is not a number") from None
+        for known in self.temperatures:
+            if value == float(known):
+                return known
+        raise TableError(f"no table at {value:g} C, only at {_listed(self.temperatures)} C")
+
+    def _table(self, kind, corner, temp):
+        self._kind(kind)
+        if corner not in self.corners:
+            raise TableError(f"unknown corner '{corner}', not one of {', '.join(self.corners)}")
+        temp = self._grid_temperature(temp)
+        key = (kind, corner, temp)
+        if key not in self._tables:
+            self._tables[key] = self._load(kind, corner, temp)
+        return self._tables[key]
+
+    def _load(self, kind, corner, temp):
+        path = self.root / kind / table_name(corner, temp)
+        arrays = _read(path, AXES + QUANTITIES + NOISE + ("junction_vr",) + JUNCTION + SCALARS)
+        label = f"{kind} {corner} {temp:g} C"
+        table = _Table(path, arrays, label)
+        _lengths(path, table.axes["l"], self.lengths)
+        held = (str(arrays["kind"]), str(arrays["corner"]), arrays["temp"].dtype.kind in "fiu" and float(arrays["temp"]))
+        if held != (kind, corner, float(temp)):
+            raise TableError(f"{path}: holds {arrays['kind']} {arrays['corner']} {arrays['temp']} C, not {label}")
+        return table
+
+    # lookups
+    def point(self, kind, corner, temp, l, vgs, vds, vsb=0.0):
+        table = self._table(kind, corner, temp)
+        values = table.cube(table.coordinates(l, vds, vsb, vgs))[0]
+        return {name: float(value) for name, value in zip(QUANTITIES, values)}
+
+    def at_gm_id(self, kind, corner, temp, l, gm_id, vds, vsb=0.0):
+        vgs = self.vgs_at(kind, corner, temp, l, gm_id, vds, vsb)
+        values = self.point(kind, corner, temp, l, vgs, vds, vsb)
+        values["vgs"] = vgs
+        return values
+
+    def id_w_at(self, kind, corner, temp, l, gm_id, vds, vsb=0.0):
+        return self.at_gm_id(kind, corner, temp, l, gm_id, vds, vsb)["id_w"]
+
+    def vgs_at(self, kind, corner, temp, l, gm_id, vds, vsb=0.0):
+        table = self._table(kind, corner, temp)
+        column = table.column(table.coordinates(l, vds, vsb))[0]
+        where = f"{table.where} at l {float(l):g} um, vds {float(vds):g} V, vsb {float(vsb):g} V"
+        gm_id = _number(where, "gm/id", gm_id)
+
+        # a point counts only if every table point it is drawn from carries current above the floor
+        usable = np.flatnonzero(column[:, -1] >= 1 - 1e-6)
+        if not usable.size:
+            raise TableError(f"{where}: no vgs gives an ID/W of {FLOOR:g} A/um or more")
+        values = column[:, QUANTITIES.index("gm_id")]
+        peak = usable[np.argmax(values[usable])]
+        side, axis = values[peak:], table.axes["vgs"][peak:]
+        greatest, least = float(side[0]), float(side.min())
+        if not gm_id <= greatest:
+            raise TableError(f"{where}: gm/id {gm_id:g} 1/V is above the greatest, {greatest:.4g} 1/V")
+        if not gm_id >= least:
+            raise TableError(f"{where}: gm/id {gm_id:g} 1/V is below the least, {least:.4g} 1/V")
+        if len(side) == 1:
+            return float(axis[0])
+
+        # the long nfet dips past its peak and rises again, so take the crossing of highest vgs and current
+        low, high = np.minimum(side[:-1], side[1:]), np.maximum(side[:-1], side[1:])
+        step = np.flatnonzero((low <= gm_id) & (gm_id <= high))[-1]
+        if side[step + 1] == side[step]:
+            return float(axis[step + 1])
+        fraction = (gm_id - side[step]) / (side[step + 1] - side[step])
+        return float(axis[step] + fraction * (axis[step + 1] - axis[step]))
+
+    def noise(self, kind, corner, temp, l, gm_id):
+        table = self._table(kind, corner, temp)
+        l = _inside(table.where, "l", l, table.axes["l"])
+        gm_id = _number(table.where, "gm/id", gm_id)
+        result = dict.fromkeys(table.noise, 0.0)
+        for row, weight in _between(table.axes["l"], l):
+            points = table.noise_gm_id[row]
+            if not points[0] <= gm_id <= points[-1]:
+                raise TableError(f"{table.where} at l {table.axes['l'][row]:g} um: gm/id {gm_id:g} 1/V is outside "
+                                 f"the noise points, {points[0]:.4g} to {points[-1]:.4g} 1/V")
+            for name, values in table.noise.items():
+                result[name] += float(weight * np.interp(gm_id, points, values[row]))
+        return result
+
+    def junction(self, kind, corner, temp, vr):
+        table = self._table(kind, corner, temp)
+        vr = _inside(table.where, "vr", vr, table.junction_vr)
+        return tuple(float(np.interp(vr, table.junction_vr, table.junction[name])) for name in JUNCTION)
+
+    def mismatch(self, kind, l):
+        self._kind(kind)
+        if kind not in self._mismatch:
+            path = self.root / kind / "mismatch.npz"
+            arrays = _read(path, MISMATCH)
+            lengths = _axis(path, arrays, "l")
+            for name in ("sigma_dvth", "avt"):
+                _shape(path, arrays, name, lengths.shape)
+            for name in ("pairs", "seed"):
+                _shape(path, arrays, name, ())
+            _lengths(path, lengths, self.lengths)
+            self._mismatch[kind] = (lengths, arrays["avt"].astype(float))
+        lengths, avt = self._mismatch[kind]
+        l = _inside(f"{kind} mismatch", "l", l, lengths)
+        return float(sum(weight * avt[row] for row, weight in _between(lengths, l)))
+
+    def extreme(self, quantity, kind, l, vgs, vds, vsb=0.0, pick="max", corners=None, temps=None):
+        if quantity not in QUANTITIES:
+            raise TableError(f"unknown quantity '{quantity}', not one of {', '.join(QUANTITIES)}")
+        if pick not in ("max", "min"):
+            raise TableError(f"pick '{pick}' is neither max nor min")
+        corners = self.corners if corners is None else corners
+        temps = self.temperatures if temps is None else temps
+        best = None
+        for corner in corners:
+            for temp in temps:
+                value = self.point(kind, corner, temp, l, vgs, vds, vsb)[quantity]
+                if best is None or (value > best[2] if pick == "max" else value < best[2]):
+                    best = (corner, temp, value)
+        if best is None:
+            raise TableError("no corner or temperature to search")
+        return best
+
+
+def main(args):
+    try:
+        values = Tables(args.tables).point(args.kind, args.corner, args.temp, args.l, args.vgs, args.vds, args.vsb)
+    except TableError as error:
+        print(f"lookup: {error}", file=sys.stderr)
+        return 1
+    print(f"ID/W    {values['id_w'] * 1e6:.4g} uA/um")
+    print(f"gm/ID   {values['gm_id']:.4g} 1/V")
+    print(f"gm/gds  {values['gm_gds']:.4g}")
+    print(f"fT      {values['ft'] / 1e6:.4g} MHz")
+    return 0

@@ -1,0 +1,183 @@
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from icepole import characterise
+from icepole.tables import Tables
+
+ROOT = Path(__file__).resolve().parents[1]
+TABLES = Path(os.environ.get("ICEPOLE_TABLES", ROOT / "build" / "tables"))
+CASES = ROOT / "tests" / "cases" / "tables"
+KINDS = list(characterise.KINDS)
+
+SMALL = dict(l=1.0, vgs=1.3, vds=1.65, vsb=0.6)
+BETWEEN = dict(l=1.0, vgs=1.6, vds=1.65, vsb=1.3)
+NOISE_L = 2.0
+NOISE_GM_ID = 10.0
+JUNCTION_VR = 1.0
+OMEGA = 2 * math.pi * 1e6
+KT = characterise.BOLTZMANN * 300.15
+
+
+@pytest.fixture(scope="module")
+def tables():
+    return Tables(TABLES)
+
+
+def run_deck(folder, text):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(characterise.SPICEINIT)
+    (folder / "deck.sp").write_text(text)
+    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=600,
+                         env=dict(os.environ, OMP_NUM_THREADS="1"))
+    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
+    assert "rror" not in run.stdout + run.stderr, run.stdout[-2000:]
+    return run.stdout
+
+
+def printed(stdout):
+    values = {}
+    for name, value in re.findall(r"^(\S+) = ([-+\d.e]+)$", stdout, re.MULTILINE):
+        values.setdefault(name, []).append(float(value))
+    return values
+
+
+@pytest.fixture(scope="module", params=KINDS)
+def second(request, tables, tmp_path_factory):
+    kind = request.param
+    sign = characterise.KINDS[kind]
+    noise_vgs = tables.vgs_at(kind, "tt", 27, NOISE_L, NOISE_GM_ID, 1.65, 0.0)
+    deck = (CASES / "second.sp").read_text().format(
+        kind=kind, models=characterise.models(),
+        vga=sign * SMALL["vgs"], vda=sign * SMALL["vds"], vba=-sign * SMALL["vsb"],
+        vgb=sign * noise_vgs, vdb=sign * 1.65, vdj=sign * JUNCTION_VR,
+        vgd=sign * BETWEEN["vgs"], vdd=sign * BETWEEN["vds"], vbd=-sign * BETWEEN["vsb"])
+    values = printed(run_deck(tmp_path_factory.mktemp(kind), deck))
+    return kind, values
+
+
+# terminal currents of a device twice as wide, read from the op and from ac runs at 1 MHz
+def test_small_signal_point_matches_a_second_simulation(second, tables):
+    kind, values = second
+    sign = characterise.KINDS[kind]
+    table = tables.point(kind, "tt", 27, **SMALL)
+    width = 20.0
+    current = -sign * values["i(vda)"][0]
+    gm = -values["real(i(vda))"][0]
+    gds = -values["real(i(vda))"][1]
+    gmb = -values["real(i(vda))"][2]
+    cgg = -values["imag(i(vga))"][0] / OMEGA
+    cgd = values["imag(i(vga))"][1] / OMEGA
+    cdd = -values["imag(i(vda))"][1] / OMEGA
+    css = -values["imag(i(vsa))"][0] / OMEGA
+    measured = {
+        "id_w": current / width, "gm_id": gm / current, "gm_gds": gm / gds, "ft": gm / (2 * math.pi * cgg),
+        "cgg_w": cgg / width, "cgd_w": cgd / width, "cdd_w": cdd / width, "css_w": css / width,
+        "gmb_id": gmb / current,
+        "vth": abs(values[f"@m.xa.msky130_fd_pr__{kind}[vth]"][0]),
+        "vdsat": abs(values[f"@m.xa.msky130_fd_pr__{kind}[vdsat]"][0]),
+    }
+    assert current > 0
+    for name in ("id_w", "gm_id"):
+        assert measured[name] == pytest.approx(table[name], rel=0.02), name
+    for name in ("gm_gds", "ft", "cgg_w", "cgd_w", "cdd_w", "css_w", "gmb_id", "vth", "vdsat"):
+        assert measured[name] == pytest.approx(table[name], rel=0.03), name
+
+
+# the floating-source devices sit near a vsb of 1.3 V, between two grid values
+def test_lookup_between_grid_values_of_vsb_matches_a_second_simulation(second, tables):
+    kind, values = second
+    sign = characterise.KINDS[kind]
+    table = tables.point(kind, "tt", 27, **BETWEEN)
+    current = -sign * values["i(vdd)"][0]
+    gm = values[f"@m.xd.msky130_fd_pr__{kind}[gm]"][0]
+    assert current / 20.0 == pytest.approx(table["id_w"], rel=0.02)
+    assert gm / current == pytest.approx(table["gm_id"], rel=0.02)
+
+
+def test_noise_point_matches_a_second_simulation(second, tables):
+    kind, values = second
+    sign = characterise.KINDS[kind]
+    current = -sign * values["i(vsb)"][0]
+    gm = values[f"@m.xb.msky130_fd_pr__{kind}[gm]"][0]
+    assert gm / current == pytest.approx(NOISE_GM_ID, rel=0.02)
+    fit = tables.noise(kind, "tt", 27, NOISE_L, gm / current)
+    area = 20.0 * NOISE_L
+    spectrum = values["inoise_spectrum[0]"] + values["inoise_spectrum[20]"] + values["inoise_spectrum[40]"]
+    for frequency, density in zip((10.0, 1e3, 1e5), spectrum):
+        flicker = fit["flicker_k"] / (area * characterise.FLICKER_AT) * (characterise.FLICKER_AT / frequency) ** fit["flicker_af"]
+        thermal = 4 * KT * fit["gamma"] / gm
+        assert density ** 2 == pytest.approx(flicker + thermal, rel=0.05), frequency
+
+
+def test_junction_capacitance_matches_a_second_simulation(second, tables):
+    kind, values = second
+    area, perimeter = tables.junction(kind, "tt", 27, JUNCTION_VR)
+    base, wider, longer = (-values[f"imag(i(vj{index}))"][0] / OMEGA for index in (1, 2, 3))
+    assert (wider - base) / 20.0 == pytest.approx(area, rel=0.02)
+    assert (longer - base) / 40.0 == pytest.approx(perimeter, rel=0.02)
+
+
+# slope of ln(ID) over vgs from the stored currents, against the stored gm/ID
+@pytest.mark.parametrize("kind", KINDS)
+def test_weak_inversion_gm_id_matches_the_slope_of_the_current(kind, tables):
+    table = np.load(TABLES / kind / characterise.table_name("tt", 27))
+    index = list(table["l"]).index(2.0)
+    drain = list(table["vds"]).index(1.65)
+    current = table["id_w"][index, drain, 0].astype(float)
+    gm_id = table["gm_id"][index, drain, 0].astype(float)
+    point = int(np.argmin(np.abs(np.log(current / 1e-9))))
+    slope = (np.log(current[point + 2]) - np.log(current[point - 2])) / (table["vgs"][point + 2] - table["vgs"][point - 2])
+    thermal = characterise.thermal_voltage(27)
+    slope_factor = 1 / (slope * thermal)
+    assert gm_id[point] == pytest.approx(1 / (slope_factor * thermal), rel=0.03)
+    assert 1.0 < slope_factor < 3.0
+
+
+# the kit draws each device's threshold shift with sigma sw_mm_vth0 / sqrt(W L), so a pair differs by sqrt(2) of it
+def kit_avt(kind):
+    text = (characterise.models().parent / "continuous" / "models_global.spice").read_text()
+    value = re.search(rf"sw_mm_vth0_sky130_fd_pr__{kind}\s*=\s*([-+\d.e]+)", text).group(1)
+    return math.sqrt(2) * float(value)
+
+
+@pytest.fixture(scope="module", params=KINDS)
+def second_draw(request, tmp_path_factory):
+    kind = request.param
+    folder = tmp_path_factory.mktemp(f"{kind}_draw")
+    return kind, characterise.mismatch(folder, kind, characterise.models(), seed=characterise.MISMATCH_SEED + 1)
+
+
+def test_mismatch_matches_a_second_draw_and_the_kit(second_draw, tables):
+    kind, draw = second_draw
+    first = np.array([tables.mismatch(kind, length) for length in characterise.LENGTHS])
+    second = draw["avt"]
+    assert draw["pairs"] == characterise.MISMATCH_PAIRS
+    assert np.all(first / second < 1.7) and np.all(second / first < 1.7)
+    pooled_first = math.sqrt(np.mean(first ** 2))
+    pooled_second = math.sqrt(np.mean(second ** 2))
+    assert pooled_first == pytest.approx(pooled_second, rel=0.15)
+    assert pooled_first == pytest.approx(kit_avt(kind), rel=0.15)
+
+
+# the kit shifts vth0 by sw_vth0 of the corner times geometry factors of its subcircuit; a pmos shift is
+# negative for a slower device
+def kit_shift(kind, corner, length, width):
+    text = (characterise.models().parent / "continuous" / f"parameters_fet_{corner}.spice").read_text()
+    step = float(re.search(rf"sw_vth0_sky130_fd_pr__{kind} = \{{0.0\+corner_factor\*([-+\d.]+)\}}", text).group(1))
+    if kind.startswith("nfet"):
+        return step * (0.10 * 8 / length + 0.90) * (0.045 * 7 / width + 0.955) * (-0.0007 * 56 / (length * width) + 1.0007)
+    return -step * (0.011 * 8 / length + 0.989) * (-0.012 * 7 / width + 1.012) * (0.0030 * 56 / (width * length) + 0.9970)
+
+
+@pytest.mark.parametrize("kind", KINDS)
+@pytest.mark.parametrize("corner", ["ss", "ff", "sf", "fs"])
+def test_corner_threshold_shift_matches_the_kit(kind, corner, tables):
+    where = dict(l=2.0, vgs=1.0, vds=1.0, vsb=0.0)
+    shift = tables.point(kind, corner, 27, **where)["vth"] - tables.point(kind, "tt", 27, **where)["vth"]
+    assert shift == pytest.approx(kit_shift(kind, corner, 2.0, characterise.WIDTH), abs=0.003)

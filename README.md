@@ -2,7 +2,7 @@
 
 Icepole turns an op-amp specification into a sized, simulated and laid-out amplifier on the SKY130 PDK. Its first block, `opamp`, is a 3.3 V PMOS-input folded-cascode amplifier with a class-AB output stage and indirect compensation, drawn only with the thick-oxide devices `nfet_g5v0d10v5` and `pfet_g5v0d10v5`, the resistor `res_xhigh_po` and the MIM capacitor `cap_mim_m3_1`. The tool characterises the devices into gm/ID tables, sizes the amplifier, writes its netlists, runs ngspice testbenches over corners and mismatch, lays the block out in Magic and delivers its views.
 
-Today the central cells are built and signed off on their own. The tables, the sizer, the netlists, the benches, the layout of the whole block and the views follow, and `signoff/pending` lists each of them.
+Today the central cells are built and signed off on their own, and the device tables are built from the PDK's models (`doc/characterisation.md`). The passive tables, the sizer, the netlists, the benches, the layout of the whole block and the views follow, and `signoff/pending` lists each of them.
 
 ## Commands
 
@@ -10,10 +10,18 @@ On a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make` | builds the layouts from source and runs sign-off |
-| `make test` | builds the venv and runs the tests |
+| `make` | builds the device tables and the layouts from source and runs sign-off |
+| `make test` | builds the venv and the device tables and runs the tests |
 
-Other targets are `make layout` (GDS of every cell into `build/gds/`), `make check-guard` (the guard-ring check on those GDS files) and `make signoff`. `.ci/run` is the CI job. It installs what it needs, runs the tests, builds every layout from source, runs the guard-ring check and `signoff run signoff/opamp.toml`, and prints `signoff/pending` and the time of each step.
+Other targets are `make tables` (gm/ID, noise, junction and mismatch tables with their plots into `build/tables/`), `make layout` (GDS of every cell into `build/gds/`), `make check-guard` (the guard-ring check on those GDS files) and `make signoff`. `.ci/run` is the CI job. It installs what it needs, builds the tables, runs the tests, builds every layout from source, runs the guard-ring check and `signoff run signoff/opamp.toml`, and prints `signoff/pending` and the time of each step.
+
+The package has one command line, `icepole`, in `.venv/bin/`.
+
+| Command | What it does |
+|---|---|
+| `icepole characterise [--jobs N] [--plots]` | runs the characterisation sweeps, one ngspice process for each device, corner and temperature |
+| `icepole lookup KIND --corner C --temp T --l L --vgs V --vds V --vsb V` | prints ID/W, gm/ID, gm/gds and fT at one point of the tables |
+| `icepole check-guard GDS...` | the guard-ring check |
 
 ## Sign-off
 
@@ -40,6 +48,6 @@ The sizes are provisional until the sizer writes them. Each cell takes its sizes
 | ngspice | characterisation and testbenches | the machine's `ngspice` |
 | OpenVAF | compiling the Verilog-A view | the machine's `openvaf` |
 | signoff | sign-off | the machine's `signoff` |
-| Python 3.11, numpy, scipy, pytest | the `icepole` package and its tests | `python3.11` on the machine, packages from PyPI into `.venv` |
+| Python 3.11, numpy, scipy, matplotlib, pytest | the `icepole` package, its plots and its tests | `python3.11` on the machine, packages from PyPI into `.venv` |
 | Hdl21 and `sky130-hdl21` | netlist generators, in `.venv-hdl21` | PyPI, once the netlist step exists |
 | make, patch | the build and the fault patches | Debian packages |
