@@ -106,6 +106,7 @@ A 40-pair sigma has a relative spread of about 11 %, so two draws of one length 
 | Run | Workers | Time |
 |---|---|---|
 | `make tables` in the work tree, 2026-12-25, 8-core machine | 8 | 42.3 s for 32 processes, 7 to 11 s each |
+| `.ci/run` on a clean clone with an empty HOME, 2026-12-25, same machine | 8 | 33.8 s for the processes, 37 s for the tables step |
 | `icepole characterise --jobs 2` on the same machine, 2026-12-25 | 2 | 122.6 s |
 
 The time of the tables step in CI is printed by `.ci/run` among its step times.
