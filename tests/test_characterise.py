@@ -1,7 +1,6 @@
 import math
 import os
 import re
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -29,17 +28,6 @@ def tables():
     return Tables(TABLES)
 
 
-def run_deck(folder, text):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(characterise.SPICEINIT)
-    (folder / "deck.sp").write_text(text)
-    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=600,
-                         env=dict(os.environ, OMP_NUM_THREADS="1"))
-    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
-    assert "rror" not in run.stdout + run.stderr, run.stdout[-2000:]
-    return run.stdout
-
-
 def printed(stdout):
     values = {}
     for name, value in re.findall(r"^(\S+) = ([-+\d.e]+)$", stdout, re.MULTILINE):
@@ -57,7 +45,8 @@ def second(request, tables, tmp_path_factory):
         vga=sign * SMALL["vgs"], vda=sign * SMALL["vds"], vba=-sign * SMALL["vsb"],
         vgb=sign * noise_vgs, vdb=sign * 1.65, vdj=sign * JUNCTION_VR,
         vgd=sign * BETWEEN["vgs"], vdd=sign * BETWEEN["vds"], vbd=-sign * BETWEEN["vsb"])
-    values = printed(run_deck(tmp_path_factory.mktemp(kind), deck))
+    folder = characterise.run_ngspice(tmp_path_factory.mktemp(kind) / "second", deck)
+    values = printed((folder / "ngspice.log").read_text())
     return kind, values
 
 
