@@ -9,7 +9,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 
 TABLES := build/tables/manifest.json
 
-.PHONY: all venv tables layout check-guard test signoff
+.PHONY: all venv tables layout check-guard check-report test signoff
 .DELETE_ON_ERROR:
 
 all: tables layout signoff
@@ -39,6 +39,9 @@ build/gds/%.gds: layout/%.tcl layout/lib.tcl layout/params/%.tcl
 
 check-guard: venv layout
 	$(PY) -m icepole.checks.guard $(GDS)
+
+check-report: venv
+	$(PY) -m pytest -q -p no:cacheprovider tests/test_report.py
 
 test: venv tables
 	$(PY) -m pytest -q

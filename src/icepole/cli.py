@@ -24,6 +24,8 @@ def main(argv=None):
     lookup.add_argument("--vsb", type=float, default=0.0)
     lookup.add_argument("--tables", default="build/tables")
 
+    commands.add_parser("hand", help="the folded-cascode document's worked example through the hand relations")
+
     args = parser.parse_args(argv)
     if args.command == "check-guard":
         from icepole.checks import guard
@@ -34,6 +36,9 @@ def main(argv=None):
     if args.command == "lookup":
         from icepole import tables
         return tables.main(args)
+    if args.command == "hand":
+        from icepole import hand
+        return hand.main()
     return 2
 
 
