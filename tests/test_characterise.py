@@ -112,6 +112,18 @@ def test_junction_capacitance_matches_a_second_simulation(second, tables):
     assert (longer - base) / 40.0 == pytest.approx(perimeter, rel=0.02)
 
 
+# a device held off at twice the width, drain of 12 um2 and 80 um: gate edge and overlap from cdd_w, the rest
+# from the junction table with the gate edge taken out of the perimeter
+def test_drain_capacitance_of_another_width_adds_up_from_the_tables(second, tables):
+    kind, values = second
+    area, perimeter = tables.junction(kind, "tt", 27, JUNCTION_VR)
+    edge = tables.point(kind, "tt", 27, l=1.0, vgs=0.0, vds=JUNCTION_VR, vsb=0.0)["cdd_w"] * 20.0
+    predicted = edge + area * 12.0 + perimeter * (80.0 - 20.0)
+    measured = -values["imag(i(vj4))"][0] / OMEGA
+    assert measured == pytest.approx(predicted, rel=0.05)
+    assert min(edge, area * 12.0, perimeter * 60.0) > 0.1 * predicted
+
+
 # slope of ln(ID) over vgs from the stored currents, against the stored gm/ID
 @pytest.mark.parametrize("kind", KINDS)
 def test_weak_inversion_gm_id_matches_the_slope_of_the_current(kind, tables):

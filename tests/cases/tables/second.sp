@@ -23,6 +23,8 @@ vj2 dj2 0 dc {vdj} ac 0
 xc2 dj2 0 0 0 sky130_fd_pr__{kind} w=10 l=1 nf=2 ad=40 as=0 pd=40 ps=0
 vj3 dj3 0 dc {vdj} ac 0
 xc3 dj3 0 0 0 sky130_fd_pr__{kind} w=10 l=1 nf=2 ad=20 as=0 pd=80 ps=0
+vj4 dj4 0 dc {vdj} ac 0
+xc4 dj4 0 0 0 sky130_fd_pr__{kind} w=20 l=1 nf=4 ad=12 as=0 pd=80 ps=0
 
 * d: vsb between two grid values
 vgd gd 0 {vgd}
@@ -42,8 +44,9 @@ alter @vda[acmag] = 1
 alter @vj1[acmag] = 1
 alter @vj2[acmag] = 1
 alter @vj3[acmag] = 1
+alter @vj4[acmag] = 1
 ac lin 1 1e6 1e6
-print real(i(vda)) imag(i(vga)) imag(i(vda)) imag(i(vj1)) imag(i(vj2)) imag(i(vj3))
+print real(i(vda)) imag(i(vga)) imag(i(vda)) imag(i(vj1)) imag(i(vj2)) imag(i(vj3)) imag(i(vj4))
 alter @vda[acmag] = 0
 alter @vsa[acmag] = 1
 ac lin 1 1e6 1e6
