@@ -85,7 +85,7 @@ proc finger_net {kind k} {
         return s
     }
     set unit [expr {($k - $dummy_fingers) / $per_unit}]
-    return [expr {[string index $kind $unit] eq "A" ? "inp" : "inn"}]
+    return [expr {[string index $kind $unit] eq "A" ? "inn" : "inp"}]
 }
 
 set left_inner [expr {-0.9}]
@@ -127,9 +127,9 @@ for {set r 0} {$r < $count} {incr r} {
     # gate strips join the top contacts of each unit
     set gate_y0 [expr {$y1 + $gate_low}]
     set gate_y1 [expr {$y1 + $gate_high}]
-    set gate_bus [dict create inp [expr {$gate_y0 + 0.3}] inn [expr {$gate_y0 + 0.9}]]
+    set gate_bus [dict create inn [expr {$gate_y0 + 0.3}] inp [expr {$gate_y0 + 0.9}]]
     if {$kind ne "dummy"} {
-        strapped [dict get $gate_bus inp] $left_outer [dict get $gate_bus inn] $right_outer
+        strapped [dict get $gate_bus inn] $left_outer [dict get $gate_bus inp] $right_outer
     }
     set k 0
     while {$k < $nf} {
@@ -176,8 +176,8 @@ tap_ring p $sub_x0 $sub_y0 $sub_x1 $sub_y1 $ring
 
 # ports in the order of the schematic
 set mid [expr {($strap_y0 + $strap_y1) / 2.0}]
-pin inp m3 [expr {$left_outer - 0.3}] $mid [expr {$left_outer + 0.3}] [expr {$mid + 0.6}] 1
-pin inn m3 [expr {$right_outer - 0.3}] $mid [expr {$right_outer + 0.3}] [expr {$mid + 0.6}] 2
+pin inp m3 [expr {$right_outer - 0.3}] $mid [expr {$right_outer + 0.3}] [expr {$mid + 0.6}] 1
+pin inn m3 [expr {$left_outer - 0.3}] $mid [expr {$left_outer + 0.3}] [expr {$mid + 0.6}] 2
 pin x1 m3 [expr {$left_inner - 0.3}] $mid [expr {$left_inner + 0.3}] [expr {$mid + 0.6}] 3
 pin x2 m3 [expr {$right_inner - 0.3}] $mid [expr {$right_inner + 0.3}] [expr {$mid + 0.6}] 4
 set top_s [expr {$ring_y1 - $ring / 2.0}]

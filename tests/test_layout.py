@@ -87,9 +87,9 @@ def test_pair_is_a_common_centroid(tmp_path, case, w, l, dummies):
     out, log = build("pair", case, tmp_path)
     assert out.exists(), log
     groups = pair_devices(out)
-    assert set(groups) == {("inp", ("s", "x1"), "s"), ("inn", ("s", "x2"), "s"), ("s", ("s", "s"), "s")}
+    assert set(groups) == {("inn", ("s", "x1"), "s"), ("inp", ("s", "x2"), "s"), ("s", ("s", "s"), "s")}
 
-    first, second = groups[("inp", ("s", "x1"), "s")], groups[("inn", ("s", "x2"), "s")]
+    first, second = groups[("inn", ("s", "x1"), "s")], groups[("inp", ("s", "x2"), "s")]
     for fingers in (first, second):
         assert sum(width for width, _, _ in fingers) == pytest.approx(w)
         assert {length for _, length, _ in fingers} == {l}
@@ -106,8 +106,8 @@ def test_broken_pattern_moves_the_centroids_apart(tmp_path):
     out, log = build("pair", None, tmp_path, sources)
     assert out.exists(), log
     groups = pair_devices(out)
-    first = centroid(groups[("inp", ("s", "x1"), "s")])
-    second = centroid(groups[("inn", ("s", "x2"), "s")])
+    first = centroid(groups[("inn", ("s", "x1"), "s")])
+    second = centroid(groups[("inp", ("s", "x2"), "s")])
     assert abs(first[0] - second[0]) > 1.0
 
 
