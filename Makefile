@@ -9,7 +9,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 
 TABLES := build/tables/manifest.json
 
-.PHONY: all venv tables layout check-guard check-report test signoff
+.PHONY: all venv tables layout check-guard check-report check-mim test signoff
 .DELETE_ON_ERROR:
 
 all: tables layout signoff
@@ -24,7 +24,7 @@ $(VENV)/.installed: pyproject.toml
 # the manifest is written last, so its presence marks a whole set
 tables: $(TABLES)
 
-$(TABLES): src/icepole/characterise.py src/icepole/raw.py $(VENV)/.installed
+$(TABLES): src/icepole/characterise.py src/icepole/raw.py src/icepole/passives.py $(VENV)/.installed
 	$(PY) -m icepole.cli characterise --out build/tables --plots
 
 layout: $(GDS)
@@ -39,6 +39,10 @@ build/gds/%.gds: layout/%.tcl layout/lib.tcl layout/params/%.tcl
 
 check-guard: venv layout
 	$(PY) -m icepole.checks.guard $(GDS)
+
+# mim parasitics of the model against the extraction of the last sign-off run
+check-mim: venv tables
+	$(PY) -m icepole.passives check-extraction
 
 check-report: venv
 	$(PY) -m pytest -q -p no:cacheprovider tests/test_report.py

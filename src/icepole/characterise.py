@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from icepole import raw
+from icepole import passives, raw
 
 KINDS = {"nfet_g5v0d10v5": 1, "pfet_g5v0d10v5": -1}
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
@@ -373,6 +373,8 @@ class Job:
 
 
 def _work(job, out, library):
+    if not isinstance(job, Job):
+        return job.run(out, library, run_ngspice)
     started = time.monotonic()
     if job.temp is None:
         folder = out / "run" / f"{job.kind}_mismatch"
@@ -394,7 +396,7 @@ def _work(job, out, library):
 
 def jobs():
     work = [Job(kind, corner, temp) for kind in KINDS for corner in CORNERS for temp in TEMPERATURES]
-    return work + [Job(kind, MISMATCH_CORNER, None) for kind in KINDS]
+    return work + [Job(kind, MISMATCH_CORNER, None) for kind in KINDS] + passives.jobs()
 
 
 def characterise(out, workers=None, stream=sys.stdout):
@@ -415,11 +417,12 @@ def characterise(out, workers=None, stream=sys.stdout):
                 seconds[job.label] = future.result()
                 print(f"tables: {job.label} done in {seconds[job.label]:.1f} s ({done}/{len(work)})",
                       file=stream, flush=True)
-            except (CharacteriseError, raw.RawError) as error:
+            except (CharacteriseError, raw.RawError, passives.PassiveError) as error:
                 failures.append(f"{job.label}: {error}")
                 print(f"tables: {job.label} failed ({done}/{len(work)})", file=stream, flush=True)
     if failures:
         raise CharacteriseError("\n".join(failures))
+    record = passives.finish(out, work)
     elapsed = time.monotonic() - started
     manifest = {
         "models": str(library),
@@ -432,6 +435,7 @@ def characterise(out, workers=None, stream=sys.stdout):
         "processes": len(work),
         "seconds": round(elapsed, 1),
         "process_seconds": {label: round(value, 1) for label, value in sorted(seconds.items())},
+        "passives": record,
     }
     (out / "manifest.json").write_text(json.dumps(manifest, indent=1) + "\n")
     print(f"tables: {len(work)} processes on {workers} workers in {elapsed:.1f} s", file=stream, flush=True)
@@ -453,7 +457,7 @@ def main(args):
             from icepole import plots
             for path in plots.typical(args.out):
                 print(f"tables: plot {path}", flush=True)
-    except (CharacteriseError, raw.RawError) as error:
+    except (CharacteriseError, raw.RawError, passives.PassiveError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1
     return 0 if manifest else 1

@@ -1,6 +1,6 @@
 # Device characterisation
 
-`icepole characterise` turns the two thick-oxide devices of the amplifier, `nfet_g5v0d10v5` and `pfet_g5v0d10v5`, into tables for sizing in the gm/ID style. Each device is simulated in ngspice with `sky130.lib.spice` from `libs.tech/combined` under `$PDK_ROOT/$PDK`, in the sections tt, ss, ff, sf and fs and at -40, 27 and 125 C. One ngspice process handles one kind, corner and temperature and runs every analysis of that point in turn, because loading the library costs about 5 s. Two more processes draw the mismatch pairs. The 32 processes run one thread each, spread over the cores, and each prints a line when it ends.
+`icepole characterise` turns the two thick-oxide devices of the amplifier, `nfet_g5v0d10v5` and `pfet_g5v0d10v5`, into tables for sizing in the gm/ID style. Each device is simulated in ngspice with `sky130.lib.spice` from `libs.tech/combined` under `$PDK_ROOT/$PDK`, in the sections tt, ss, ff, sf and fs and at -40, 27 and 125 C. One ngspice process handles one kind, corner and temperature and runs every analysis of that point in turn, because loading the library costs about 5 s. Two more processes draw the mismatch pairs, and four more build the passive tables (see Passives). The 36 processes run one thread each, spread over the cores, and each prints a line when it ends.
 
 `make tables` builds the set into `build/tables/` with its plots. `make test` depends on it, and CI builds it from source in its own timed step.
 
@@ -100,6 +100,118 @@ A 40-pair sigma has a relative spread of about 11 %, so two draws of one length 
 - The nfet's gm/ID stays near 17.5 1/V over a wide range of weak inversion at 27 C, a slope factor of about 2.2. The pfet reaches 22 to 25 1/V.
 - The flicker exponent is 0.89 for the nfet and 0.88 for the pfet at every corner and length. gamma spans 0.73 to 1.56 for the nfet, rising with L, and 0.37 to 0.63 for the pfet.
 - avt pooled over the lengths is 11.8 mV um for the nfet and 16.9 mV um for the pfet, against 11.6 and 17.0 from the kit's mismatch parameters. A pfet pair of 40 um2 therefore has a sigma of about 2.7 mV, not the 3.6 mV of the plan's first characterisation.
+
+## Passives
+
+The same step tabulates the two passives of the block, the beta-multiplier resistor RB (`res_xhigh_po`) and the compensation capacitors (`cap_mim_m3_1`), into `build/tables/passives.npz`. The kit moves the resistor and the capacitor together, and its sections hh and ll hold typical devices with high or low passives. The tables name these passive corners as the specification pairs them with the devices.
+
+| Corner | Section | Device corner of the specification |
+|---|---|---|
+| `typ` | tt | tt |
+| `high` | hh (res and cap high) | ss |
+| `low` | ll (res and cap low) | ff |
+
+The device corner reaches the resistor only through `sw_polycd` (5.5e-9 in ss and -5.5e-9 in ff), which the model adds twice to a width in um. That moves the effective width by 1.1e-8 um, 4e-8 of the narrowest one, and in a separate ngspice run on 2026-12-25 a 0.35 x 6 um resistor simulated to the same seven digits in the tt, ss and ff sections. The device corners are therefore not swept, and the capacitor model does not depend on them at all.
+
+One ngspice process a passive corner runs the three temperatures in turn, because `option temp` inside the control block takes effect for every following analysis. A 1 kohm resistor with tc1 = 0.01 /K in the same deck reads back the temperature of each analysis, and the conversion fails if it is off by more than 0.01 C. A fourth job has Magic generate one MIM cell for the plate geometry. `passives.npz` is written once all four have finished and before the manifest, whose `passives` record names the corners, temperatures, widths, technology file, Magic version and the four jobs.
+
+### Resistor
+
+Each fixed-width cell of the kit (w = 0.35, 0.69, 1.41, 2.85 and 5.73 um) is simulated at L = 2, 8 and 20 um by an operating point with 10 mV across it and r1 and sub at 0 V. A straight line through R(L) gives
+
+R(L) = 2 rend + rsq L / w
+
+with `rsq` the resistance of a drawn square (ohm) and `rend` that of each end (ohm), both over corner, temperature and width. The model's length offset of 0.0592 um is folded into `rend`, which is negative for the two narrowest widths. The conversion fails on a missing or non-finite current and when the line misses a point by more than 0.1 %.
+
+With sub and r1 at 0 V the model's substrate term is exactly one. Its voltage coefficient scales the body by 1 + bp2 (sqrt(1 + (bq2 V Efac)^2) - 1), which at 10 mV is below 2e-6 for every width and length of the grid (in a separate ngspice run on 2026-12-25, a 1.41 x 2 um resistor read 3002.815 ohm at 10 mV and 3002.820 ohm at 1 mV). At 1 V the same resistor read 1.6 % low.
+
+ngspice makes the body resistor a behavioural element because its value depends on v(t1,t2), and then drops the tc1 of its model (-2.47e-3 /K at 2000 ohm/sq). A resistor of constant value with the same model takes the tc1, as a separate run on 2026-12-25 showed. Only the heads keep their coefficients (tc1 = -4.3e-4 /K, tc2 = -1.3e-5 /K2). The tables record what ngspice does, since sign-off simulates with it, so `rsq` does not depend on temperature at all. A 1.41 x 6 um resistor at `typ` moves by -0.04 % from 27 to -40 C and by -0.26 % from 27 to 125 C, about -2.7e-5 /K, where the model's tc1 and tc2 would give about -22 % at 125 C.
+
+### MIM capacitor
+
+An ac analysis at 1 MHz on four sizes (2 x 2, 30 x 30, 2 x 30 and 10 x 20 um) is fitted by
+
+C = ca w l + cp 2 (w + l) + c0
+
+in the drawn w and l (um), which is the kit's ca (w + dw)(l + dw) with cp = ca dw / 2 and c0 = ca dw^2. The model has no temperature coefficient. The conversion fails when the fit misses a size by more than 0.1 %, and a lookup takes w and l from 2 to 30 um only.
+
+| Run `icepole characterise --out build/tables --jobs 4`, 2026-12-25 | typ, 27 C | high, -40 C | low, 125 C |
+|---|---|---|---|
+| rsq at w = 1.41 um (ohm/sq) | 2082.72 | 2395.13 | 1770.31 |
+| rend at w = 1.41 um (ohm) | 24.30 | 24.25 | 12.11 |
+| R of 1.41 x 6 um (RB, ohm) | 8911.2 | 10240.5 | 7557.5 |
+| ca (fF/um2) | 2.000 | 2.230 | 1.780 |
+| cp (aF/um) | 150.0 | 273.2 | 48.9 |
+| c0 (aF) | 45.0 | 133.9 | 5.4 |
+| C of 22.21 x 22.21 um (fF) | 999.9 | 1124.4 | 882.4 |
+
+### MIM parasitics
+
+The kit's MIM model has two terminals, so the parasitics of the plates come from the layer capacitances of the Magic technology file, extract section, style ngspice, nominal variant. The step fails if any of them is missing or given twice with different values.
+
+| Name | Rule in the technology file | Value |
+|---|---|---|
+| `substrate_area` | defaultareacap allm3 | 12.37 aF/um2 |
+| `substrate_perimeter` | defaultperimeter allm3 | 40.99 aF/um |
+| `overlap` | defaultoverlap allm4 over allm3 | 84.03 aF/um2 |
+| `fringe_top` | defaultsideoverlap allm4 to allm3 | 70.52 aF/um |
+| `fringe_bottom` | defaultsideoverlap allm3 to allm4 | 42.64 aF/um |
+
+The plate geometry is read from a 10 x 20 um cell that Magic generates with the kit's own generator and saves as a .mag file. W runs along x. The metal3 bottom plate reaches 0.2 um past the capm area on three sides and 1.66 um on the east side, which carries the via3 strip to the metal4 contact stub. The metal4 top plate lies 0.195 um inside the capm area on every side. The tables keep these as `bottom_margin` and `top_inset` (west, east, south, north). For a MIM of drawn w and l they give
+
+C(bottom to substrate) = substrate_area (w + 1.86)(l + 0.4) + substrate_perimeter 2 (w + l + 2.26)
+
+C(top to bottom) = overlap (w - 0.39)(l - 0.39) + fringe_top 2 (w + l - 0.78)
+
+where the second is the coupling between the top plate's metal4 and the bottom plate outside the kit model. `fringe_bottom` does not enter, because the top plate lies within the bottom plate. For the 22.21 x 22.21 um MIMs of `ccomp` the plates are 24.07 x 22.61 um and 21.82 x 21.82 um, and the figures are 10.56 fF and 46.16 fF.
+
+### Loader
+
+`icepole.passives.Passives(root)` reads `passives.npz` and refuses a set without a manifest or without its `passives` record, a missing, cut or garbled file, a missing array, an array of the wrong shape, a NaN or infinity, and an `rsq` or `ca` that is not positive. Every lookup refuses an unknown corner (a device corner such as tt included), a temperature outside -40 to 125 C and a width the kit does not offer. Temperatures between grid points are linear, widths are never interpolated.
+
+| Call | Returns |
+|---|---|
+| `resistance(corner, temp, width, length)` | R in ohm, any positive length |
+| `sheet(corner, temp, width)` | `rsq` and `rend` |
+| `capacitance(corner, temp, w, l)` | C in F, w and l from 2 to 30 um |
+| `mim(corner, temp)` | `mim_ca`, `mim_cp` and `mim_c0` |
+| `mim_parasitics(w, l)` | `bottom_substrate` and `top_bottom` in F |
+
+### Checks of the passives
+
+`tests/test_passives.py` holds the tables against an independent deck and the kit's hand values, the geometry against cells Magic generates at other sizes, and the conversion, loader and parsers against synthetic inputs in `tests/cases/passives` with a case just inside and just past every limit. The agreement column was read in a run of these tests against the tables of the run above.
+
+| Figure | Held against | Limit | Agreement seen |
+|---|---|---|---|
+| R of 1.41 x 6 um and 0.69 x 13 um at `high`, 125 C | voltage across each resistor driven by 1 uA in a deck of its own | 1 % | below 1e-6 |
+| C of 17.5 x 6 um at `high`, 125 C | ac current at 100 kHz in the same deck | 1 % | below 1e-7 |
+| `rsq` at `typ`, 27 C, w = 1.41 um | 2000 w / (w - 0.056) | 1 % | below 1e-6 |
+| `ca` at `typ`, 27 C | 2 fF/um2 | 1 % | exact |
+| R and C of `high` and `low` over `typ` | the kit's shifts of sheet, head, ca and dw | 0.3 % for R, 0.1 % for C | |
+| plates of Magic cells of 22.21 x 22.21 and 6.5 x 27.3 um | stored margins and insets | 0.0025 um | exact |
+| layer capacitances | the kit's technology file | | exact |
+
+`python -m icepole.passives check-extraction` holds the model against the sign-off extraction of `ccomp`, whose netlist it reads with the sign-off report (options `--report`, `--netlist`, `--tables` and `--params`, by default the files of `make signoff`, `make tables` and the layout parameters). It adds up the Cw between `out` and each bottom plate and between each bottom plate and the substrate, prints them beside the model for the size in `layout/params/ccomp.tcl`, and exits with 1 and one line when a figure is off by more than a factor 1.25 either way. It fails as well when a file or the report's `ccomp.wiring_fF` is missing, when the Cw of the netlist do not add up to that figure within 0.1 %, when a Cw line cannot be read or joins a node that is neither a port nor the substrate, and when the netlist's MIMs differ from the layout parameters. The same check is `icepole.passives.check_extraction(report, netlist, tables, params)`.
+
+| Sign-off run of 2026-12-25 (`ccomp.wiring_fF` 115.44) | Model (fF) | Extracted (fF) | Model / extracted |
+|---|---|---|---|
+| `out` to `x2`, and likewise to `y2` | 46.16 | 44.39 | 1.040 |
+| `x2` to substrate, and likewise `y2` | 10.56 | 10.88 | 0.971 |
+
+The remaining Cw of that netlist, 4.41 fF from `out` to the substrate (the metal4 strap between the capacitors) and 0.49 fF between `x2` and `y2` (metal3 sidewall), belong to the cell's wiring and are not checked. The factor comes from a Magic extraction (`extract all`, `ext2spice cthresh 0`) of lone generated cells on 2026-12-25. Magic counts only the part of an edge's fringe that the metal below reaches (an arctangent of the overhang), adds the metal4 sidewall between the top plate and the contact stub, and counts the stub's own fringe to the substrate, all of which the model leaves out. For cells of 5 um and more on both sides the model stays within a factor 1.18, and in `ccomp` the strap and the neighbouring capacitor add a few per cent, so 1.25 leaves room for both while a lost term of the model would fail. Narrower cells fall outside it, and the check is meant for compensation capacitors only.
+
+| Lone cell, w x l (um) | Coupling, model / Magic | Bottom to substrate, model / Magic |
+|---|---|---|
+| 2 x 2 | 1.33 | 0.82 |
+| 5 x 5 | 1.18 | 0.86 |
+| 10 x 20 | 1.06 | 0.88 |
+| 20 x 10 | 1.10 | 0.93 |
+| 22.21 x 22.21 | 1.05 | 0.92 |
+| 30 x 30 | 1.04 | 0.94 |
+| 2 x 30 | 1.07 | 0.79 |
+| 30 x 2 | 1.46 | 0.97 |
+
+The four passive jobs took 3.6 to 4.0 s for each ngspice process and 0.4 s for Magic, and the whole step of 36 processes took 68.4 s on 4 workers, in the run above on an 8-core machine.
 
 ## Build time
 
