@@ -11,14 +11,16 @@ plan now carries and the testbench or test that will show the change holds.
 Coverage today
 ==============
 
-The first two steps of the order of work are built. The first contains the
+The first three steps of the order of work are built. The first contains the
 three central cells (input pair, compensation capacitors and bias resistor),
 which the sign-off command takes through DRC, LVS and extraction, and the
 guard-ring check ``icepole.checks.guard``. The second contains the device
-tables, described in ``doc/characterisation.md``. The passive tables, the
-sizer, the netlists, the benches, the verification and the views do not exist
-yet. Most tests or runs below are therefore marked as not yet run, with the
-step that will add them.
+tables, and the third the passive tables, the hand relations, the stability
+model and the worst-corner reporter (``doc/characterisation.md`` and
+``doc/relations.md``). The sizer, the netlists, the benches and the views do
+not exist yet, so no relation has been held against a simulated amplifier.
+Most tests or runs below are therefore marked as not yet run, with the step
+that will add them.
 
 .. list-table:: Steps of the order of work
    :header-rows: 1
@@ -32,14 +34,21 @@ step that will add them.
        cells, the guard-ring check, the project skeleton, CI and this table.
      - Built
    * - Characterisation
-     - Device tables from ngspice over the corners and temperatures.
-     - Built, without the passive tables
+     - Device and passive tables from ngspice over the corners and
+       temperatures, and the MIM parasitics from the PDK's layer
+       capacitances.
+     - Built
+   * - Models
+     - Hand relations with the worked example, the stability model and the
+       worst-corner reporter with its fault.
+     - Built
    * - Sizing
-     - Hand relations with the worked example, and the sizer.
+     - The sizer, from the specification to a sized ``opamp`` with
+       predictions at the nine corners.
      - Not built
    * - Netlists and benches
-     - Hdl21 and plain netlists, the benches, schematic-level verification
-       and the worst-corner reporter.
+     - Hdl21 and plain netlists, the benches and schematic-level
+       verification.
      - Not built
    * - Layout and sign-off of the whole block
      - Layout of ``opamp``, extraction, sign-off over the corners and the
@@ -81,8 +90,11 @@ amplifier has been simulated.
        10 dB.
      - Loop bench at every corner with the ``gain_margin`` row. Hand model
        held against the loop bench at ``tt``.
-     - Not yet run. Comes with netlists and benches, then with sign-off of
-       the whole block.
+     - The model half runs in ``tests/test_stability.py``: loops with three
+       0 dB crossings and two -180 degree crossings, given with the worst
+       crossing first and last, report the least phase and gain margin. The
+       simulated half is not yet run and comes with netlists and benches,
+       then with sign-off of the whole block.
    * - 2
      - The pole relation of the folded-cascode reference has no load term.
        At ``ff_hot`` it gave 187 MHz, where a model with the 5 pF load gave
@@ -93,7 +105,12 @@ amplifier has been simulated.
        three-node model of ``x2``, ``gn`` and ``out``, which includes CL.
      - Hand-relation test on the worked example. Three-node model held
        against the loop bench.
-     - Not yet run. The hand-relation test comes with sizing, the comparison
+     - The relation and its loaded form are printed by ``icepole hand``
+       beside the worked example (1.719 GHz and 656 MHz, against the
+       document's 1.35 GHz), and ``tests/test_stability.py`` finds the
+       model's pair with the 5 pF load between the two (943 MHz). The
+       stability model now covers ``x2``, ``y2``, ``gp``, ``gn``, ``gp1`` and
+       ``out``. The comparison with the loop bench is not yet run and comes
        with netlists and benches.
    * - 3
      - The plan sized only the input pair. With sinks of 30/2 and mirror
@@ -107,8 +124,12 @@ amplifier has been simulated.
        offset.
      - Noise bench at ``ss_hot`` and at every corner. Offset Monte Carlo of
        40 samples at every corner.
-     - Not yet run. Comes with netlists and benches, then with sign-off of
-       the whole block.
+     - The relations with every term run in ``tests/test_hand.py``: the
+       input noise and the offset sigma of pair, sinks and mirror each match
+       a hand calculation written out in the test within 0.01 %, so a
+       factor of 2 or a missing term fails. The simulated half is not yet
+       run and comes with netlists and benches, then with sign-off of the
+       whole block.
    * - 4
      - At L = 4 um and 640 um2 the input pair reaches a gm/ID of only 11 to
        12. A gm/ID of 18 would need W of about 1440 um (5.4 pF on the input),
@@ -275,3 +296,54 @@ corner.
        ``settle`` row.
      - Not built yet. The row is in the configuration and listed in
        ``signoff/pending``. Runs come with sign-off of the whole block.
+
+Cases from the review of the work items
+=======================================
+
+A later review of the plan's steps found that the stability and noise
+relations needed figures the first tables did not hold. The numbers are
+those of the plan's review.
+
+.. list-table:: Table cases, fixes and covering tests
+   :header-rows: 1
+   :widths: 4 26 8 26 18 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Test or run
+     - Status
+   * - 25
+     - The stability model needs the capacitance at ``x2`` and ``y2``
+       (cascode sources, sink and pair drains, junctions and the MIM bottom
+       plate), but the tables held only Cgg, Cgd and Cdd per width, and the
+       two-terminal MIM model gives no bottom plate.
+     - High
+     - The tables add Css/W and the junction capacitance per area and per
+       perimeter over reverse bias. The MIM parasitics come from the PDK's
+       layer capacitances and are held against the extraction of ``ccomp``.
+     - Second simulation of a device of another width. Extraction of
+       ``ccomp``.
+     - ``tests/test_characterise.py`` holds the drain capacitance of a device
+       held off at twice the table width, with 12 um2 and 80 um of drain,
+       to the sum of the table's edge, area and perimeter terms within 5 %
+       (0.05 % seen for the nfet, 0.03 % for the pfet). ``make check-mim``
+       runs in CI after sign-off and holds the model's MIM parasitics to the
+       extraction within a factor 1.25 (46.2 fF against 44.4 fF from
+       ``out`` to each bottom plate, 10.6 fF against 10.9 fF from each bottom
+       plate to the substrate). The stability model places both on ``x2``
+       and ``y2`` (``tests/test_stability.py``). The loop bench is not yet
+       run.
+   * - 26
+     - The noise relation takes the flicker noise at the row's frequency
+       with the tables' exponent, but the tables held only the coefficient
+       at 1 kHz.
+     - Medium
+     - The tables store the flicker exponent per kind, length and corner.
+     - Noise relation against a hand calculation. Noise bench.
+     - The exponent is stored for every noise point and checked against a
+       second simulation at 10 Hz, 1 kHz and 100 kHz
+       (``tests/test_characterise.py``). ``tests/test_hand.py`` holds the
+       noise relation, which raises the flicker term to the table's
+       exponent, to a hand calculation. The noise bench is not yet run.
