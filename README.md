@@ -32,7 +32,7 @@ Sign-off is the `signoff` command, which the project needs but does not contain.
 
 | Cell | Devices | Size | Ports |
 |---|---|---|---|
-| `pair` | two `pfet_g5v0d10v5` | W = 320 um, L = 2 um each, 20 um fingers, ABBA over BAAB, one dummy finger at each row end and a dummy row above and below, own n-well tied to `s`, n+ ring then p+ ring | `inp inn x1 x2 s vss` |
+| `pair` | two `pfet_g5v0d10v5` | W = 320 um, L = 2 um each, 20 um fingers, ABBA over BAAB, one dummy finger at each row end and a dummy row above and below, own n-well tied to `s`, n+ ring then p+ ring | `inp inn x1 x2 s vss` (`inp` drives `x2`) |
 | `ccomp` | two `cap_mim_m3_1` | 22.21 x 22.21 um each (1 pF at the typical corner), bottom plates on `x2` and `y2`, top plates joined at `out` on metal4 | `out x2 y2` |
 | `rbias` | one `res_xhigh_po` | w = 1.41 um, l = 6 um, a tied-off dummy strip on each side, p+ ring | `a b vss` |
 
