@@ -217,8 +217,9 @@ The four passive jobs took 3.6 to 4.0 s for each ngspice process and 0.4 s for M
 
 | Run | Workers | Time |
 |---|---|---|
-| `make tables` in the work tree, 2026-12-25, 8-core machine | 8 | 42.3 s for 32 processes, 7 to 11 s each |
-| `.ci/run` on a clean clone with an empty HOME, 2026-12-25, same machine | 8 | 33.8 s for the processes, 37 s for the tables step |
-| `icepole characterise --jobs 2` on the same machine, 2026-12-25 | 2 | 122.6 s |
+| `make tables` in the work tree, 2026-12-25, 8-core machine, device tables only | 8 | 42.3 s for 32 processes, 7 to 11 s each |
+| `icepole characterise --jobs 2` on the same machine, device tables only | 2 | 122.6 s |
+| `icepole characterise --jobs 4` on the same machine, with the passives | 4 | 68.4 s for 36 processes |
+| `.ci/run` on a clean clone with an empty HOME, same machine, with the passives | 8 | 34.7 s for 36 processes, 37 s for the tables step |
 
 The time of the tables step in CI is printed by `.ci/run` among its step times.
