@@ -117,6 +117,15 @@ def test_bad_inputs_fail(value):
         hand.offset_sigma(PAIR, hand.Device(gm=1e-4, area=400, avt=value), MIRROR)
 
 
+def test_device_without_its_noise_or_mismatch_figures_fails():
+    with pytest.raises(hand.HandError, match="gamma"):
+        hand.input_noise(PAIR, hand.Device(gm=120e-6, area=400, flicker_k=8e-10, flicker_af=0.9), MIRROR, 1e5, 27)
+    with pytest.raises(hand.HandError, match="flicker_af"):
+        hand.gate_noise(hand.Device(gm=120e-6, area=400, gamma=1.0, flicker_k=8e-10), 1e5, 27)
+    with pytest.raises(hand.HandError, match="mirror avt"):
+        hand.offset_sigma(PAIR, SINK, hand.Device(gm=80e-6, area=300))
+
+
 def test_from_tables_reads_noise_and_mismatch():
     tables = Tables(ROOT / "build" / "tables")
     device = hand.from_tables(tables, "pfet_g5v0d10v5", "tt", 27, 1.0, 10.0, 300e-6, 640)

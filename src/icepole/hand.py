@@ -77,23 +77,20 @@ def dc_gain(gm1, rocas_n, rocas_p, gm_on, gm_op, ro_on, ro_op):
 class Device:
     gm: float
     area: float
-    gamma: float = 0.0
-    flicker_k: float = 0.0
-    flicker_af: float = 1.0
-    avt: float = 0.0
+    gamma: float | None = None
+    flicker_k: float | None = None
+    flicker_af: float | None = None
+    avt: float | None = None
 
 
 def gate_noise(device, frequency, temp):
     """thermal and flicker gate noise of one device in V2/Hz, flicker_k in V2 um2 at FLICKER_AT"""
-    gm, area = _values(gm=device.gm, area=device.area)
+    gm, area, gamma, flicker_k, flicker_af = _values(gm=device.gm, area=device.area, gamma=device.gamma,
+                                                     flicker_k=device.flicker_k, flicker_af=device.flicker_af)
     frequency = _positive("frequency", frequency)
     kelvin = _positive("absolute temperature", temp + 273.15)
-    for name in ("gamma", "flicker_k", "flicker_af"):
-        value = getattr(device, name)
-        if not math.isfinite(value) or value < 0:
-            raise HandError(f"{name} {value!r} must be a finite number, not negative")
-    thermal = 4 * BOLTZMANN * kelvin * device.gamma / gm
-    flicker = device.flicker_k / (area * FLICKER_AT) * (FLICKER_AT / frequency) ** device.flicker_af
+    thermal = 4 * BOLTZMANN * kelvin * gamma / gm
+    flicker = flicker_k / (area * FLICKER_AT) * (FLICKER_AT / frequency) ** flicker_af
     return thermal, flicker
 
 
