@@ -6,8 +6,6 @@ import re
 import subprocess
 import sys
 import time
-import zipfile
-import zlib
 from pathlib import Path
 
 import numpy as np
@@ -449,23 +447,10 @@ def finish(out, work):
 
 # loader
 
-def _read(path):
-    if not path.is_file():
-        raise PassiveError(f"{path}: no such table file")
-    try:
-        with np.load(path) as stored:
-            if not isinstance(stored, np.lib.npyio.NpzFile):
-                raise ValueError("not an npz archive")
-            arrays = {name: stored[name] for name in stored.files}
-    except (zipfile.BadZipFile, zlib.error, EOFError, ValueError, OSError, KeyError) as error:
-        raise PassiveError(f"{path}: unreadable ({error})") from None
-    missing = [name for name in ARRAYS if name not in arrays]
-    if missing:
-        raise PassiveError(f"{path}: no array {', '.join(missing)}")
-    for name, value in arrays.items():
-        if value.dtype.kind in "fc" and not np.all(np.isfinite(value)):
-            raise PassiveError(f"{path}: {name} holds {np.count_nonzero(~np.isfinite(value))} values that are not finite")
-    return arrays
+def _tables():
+    # tables imports characterise, which imports this module, so the loader is reached on use
+    from icepole import tables
+    return tables
 
 
 def _shape(path, arrays, name, shape):
@@ -488,18 +473,12 @@ def _number(where, name, value):
 class Passives:
     def __init__(self, root="build/tables"):
         self.root = Path(root)
-        manifest = self.root / "manifest.json"
-        if not manifest.is_file():
-            raise PassiveError(f"{manifest}: no manifest, so the tables are missing or their build did not finish")
-        try:
-            record = json.loads(manifest.read_text())
-        except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
-            raise PassiveError(f"{manifest}: unreadable ({error})") from None
-        if not isinstance(record, dict) or not isinstance(record.get("passives"), dict):
+        manifest, record = _tables().read_manifest(self.root, PassiveError)
+        if not isinstance(record.get("passives"), dict):
             raise PassiveError(f"{manifest}: the set was built without the passives")
 
         self.path = path = self.root / FILE
-        arrays = _read(path)
+        arrays = _tables().read_arrays(path, ARRAYS, PassiveError)
         if arrays["corners"].ndim != 1 or arrays["corners"].dtype.kind != "U" or not len(arrays["corners"]):
             raise PassiveError(f"{path}: corners is not a list of names")
         self.corners = tuple(str(name) for name in arrays["corners"])

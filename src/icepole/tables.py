@@ -23,24 +23,37 @@ class TableError(Exception):
     pass
 
 
-def _read(path, names):
+def read_arrays(path, names, error=TableError):
     if not path.is_file():
-        raise TableError(f"{path}: no such table file")
+        raise error(f"{path}: no such table file")
     try:
         with np.load(path) as stored:
             if not isinstance(stored, np.lib.npyio.NpzFile):
                 raise ValueError("not an npz archive")
             arrays = {name: stored[name] for name in stored.files}
-    except (zipfile.BadZipFile, zlib.error, EOFError, ValueError, OSError, KeyError) as error:
-        raise TableError(f"{path}: unreadable ({error})") from None
+    except (zipfile.BadZipFile, zlib.error, EOFError, ValueError, OSError, KeyError) as reason:
+        raise error(f"{path}: unreadable ({reason})") from None
 
     missing = [name for name in names if name not in arrays]
     if missing:
-        raise TableError(f"{path}: no array {', '.join(missing)}")
+        raise error(f"{path}: no array {', '.join(missing)}")
     for name, value in arrays.items():
         if value.dtype.kind in "fc" and not np.all(np.isfinite(value)):
-            raise TableError(f"{path}: {name} holds {np.count_nonzero(~np.isfinite(value))} values that are not finite")
+            raise error(f"{path}: {name} holds {np.count_nonzero(~np.isfinite(value))} values that are not finite")
     return arrays
+
+
+def read_manifest(root, error=TableError):
+    path = Path(root) / "manifest.json"
+    if not path.is_file():
+        raise error(f"{path}: no manifest, so the tables are missing or their build did not finish")
+    try:
+        manifest = json.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as reason:
+        raise error(f"{path}: unreadable ({reason})") from None
+    if not isinstance(manifest, dict):
+        raise error(f"{path}: not a json object")
+    return path, manifest
 
 
 def _shape(path, arrays, name, shape):
@@ -153,15 +166,7 @@ class Tables:
         self._tables = {}
         self._mismatch = {}
 
-        path = self.root / "manifest.json"
-        if not path.is_file():
-            raise TableError(f"{path}: no manifest, so the tables are missing or their build did not finish")
-        try:
-            manifest = json.loads(path.read_text())
-        except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
-            raise TableError(f"{path}: unreadable ({error})") from None
-        if not isinstance(manifest, dict):
-            raise TableError(f"{path}: not a json object")
+        path, manifest = read_manifest(self.root)
         for key in MANIFEST_KEYS:
             if not isinstance(manifest.get(key), list) or not manifest[key]:
                 raise TableError(f"{path}: no list of {key}")
@@ -202,7 +207,7 @@ class Tables:
 
     def _load(self, kind, corner, temp):
         path = self.root / kind / table_name(corner, temp)
-        arrays = _read(path, AXES + QUANTITIES + NOISE + ("junction_vr",) + JUNCTION + SCALARS)
+        arrays = read_arrays(path, AXES + QUANTITIES + NOISE + ("junction_vr",) + JUNCTION + SCALARS)
         label = f"{kind} {corner} {temp:g} C"
         table = _Table(path, arrays, label)
         _lengths(path, table.axes["l"], self.lengths)
@@ -278,7 +283,7 @@ class Tables:
         self._kind(kind)
         if kind not in self._mismatch:
             path = self.root / kind / "mismatch.npz"
-            arrays = _read(path, MISMATCH)
+            arrays = read_arrays(path, MISMATCH)
             lengths = _axis(path, arrays, "l")
             for name in ("sigma_dvth", "avt"):
                 _shape(path, arrays, name, lengths.shape)
