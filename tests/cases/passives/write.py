@@ -1,8 +1,13 @@
+import importlib.util
 import json
 import math
 from pathlib import Path
 
 import numpy as np
+
+spec = importlib.util.spec_from_file_location("raw_cases", Path(__file__).resolve().parents[1] / "raw" / "write.py")
+raw_cases = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(raw_cases)
 
 CORNERS = ("typ", "high", "low")
 SECTIONS = ("tt", "hh", "ll")
@@ -59,25 +64,9 @@ def write(root, arrays=None, manifest=True):
     return root
 
 
+# one-point plots through the writer of the raw reader's cases
 def plot(name, vectors, complex_values=False):
-    names = list(vectors)
-    lines = [
-        "Title: icepole test case",
-        "Date: none",
-        f"Plotname: {name}",
-        f"Flags: {'complex' if complex_values else 'real'}",
-        f"No. Variables: {len(names)}",
-        "No. Points: 1",
-        "Variables:",
-    ]
-    lines += [f"\t{index}\t{vector}\tvoltage" for index, vector in enumerate(names)]
-    lines.append("Binary:")
-    values = np.array([complex(vectors[vector]) for vector in names])
-    if complex_values:
-        data = np.column_stack([values.real, values.imag]).astype("<f8")
-    else:
-        data = values.real.astype("<f8")
-    return ("\n".join(lines) + "\n").encode() + data.tobytes()
+    return raw_cases.plot(name, {vector: [value] for vector, value in vectors.items()}, complex_values)
 
 
 def resistance(width, length, corner="typ", temp=27):
@@ -108,4 +97,4 @@ def simulated(passives, corner="typ", change=None):
 
 
 def write_raw(path, plots):
-    Path(path).write_bytes(b"".join(plots))
+    raw_cases.write(path, plots)

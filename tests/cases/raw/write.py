@@ -15,7 +15,11 @@ def plot(name, vectors, complex_values=False):
     ]
     lines += [f"\t{index}\t{vector}\tvoltage" for index, vector in enumerate(names)]
     lines.append("Binary:")
-    data = np.column_stack([np.asarray(vectors[vector], dtype="<f8") for vector in names])
+    if complex_values:
+        values = np.column_stack([np.asarray(vectors[vector], dtype=complex) for vector in names])
+        data = np.stack([values.real, values.imag], axis=-1).astype("<f8")
+    else:
+        data = np.column_stack([np.asarray(vectors[vector], dtype="<f8") for vector in names])
     return ("\n".join(lines) + "\n").encode() + data.tobytes()
 
 
