@@ -371,27 +371,24 @@ class Job:
             return f"{self.kind} mismatch"
         return f"{self.kind} {self.corner} {self.temp} C"
 
-
-def _work(job, out, library):
-    if not isinstance(job, Job):
-        return job.run(out, library, run_ngspice)
-    started = time.monotonic()
-    if job.temp is None:
-        folder = out / "run" / f"{job.kind}_mismatch"
-        tables = mismatch(folder, job.kind, library)
-        target = out / job.kind / "mismatch.npz"
-    else:
-        folder = out / "run" / f"{job.kind}_{job.corner}_{job.temp}"
-        run_ngspice(folder, sweep_deck(job.kind, job.corner, job.temp, library))
-        tables = convert_sweep(folder, job.kind, job.corner, job.temp)
-        target = out / job.kind / table_name(job.corner, job.temp)
-    target.parent.mkdir(parents=True, exist_ok=True)
-    partial = target.with_suffix(".part.npz")
-    np.savez_compressed(partial, **tables)
-    partial.replace(target)
-    for leftover in folder.glob("*.raw"):
-        leftover.unlink()
-    return time.monotonic() - started
+    def run(self, out, library, simulate):
+        started = time.monotonic()
+        if self.temp is None:
+            folder = out / "run" / f"{self.kind}_mismatch"
+            tables = mismatch(folder, self.kind, library)
+            target = out / self.kind / "mismatch.npz"
+        else:
+            folder = out / "run" / f"{self.kind}_{self.corner}_{self.temp}"
+            simulate(folder, sweep_deck(self.kind, self.corner, self.temp, library))
+            tables = convert_sweep(folder, self.kind, self.corner, self.temp)
+            target = out / self.kind / table_name(self.corner, self.temp)
+        target.parent.mkdir(parents=True, exist_ok=True)
+        partial = target.with_suffix(".part.npz")
+        np.savez_compressed(partial, **tables)
+        partial.replace(target)
+        for leftover in folder.glob("*.raw"):
+            leftover.unlink()
+        return time.monotonic() - started
 
 
 def jobs():
@@ -410,7 +407,7 @@ def characterise(out, workers=None, stream=sys.stdout):
     failures = []
     seconds = {}
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {pool.submit(_work, job, out, library): job for job in work}
+        futures = {pool.submit(job.run, out, library, run_ngspice): job for job in work}
         for done, future in enumerate(as_completed(futures), 1):
             job = futures[future]
             try:
