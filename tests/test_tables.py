@@ -40,8 +40,9 @@ def test_point_between_grid_points_is_the_hand_value(tables):
 def test_gm_id_lookups_are_the_hand_values(tables):
     # gm/id 4.5 lies halfway between the grid points 0.9 V (5) and 1 V (4)
     assert tables.vgs_at(NFET, "tt", 27, BETWEEN, 4.5, 1.65) == pytest.approx(0.95, rel=1e-6)
+    # ID/W is interpolated in its logarithm along vgs, so it is the geometric mean of its neighbours
     assert tables.id_w_at(NFET, "tt", 27, BETWEEN, 4.5, 1.65) == pytest.approx(
-        1e-4 * (0.4 ** 2 + 0.5 ** 2) / 2 * 1.165 * 1.5, rel=1e-6)
+        1e-4 * 0.4 * 0.5 * 1.165 * 1.5, rel=1e-6)
     values = tables.at_gm_id(NFET, "tt", 27, BETWEEN, 4.5, 1.65)
     assert (values["vgs"], values["gm_id"]) == pytest.approx((0.95, 4.5), rel=1e-6)
 

@@ -1,3 +1,4 @@
+import bisect
 import json
 import sys
 import zipfile
@@ -5,11 +6,12 @@ import zlib
 from pathlib import Path
 
 import numpy as np
-from scipy.interpolate import RegularGridInterpolator
 
 from icepole.characterise import QUANTITIES, table_name
 
 FLOOR = 1e-12
+TINY = 1e-30
+CURRENT = 0
 AXES = ("l", "vds", "vsb", "vgs")
 NOISE = ("noise_gm_id", "noise_id_w", "noise_vgs", "noise_vdsat", "gamma", "flicker_k", "flicker_af")
 JUNCTION = ("cj_area", "cj_perimeter")
@@ -146,9 +148,34 @@ class _Table:
         stack = np.stack([arrays[name] for name in QUANTITIES] + [usable], axis=-1)[::-1]
         inverse = 1 / self.axes["l"][::-1]
         grid = (inverse, self.axes["vds"], self.axes["vsb"])
-        self.cube = RegularGridInterpolator(grid + (self.axes["vgs"],), stack)
-        self.column = RegularGridInterpolator(grid, stack)
+        self.stack = np.ascontiguousarray(stack, dtype=float)
+        self.grid = [list(map(float, axis)) for axis in grid + (self.axes["vgs"],)]
         self.inverse = inverse
+
+    # multilinear interpolation, except that ID/W goes in its logarithm along vsb and vgs, where it is
+    # exponential near threshold; a straight line there put a cascode 5 % high between vsb points
+    def cube(self, coordinates):
+        return self._interpolate(coordinates[0], 4)[None, :]
+
+    def column(self, coordinates):
+        return self._interpolate(coordinates[0], 3)[None, :, :]
+
+    def _interpolate(self, point, axes):
+        lows, fractions = [], []
+        for axis in range(axes):
+            values = self.grid[axis]
+            value = float(point[axis])
+            low = min(max(bisect.bisect_right(values, value) - 1, 0), len(values) - 2)
+            lows.append(low)
+            fractions.append((value - values[low]) / (values[low + 1] - values[low]))
+        block = self.stack[tuple(slice(low, low + 2) for low in lows)].copy()
+        block[..., CURRENT] = np.log(np.maximum(block[..., CURRENT], TINY))
+        for axis in reversed(range(axes)):
+            if axis == AXES.index("vds"):
+                block[..., CURRENT] = np.exp(block[..., CURRENT])
+            first = np.take(block, 0, axis=axis)
+            block = first + (np.take(block, 1, axis=axis) - first) * fractions[axis]
+        return block
 
     def coordinates(self, l, vds, vsb, vgs=None):
         l = _inside(self.where, "l", l, self.axes["l"])
@@ -260,6 +287,24 @@ class Tables:
         fraction = (gm_id - side[step]) / (side[step + 1] - side[step])
         return float(axis[step] + fraction * (axis[step + 1] - axis[step]))
 
+    def vgs_for(self, kind, corner, temp, l, id_w, vds, vsb=0.0):
+        """vgs that carries id_w, linear in log id_w between the grid points above the floor"""
+        table = self._table(kind, corner, temp)
+        column = table.column(table.coordinates(l, vds, vsb))[0]
+        where = f"{table.where} at l {float(l):g} um, vds {float(vds):g} V, vsb {float(vsb):g} V"
+        id_w = _number(where, "id/w", id_w)
+        usable = column[:, -1] >= 1 - 1e-6
+        currents = column[:, QUANTITIES.index("id_w")]
+        first = int(np.argmax(usable)) if usable.any() else len(usable)
+        if first == len(usable) or not np.all(usable[first:]):
+            raise TableError(f"{where}: no rising run of vgs above an ID/W of {FLOOR:g} A/um")
+        currents, axis = currents[first:], table.axes["vgs"][first:]
+        if not np.all(np.diff(currents) > 0):
+            raise TableError(f"{where}: ID/W does not rise with vgs")
+        if not currents[0] <= id_w <= currents[-1]:
+            raise TableError(f"{where}: id/w {id_w:.4g} A/um is outside {currents[0]:.4g} to {currents[-1]:.4g} A/um")
+        return float(np.interp(np.log(id_w), np.log(currents), axis))
+
     def noise(self, kind, corner, temp, l, gm_id):
         table = self._table(kind, corner, temp)
         l = _inside(table.where, "l", l, table.axes["l"])
@@ -273,6 +318,14 @@ class Tables:
             for name, values in table.noise.items():
                 result[name] += float(weight * np.interp(gm_id, points, values[row]))
         return result
+
+    def noise_range(self, kind, corner, temp, l):
+        """least and greatest gm/id at which noise can be looked up at this length"""
+        table = self._table(kind, corner, temp)
+        l = _inside(table.where, "l", l, table.axes["l"])
+        rows = [row for row, _ in _between(table.axes["l"], l)]
+        return (max(float(table.noise_gm_id[row][0]) for row in rows),
+                min(float(table.noise_gm_id[row][-1]) for row in rows))
 
     def junction(self, kind, corner, temp, vr):
         table = self._table(kind, corner, temp)
