@@ -1,0 +1,6 @@
+kind = "analog"
+kit = "sky130"
+
+[[corner]
+name = "tt"
+process = "tt"

@@ -1,0 +1,24 @@
+kind = "analog"
+kit = "sky130"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 3.3
+temp = 27
+params = {cload = 5e-12, vcm = 1.65}
+
+[[spec]]
+name = "dc_gain"
+figure = "loop.gain_db"
+min = 75
+unit = "dB"
+
+[[spec]]
+name = "offset_sigma"
+figure = "offset.vos_mv"
+max = 1.5
+unit = "mV"
+samples = 40
+statistic = "sigma"
+corners = ["tt", "ss_cold"]
