@@ -26,6 +26,13 @@ def main(argv=None):
 
     commands.add_parser("hand", help="the folded-cascode document's worked example through the hand relations")
 
+    size = commands.add_parser("size", help="size opamp to a specification and predict its rows at every corner")
+    size.add_argument("spec")
+    size.add_argument("--targets", default="specs/opamp.targets.toml")
+    size.add_argument("--tables", default="build/tables")
+    size.add_argument("--out", default="design/opamp.sizing.json")
+    size.add_argument("--report", default="build/size/report.md")
+
     args = parser.parse_args(argv)
     if args.command == "check-guard":
         from icepole.checks import guard
@@ -39,6 +46,9 @@ def main(argv=None):
     if args.command == "hand":
         from icepole import hand
         return hand.main()
+    if args.command == "size":
+        from icepole import size
+        return size.main(args)
     return 2
 
 
