@@ -8,11 +8,15 @@ CELLS := pair ccomp rbias
 GDS := $(CELLS:%=build/gds/%.gds)
 
 TABLES := build/tables/manifest.json
+SPEC := signoff/opamp.limits.toml
+TARGETS := specs/opamp.targets.toml
+SIZING := design/opamp.sizing.json
+SIZE_REPORT := build/size/report.md
 
-.PHONY: all venv tables layout check-guard check-report check-mim test signoff
+.PHONY: all venv tables size layout check-guard check-report check-mim test signoff
 .DELETE_ON_ERROR:
 
-all: tables layout signoff
+all: tables size layout signoff
 
 venv: $(VENV)/.installed
 
@@ -26,6 +30,13 @@ tables: $(TABLES)
 
 $(TABLES): src/icepole/characterise.py src/icepole/raw.py src/icepole/passives.py $(VENV)/.installed
 	$(PY) -m icepole.cli characterise --out build/tables --plots
+
+# the sizing is committed, so make rebuilds it only when one of its sources changed
+size: $(SIZING)
+
+$(SIZING): $(SPEC) $(TARGETS) $(TABLES) src/icepole/size.py src/icepole/circuit.py src/icepole/stability.py \
+		src/icepole/hand.py src/icepole/spec.py src/icepole/tables.py
+	$(PY) -m icepole.cli size $(SPEC) --targets $(TARGETS) --out $(SIZING) --report $(SIZE_REPORT)
 
 layout: $(GDS)
 

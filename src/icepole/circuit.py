@@ -303,6 +303,7 @@ class Solver:
 
         points = {name: self.point(name, nodes) for name in DEVICES}
         points["MS1"].id = self._startup_current(vdd - nodes["st"])
+        points["MS3"].id = points["MS1"].id
         currents = {"iref": iref, "mirror_left": left, "tail": points["MT"].id, "sink": points["M3"].id,
                     "leg": points["M3"].id - points["MT"].id / 2, "output": points["MOP"].id,
                     "output_n": points["MON"].id, "stack_p": points["MNB4"].id, "stack_n": points["MPB5"].id,

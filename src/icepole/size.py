@@ -752,8 +752,14 @@ def _corner_record(evaluation, name):
         "cload": corner.cload, "vcm": corner.vcm, "rb_ohm": op.rb, "cc_f": prediction.compensation,
         "nodes": op.nodes, "currents": op.currents, "loop": _loop_record(prediction.analysis),
         "noise_nv": {f"{frequency:g}": value[0] * 1e9 for frequency, value in prediction.noise.items()},
-        "offset_mv": prediction.offset * 1e3, "slew_vus": prediction.slew / 1e6,
+        "offset_mv": prediction.offset * 1e3, "offset_terms_mv2": {key: value * 1e6 for key, value in
+                                                                  prediction.offset_terms.items()},
+        "noise_terms_nv2": {key: value * 1e18 for key, value in
+                            prediction.noise[max(prediction.noise)][1].items()},
+        "slew_vus": prediction.slew / 1e6, "pair_gm_id": op.points["M2"].gm_id,
+        "cm_ceiling": corner.vcm + op.points["MT"].headroom,
         "cascode_ratio": evaluation.ratios[name],
+        "notes": prediction.notes,
         "devices": devices,
     }
 
@@ -873,6 +879,18 @@ def report_lines(evaluation, spec, targets, tables, passives, lines):
                      _shown(currents["output"] * 1e6), _shown(currents["supply"] * 1e6)))
     text += _table(("corner", "cascode gm / gm1", "tightest headroom", "iref uA", "tail uA", "leg uA",
                     "output uA", "supply uA"), rows) + [""]
+    rows = []
+    for name, prediction in evaluation.predictions.items():
+        points = prediction.op.points
+        rows.append((name, _shown(points["M2"].gm_id, 3), _shown(prediction.corner.vcm + points["MT"].headroom, 3),
+                     _shown(points["MOP"].id / prediction.op.currents["stack_p"], 3),
+                     _shown(prediction.op.nodes["st"], 3), _shown(points["MS2"].id * 1e9, 3)))
+    text += ["The common-mode ceiling is the input level at which the tail runs out of room. The output ratio is "
+             "the quiescent current of MOP over the current of its translinear stack. The start-up node is an upper "
+             "bound where MS3 holds it below the tables' least VDS, and the leak of MS2 is taken at the node's "
+             "bound.", ""]
+    text += _table(("corner", "pair gm/ID", "common-mode ceiling V", "output ratio", "start-up node V",
+                    "MS2 leak nA"), rows) + [""]
     text += ["## poles", ""] + pole_lines(evaluation, targets, tables, passives) + [""]
     text += ["## passes", ""] + [f"    {line}" for line in lines] + [""]
     return text
