@@ -583,6 +583,12 @@ class Sizer:
         aim = choices.ugf_ratio
         supply = found.get("supply current")
         room = supply is None or supply.met
+
+        # the output current may grow only into what the supply target leaves at its corner
+        def spare_fraction():
+            if supply is None:
+                return math.inf
+            return (supply.goal_value - supply.value) * 1e-6 / predictions[targets.supply_corner].op.currents["output"]
         shorter = [length for length in LENGTH_STEPS if length < choices.pair_l and length >= PAIR_SHORTEST]
         pair_l = choices.pair_l
         if phase < low:
@@ -592,9 +598,7 @@ class Sizer:
             elif shorter:
                 pair_l = shorter[-1]
             elif room:
-                spare = (supply.goal_value - supply.value) * 1e-6 if supply is not None else math.inf
-                drawn = predictions[targets.supply_corner].op.currents["output"]
-                output *= 1 + min(0.3, deficit / 30, spare / drawn)
+                output *= 1 + min(0.3, deficit / 30, spare_fraction())
             elif aim > UGF_RATIO_FLOOR:
                 aim = max(aim - 0.05, UGF_RATIO_FLOOR)
         elif phase > high and gain >= targets.gain_margin:
@@ -605,8 +609,8 @@ class Sizer:
                 aim = min(aim + 0.05, targets.ugf_ratio)
             elif cost > 1:
                 cost /= 2
-        if gain < targets.gain_margin:
-            output *= 1 + min(0.3, (targets.gain_margin - gain) / 20)
+        if gain < targets.gain_margin and room:
+            output *= 1 + min(0.3, (targets.gain_margin - gain) / 20, spare_fraction())
         changes["pair_l"] = pair_l
         changes.update(cascode_ratio=max(ratio, targets.cascode_floor), output=output, mirror_cost=cost,
                        ugf_ratio=aim)
@@ -643,33 +647,41 @@ class Sizer:
                        output_n_gm_id=groups["output_n"]["gm_id"], ugf_ratio=self.targets.ugf_ratio)
 
     def run(self, stream=None):
+        """passes until the targets are met, the choices settle or the count is reached; the sizing
+        keeps the pass with the fewest binding rows unmet, then the fewest targets short, the later on a tie"""
         choices = self.start()
-        lines = []
-        evaluation = None
-        for number in range(1, self.targets.passes + 1):
-            try:
-                candidate = self.evaluate(choices)
-            except (SizeError, CircuitError, TableError, StabilityError, PassiveError, hand.HandError) as error:
-                if evaluation is None:
-                    raise
-                lines.append(f"pass {number}: {error}, so the sizing keeps pass {number - 1}")
-                if stream is not None:
-                    print(lines[-1], file=stream, flush=True)
-                return evaluation, lines
-            evaluation = candidate
-            line = pass_line(number, evaluation)
+        lines, kept = [], []
+
+        def say(line):
             lines.append(line)
             if stream is not None:
                 print(line, file=stream, flush=True)
-            if all(target.met for target in evaluation.targets) or number == self.targets.passes:
-                return evaluation, lines
+
+        for number in range(1, self.targets.passes + 1):
+            try:
+                evaluation = self.evaluate(choices)
+            except (SizeError, CircuitError, TableError, StabilityError, PassiveError, hand.HandError) as error:
+                if not kept:
+                    raise
+                say(f"pass {number}: {error}, so the passes stop")
+                break
+            say(pass_line(number, evaluation))
+            if not kept or score(evaluation) <= score(kept[1]):
+                kept = [number, evaluation]
+            if all(target.met for target in evaluation.targets):
+                break
             following = self.step(evaluation)
             if settled(choices, following):
-                lines.append(f"pass {number}: the choices moved by less than {SETTLED:.1%}, so the sizing stops here")
-                if stream is not None:
-                    print(lines[-1], file=stream, flush=True)
-                return evaluation, lines
+                say(f"pass {number}: the choices moved by less than {SETTLED:.1%}, so the passes stop")
+                break
             choices = following
+        say(f"the sizing keeps pass {kept[0]}")
+        return kept[1], lines
+
+
+def score(evaluation):
+    unmet = sum(1 for result in evaluation.rows.values() if not result.row.stretch and result.status != "met")
+    return unmet, sum(1 for target in evaluation.targets if not target.met)
 
 
 MIRROR_COST_CAP = 16

@@ -2,7 +2,7 @@
 
 Icepole turns an op-amp specification into a sized, simulated and laid-out amplifier on the SKY130 PDK. Its first block, `opamp`, is a 3.3 V PMOS-input folded-cascode amplifier with a class-AB output stage and indirect compensation, drawn only with the thick-oxide devices `nfet_g5v0d10v5` and `pfet_g5v0d10v5`, the resistor `res_xhigh_po` and the MIM capacitor `cap_mim_m3_1`. The tool characterises the devices into gm/ID tables, sizes the amplifier, writes its netlists, runs ngspice testbenches over corners and mismatch, lays the block out in Magic and delivers its views.
 
-Today the central cells are built and signed off on their own, the device and passive tables are built from the PDK's models (`doc/characterisation.md`), and the hand relations, the stability model of the follower loop and the worst-corner reporter are in place (`doc/relations.md`). The sizer, the netlists, the benches, the layout of the whole block and the views follow, and `signoff/pending` lists each of them.
+Today the central cells are built and signed off on their own, the device and passive tables are built from the PDK's models (`doc/characterisation.md`), the hand relations, the stability model of the follower loop and the worst-corner reporter are in place (`doc/relations.md`), and the sizer sizes `opamp` to the specification with predictions of every row at the nine corners (`doc/sizing.md`, committed as `design/opamp.sizing.json`). The netlists, the benches, the layout of the whole block and the views follow, and `signoff/pending` lists each of them.
 
 ## Commands
 
@@ -10,10 +10,10 @@ On a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make` | builds the device tables and the layouts from source and runs sign-off |
+| `make` | builds the device tables, the sizing and the layouts from source and runs sign-off |
 | `make test` | builds the venv and the device tables and runs the tests |
 
-Other targets are `make tables` (device and passive tables with their plots into `build/tables/`), `make layout` (GDS of every cell into `build/gds/`), `make check-guard` (the guard-ring check on those GDS files), `make check-report` (the tests of the worst-corner reporter, which its planted fault must fail), `make signoff` and `make check-mim` (the MIM parasitics of the tables against the extraction of `ccomp` in the last sign-off run). `.ci/run` is the CI job. It installs what it needs, builds the tables, runs the tests, builds every layout from source, runs the guard-ring check, `signoff run signoff/opamp.toml` and `make check-mim`, and prints `signoff/pending` and the time of each step.
+Other targets are `make tables` (device and passive tables with their plots into `build/tables/`), `make size` (the sizing of `opamp` to `signoff/opamp.limits.toml` into `design/opamp.sizing.json`, with its report in `build/size/report.md`; it reruns only when the specification, the targets, the tables or the sizer changed), `make layout` (GDS of every cell into `build/gds/`), `make check-guard` (the guard-ring check on those GDS files), `make check-report` (the tests of the worst-corner reporter, which its planted fault must fail), `make signoff` and `make check-mim` (the MIM parasitics of the tables against the extraction of `ccomp` in the last sign-off run). `.ci/run` is the CI job. It installs what it needs, builds the tables, runs the tests, rebuilds the sizing and fails if it differs from the committed one, builds every layout from source, runs the guard-ring check, `signoff run signoff/opamp.toml` and `make check-mim`, and prints `signoff/pending` and the time of each step.
 
 The package has one command line, `icepole`, in `.venv/bin/`.
 
@@ -22,6 +22,7 @@ The package has one command line, `icepole`, in `.venv/bin/`.
 | `icepole characterise [--jobs N] [--plots]` | runs the characterisation sweeps, one ngspice process for each device, corner and temperature and one for each passive corner |
 | `icepole lookup KIND --corner C --temp T --l L --vgs V --vds V --vsb V` | prints ID/W, gm/ID, gm/gds and fT at one point of the tables |
 | `icepole hand` | prints the worked example of the folded-cascode document through the hand relations, beside the document's figures |
+| `icepole size SPEC [--targets T] [--out F] [--report R]` | sizes `opamp` to a specification, prints a line a pass and the worst-corner table, and writes the sizing and its report |
 | `icepole check-guard GDS...` | the guard-ring check |
 
 ## Sign-off
