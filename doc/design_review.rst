@@ -11,16 +11,24 @@ plan now carries and the testbench or test that will show the change holds.
 Coverage today
 ==============
 
-The first three steps of the order of work are built. The first contains the
+The first four steps of the order of work are built. The first contains the
 three central cells (input pair, compensation capacitors and bias resistor),
 which the sign-off command takes through DRC, LVS and extraction, and the
 guard-ring check ``icepole.checks.guard``. The second contains the device
 tables, and the third the passive tables, the hand relations, the stability
-model and the worst-corner reporter (``doc/characterisation.md`` and
-``doc/relations.md``). The sizer, the netlists, the benches and the views do
-not exist yet, so no relation has been held against a simulated amplifier.
-Most tests or runs below are therefore marked as not yet run, with the step
-that will add them.
+model and the worst-corner reporter (*Device characterisation* and *Hand
+relations, stability model and worst-corner reporter*). The fourth is the
+sizer, ``icepole size``, which ``make size`` runs on the locked limits. It
+writes the sizing, committed as ``design/opamp.sizing.json``, with a
+prediction of every row at the nine corners, and a report beside it. CI
+rebuilds the sizing in a step of its own and fails when the rebuild changes
+it. The trim stage that will end the sizer is not built.
+
+The netlists, the benches, the layout of the whole block and the views do not
+exist yet, so no relation has been held against a simulated amplifier. Every
+figure of the sizing in this document is a prediction from the tables and the
+models, and is marked as predicted, not yet simulated. Most tests or runs
+below are therefore marked as not yet run, with the step that will add them.
 
 .. list-table:: Steps of the order of work
    :header-rows: 1
@@ -43,12 +51,22 @@ that will add them.
        worst-corner reporter with its fault.
      - Built
    * - Sizing
-     - The sizer, from the specification to a sized ``opamp`` with
-       predictions at the nine corners.
+     - The sizer ``icepole size`` and ``make size``, from the specification
+       to a sized ``opamp`` committed as ``design/opamp.sizing.json``, with
+       predictions of every row at the nine corners.
+     - Built, without the trim stage
+   * - Netlists
+     - Hdl21 and plain netlists and the bias cell with its bench.
      - Not built
-   * - Netlists and benches
-     - Hdl21 and plain netlists, the benches and schematic-level
-       verification.
+   * - Benches
+     - The loop, supply, noise and operating-point benches, then the
+       remaining benches, with every row held on the schematic at every
+       corner.
+     - Not built
+   * - Trim and hand check
+     - The trim stage at the end of ``icepole size``, which moves Cc and the
+       output stage by simulation, and the hand relations held against
+       ngspice.
      - Not built
    * - Layout and sign-off of the whole block
      - Layout of ``opamp``, extraction, sign-off over the corners and the
@@ -58,12 +76,216 @@ that will add them.
      - Symbol, LEF, Verilog-A model, datasheet and the crossing study.
      - Not built
 
+Predictions of the sizing
+=========================
+
+By prediction, the committed sizing meets every binding row of the locked
+limits at the nine corners and misses the slew stretch row (5.522 V/us at
+``ss_cold`` against 10 V/us). It is short of three of its design targets:
+
+* a phase margin of 57.22 degrees at ``ff_hot``, against 60 to 65 degrees
+* a unity-gain frequency of 10.99 MHz at ``ss_cold``, against 13 MHz
+* a supply current of 542.1 uA at ``ff_hot``, against 540 uA
+
+The figures below are the sizing's own, predicted and not yet simulated. The
+tightest headroom names, among the devices that must stay saturated, the one
+whose VDS sits least above its VDSAT. MNB4 sinks the current of the
+translinear stack of MOPR and MFPR, and MPB5 feeds the stack of MONR and
+MFNR.
+
+.. list-table:: Loop and headroom at each corner, predicted, not yet simulated
+   :header-rows: 1
+   :widths: 12 12 12 12 14 14 12 12
+
+   * - Corner
+     - Cascode gm over gm1
+     - Phase margin (deg)
+     - Gain margin (dB)
+     - 0 dB crossings
+     - Tightest headroom (V)
+     - MNB4 headroom (V)
+     - MPB5 headroom (V)
+   * - ``tt``
+     - 4.02
+     - 67.37
+     - 15.34
+     - one, at 15.13 MHz
+     - M7, 0.114
+     - 0.5085
+     - 0.8656
+   * - ``ss_cold``
+     - 4.35
+     - 72.58
+     - 17.11
+     - one, at 10.99 MHz
+     - M3, 0.0744
+     - 0.3143
+     - 0.7926
+   * - ``ss_hot``
+     - 3.98
+     - 69.79
+     - 15.95
+     - one, at 12.17 MHz
+     - M7, 0.144
+     - 0.597
+     - 0.8047
+   * - ``ff_cold``
+     - 4.01
+     - 63.44
+     - 14.44
+     - one, at 19.28 MHz
+     - M7, 0.0922
+     - 0.4655
+     - 0.9159
+   * - ``ff_hot``
+     - 3.34
+     - 57.22
+     - 11.92
+     - one, at 21.08 MHz
+     - M10, 0.0851
+     - 0.6808
+     - 0.8542
+   * - ``sf_cold``
+     - 4.29
+     - 68.55
+     - 15.83
+     - one, at 14.19 MHz
+     - M7, 0.0838
+     - 0.1909
+     - 1.066
+   * - ``sf_hot``
+     - 3.71
+     - 63.27
+     - 13.51
+     - one, at 15.61 MHz
+     - M6, 0.0718
+     - 0.444
+     - 1.05
+   * - ``fs_cold``
+     - 4.13
+     - 68.63
+     - 15.86
+     - one, at 14.59 MHz
+     - M3, 0.0708
+     - 0.5981
+     - 0.654
+   * - ``fs_hot``
+     - 3.66
+     - 64.61
+     - 14.28
+     - one, at 16.05 MHz
+     - M10, 0.0998
+     - 0.8518
+     - 0.6309
+
+The output ratio is the quiescent current of MOP over the current of its
+translinear stack. The common-mode ceiling is the input level at which the
+tail runs out of room. The start-up node sits below the tables' least VDS at
+every corner, so the sizing takes it at that bound (0.100 V) and the leak of
+MS2 there is an upper bound.
+
+.. list-table:: Currents at each corner, predicted, not yet simulated
+   :header-rows: 1
+   :widths: 12 11 11 11 11 12 10 11 11
+
+   * - Corner
+     - Supply (uA)
+     - IREF (uA)
+     - Output ratio
+     - MS1 (uA)
+     - MS2 leak (nA)
+     - Pair gm/ID
+     - Common-mode ceiling (V)
+     - Slew rate (V/us)
+   * - ``tt``
+     - 325.3
+     - 5.333
+     - 18.9
+     - 0.283
+     - 1.65e-07
+     - 19.6
+     - 2.25
+     - 9.752
+   * - ``ss_cold``
+     - 210.3
+     - 3.503
+     - 18.5
+     - 0.3254
+     - 1.19e-11
+     - 24.9
+     - 2.13
+     - 5.522
+   * - ``ss_hot``
+     - 374.9
+     - 6.158
+     - 18.5
+     - 0.2244
+     - 0.000133
+     - 15.0
+     - 2.37
+     - 10.19
+   * - ``ff_cold``
+     - 303.8
+     - 4.930
+     - 19.1
+     - 0.3622
+     - 9.16e-11
+     - 24.6
+     - 2.19
+     - 10.05
+   * - ``ff_hot``
+     - 542.1
+     - 8.834
+     - 19.0
+     - 0.2467
+     - 0.000414
+     - 14.8
+     - 2.41
+     - 18.76
+   * - ``sf_cold``
+     - 249.1
+     - 4.088
+     - 19.0
+     - 0.3149
+     - 3.60e-10
+     - 24.8
+     - 2.07
+     - 7.203
+   * - ``sf_hot``
+     - 442.1
+     - 7.235
+     - 18.9
+     - 0.2185
+     - 0.000963
+     - 14.9
+     - 2.30
+     - 13.39
+   * - ``fs_cold``
+     - 249.9
+     - 4.110
+     - 18.8
+     - 0.3737
+     - 2.86e-12
+     - 24.8
+     - 2.25
+     - 7.444
+   * - ``fs_hot``
+     - 446.7
+     - 7.291
+     - 18.8
+     - 0.253
+     - 5.73e-05
+     - 14.9
+     - 2.48
+     - 13.75
+
 Findings of the review
 ======================
 
 The numbers in the failing cases come from small ngspice decks of single
 devices, a simulated beta multiplier and linear loop models. No whole
-amplifier has been simulated.
+amplifier has been simulated. The figures marked as predicted come from the
+committed sizing.
 
 .. list-table:: Findings, fixes and covering tests
    :header-rows: 1
@@ -92,9 +314,13 @@ amplifier has been simulated.
        held against the loop bench at ``tt``.
      - The model half runs in ``tests/test_stability.py``: loops with three
        0 dB crossings and two -180 degree crossings, given with the worst
-       crossing first and last, report the least phase and gain margin. The
-       simulated half is not yet run and comes with netlists and benches,
-       then with sign-off of the whole block.
+       crossing first and last, report the least phase and gain margin.
+       Predicted, not yet simulated: the cascode gm over gm1 is least at
+       ``ff_hot``, 3.341 against the floor of 3. The gain margin is least at
+       ``ff_hot``, 11.92 dB, and the loop crosses 0 dB once at each of the
+       nine corners (`Predictions of the sizing`_). The simulated half is
+       not yet run and comes with netlists and benches, then with sign-off
+       of the whole block.
    * - 2
      - The pole relation of the folded-cascode reference has no load term.
        At ``ff_hot`` it gave 187 MHz, where a model with the 5 pF load gave
@@ -127,9 +353,19 @@ amplifier has been simulated.
      - The relations with every term run in ``tests/test_hand.py``: the
        input noise and the offset sigma of pair, sinks and mirror each match
        a hand calculation written out in the test within 0.01 %, so a
-       factor of 2 or a missing term fails. The simulated half is not yet
-       run and comes with netlists and benches, then with sign-off of the
-       whole block.
+       factor of 2 or a missing term fails. Predicted, not yet simulated:
+       the sizer gives each sink 1012 um2 (W = 126.5 um, L = 8 um) and each
+       mirror source 227.8 um2 (W = 69.58 um, L = 3.28 um), at a gm/ID of
+       5.29 and 4.19 at ``tt``. The input noise is worst at ``ss_hot``,
+       22.49 nV/rtHz against 25, with terms of 77.32 (pair thermal), 3.313
+       (pair flicker), 253.1 (sink thermal), 73.72 (sink flicker), 60.81
+       (mirror thermal) and 37.76 nV2/Hz (mirror flicker). The offset sigma
+       is worst at ``ss_cold``, 1.197 mV against 1.5, with terms of 0.3022
+       (pair), 0.2473 (sinks) and 0.8843 mV2 (mirror). The pair runs past the
+       tables' noise points, so its noise is taken at the nearest one (gm/ID
+       11.7 for 15 at ``ss_hot``), as the sizing notes. The simulated half
+       is not yet run and comes with netlists and benches, then with
+       sign-off of the whole block.
    * - 4
      - At L = 4 um and 640 um2 the input pair reaches a gm/ID of only 11 to
        12. A gm/ID of 18 would need W of about 1440 um (5.4 pF on the input),
@@ -143,7 +379,13 @@ amplifier has been simulated.
        device, the same area) is provisional until the sizer sets it.
      - Sizer report of the common-mode margin at the cold corners. Operating
        point of the supply bench.
-     - Not yet run. The report comes with sizing, the operating point with
+     - The sizing report gives the common-mode ceiling at every corner.
+       Predicted, not yet simulated: the sizer sets the pair to W = 1235 um
+       and L = 1 um per device, at a gm/ID of 14.8 (``ff_hot``) to 24.9
+       (``ss_cold``). At ``sf_cold`` the tail keeps 0.4204 V above its
+       VDSAT, and the common-mode ceiling is least there, at 2.07 V. The
+       drawn pair cell stays at 320/2 until the netlist step writes it from
+       the sizing. The operating point is not yet run and comes with
        netlists and benches.
    * - 5
      - A K = 4 beta multiplier with ``res_xhigh_po`` ran at 1.94 times its
@@ -158,8 +400,13 @@ amplifier has been simulated.
        and the supply bench at ``ff_hot``.
      - Supply bench at ``ff_hot``. Hand prediction of IREF held against
        ngspice within a factor of 1.15.
-     - Not yet run. Comes with netlists and benches, then with sign-off of
-       the whole block.
+     - Predicted, not yet simulated: the supply current is 325.3 uA at
+       ``tt`` and 542.1 uA at ``ff_hot``, 1.67 times as much. That is under
+       the limit of 600 uA but 2.1 uA over the target of 540 uA (90 % of
+       the limit). IREF is 1.66 times its ``tt`` value at ``ff_hot`` and
+       0.657 times at ``ss_cold``. The supply bench and the IREF check are
+       not yet run and come with netlists and benches, then with the hand
+       check.
    * - 6
      - When a row was unmet, the sizer stopped and wrote nothing. No netlist
        or layout was built, and sign-off failed instead of staying open with
@@ -171,7 +418,11 @@ amplifier has been simulated.
      - Sizer test with a noise limit of 5 nV/rtHz, which must write the
        sizing with the row marked unmet. A garbled specification and one with
        a min above a max must fail.
-     - Not yet run. Comes with sizing.
+     - ``tests/test_size.py`` sizes a specification with a noise limit of
+       5 nV/rtHz and finds the sizing written with the noise row unmet. A
+       garbled specification, a min above a max, a row without a unit and a
+       corner outside the tables each stop the sizer with one line of error
+       and write nothing.
    * - 7
      - A slew step from 0.8 V to 1.8 V ends above the input common-mode
        ceiling at ``sf_cold`` (1.70 to 1.73 V). The tail is starved and the
@@ -180,7 +431,11 @@ amplifier has been simulated.
      - The step runs from 0.8 V to 1.5 V. The sizer checks the top of the
        step against the common-mode ceiling.
      - Slew bench at ``sf_cold``.
-     - Not yet run. Comes with netlists and benches.
+     - Predicted, not yet simulated: the common-mode ceiling at ``sf_cold``
+       is 2.07 V, 0.57 V above the top of the step at 1.5 V. The sizer
+       reports the ceiling at every corner and holds its least value above
+       the step top as one of its targets. The slew bench is not yet run and
+       comes with netlists and benches.
    * - 8
      - Because SR / wun = Itail / gm1 = 2 / (gm/ID), a pair at gm/ID 18 and
        13 MHz cannot exceed 9.1 V/us on the slew stretch row.
@@ -188,7 +443,14 @@ amplifier has been simulated.
      - No rule fixes the gm/ID of the pair. The sizer trades it against the
        slew stretch row and reports the trade.
      - Slew bench at ``ss_cold``.
-     - Not yet run. Comes with netlists and benches.
+     - Predicted, not yet simulated: the slew rate is least at ``ss_cold``,
+       5.522 V/us against the stretch row's 10 V/us, with the pair at a
+       gm/ID of 24.9 there, so the stretch row is predicted unmet. The sizer
+       reports the slew rate and the pair's gm/ID at every corner. It
+       shortens the pair when the phase margin is short and never lengthens
+       it for slew, so the stretch row yields to the binding phase-margin
+       row. The slew bench is not yet run and comes with netlists and
+       benches.
    * - 9
      - The floating-source devices sit at a VSB of 1.1 to 1.3 V, beyond the
        planned table range of 1.0 V. An nfet driven fully on returns nan
@@ -202,8 +464,14 @@ amplifier has been simulated.
      - The lookup runs in ``tests/test_characterise.py``: at a VSB of 1.3 V,
        between the grid values 1.2 and 1.5 V, ID/W and gm/ID of both kinds
        agree with a second simulation within 1.2 %. Noise points out of
-       saturation fail the table build (``tests/test_convert.py``). The stack
-       check comes with sizing.
+       saturation fail the table build (``tests/test_convert.py``). The
+       sizer checks the headroom of every device that must stay saturated at
+       every corner, the sinks and sources under the translinear stacks
+       among them. Predicted, not yet simulated: MNB4 has its least
+       headroom at ``sf_cold``, 0.1909 V, and MPB5 at ``fs_hot``, 0.6309 V,
+       over the nine corners. MFP1 sits at a VSB of 1.542 V at ``sf_cold``
+       and 1.530 V at ``sf_hot``, past the tables' 1.5 V, as the sizing
+       notes, and its figures there are taken at the edge of the tables.
    * - 10
      - Two faults can go uncaught. Halving Cc fails the ``phase_margin`` row
        only while the worst margin is under about 65 degrees, and doubling RB
@@ -297,14 +565,17 @@ corner.
      - Not built yet. The row is in the configuration and listed in
        ``signoff/pending``. Runs come with sign-off of the whole block.
 
-Cases from the review of the work items
-=======================================
+Cases from the review of verification through the sign-off command
+===================================================================
 
-A later review of the plan's steps found that the stability and noise
-relations needed figures the first tables did not hold. The numbers are
-those of the plan's review.
+The plan was then changed so that Icepole runs its benches only through
+``signoff sim`` and ``signoff run``, predicts every row at the nine corners,
+characterises the passives and writes the central cells from the sizing. The
+review of that change ran the sign-off command on a configuration of a single
+resistor cell and simulated no amplifier. Its cases are numbered on from
+those of the first review.
 
-.. list-table:: Table cases, fixes and covering tests
+.. list-table:: Verification cases, fixes and covering tests
    :header-rows: 1
    :widths: 4 26 8 26 18 18
 
@@ -314,6 +585,253 @@ those of the plan's review.
      - Fix in the plan
      - Test or run
      - Status
+   * - 13
+     - The trim step ran after the netlist step and rewrote the sizing that
+       the netlist step reads. A Cc trimmed from 3.2 pF to 2.0 pF stayed at
+       3.2 pF in the cells and the layout parameters. Sign-off then judged
+       the untrimmed block, the fault that halves Cc (1.6 pF) was missed,
+       and the hand check compared 2.0 pF with 3.2 pF. A second ``make``
+       trimmed the trimmed values again.
+     - High
+     - The trim is the last stage of ``icepole size``, which alone writes
+       the sizing. ``icepole netlist`` reads only the sizing and writes
+       ``cells/`` and ``layout/params/``, which are the only files the
+       layout scripts read. A fault patch changes the generated files and
+       rebuilds the layout without running the sizer.
+     - ``make`` twice from a clean clone, the second run doing nothing and
+       ``git diff`` staying empty. A test that Cc, RB and the output-stage
+       sizes are equal in the sizing, ``cells/`` and ``layout/params/``.
+     - The sizer half is in place. ``icepole size`` is the only writer of
+       ``design/opamp.sizing.json``, and the size step of ``.ci/run`` runs
+       ``make size`` and fails when the committed sizing changes.
+       ``tests/test_size.py`` rebuilds the sizing through ``make size`` and
+       finds it equal, byte for byte, to the committed file. The netlist
+       half and the test of equal sizes are not yet built and come with
+       netlists. The trim stage is not yet built.
+   * - 14
+     - The values file of a sign-off run holds only figures that a row
+       names. The supply bench printed ``iref_ua``, but no row named it, so
+       the hand check of the reference current and the test behind the
+       second RB-doubled fault had nothing to read. A run voided at one
+       corner dropped that row at every corner while the command returned 0,
+       and every ``signoff sim`` of a bench writes the same folder.
+     - High
+     - Every figure that Icepole reads has a stretch row without a limit,
+       which ``values.csv`` lists as measured with no limit. A row with
+       fewer values than corners fails whatever reads it. The trim copies
+       the ``values.csv`` of each candidate at once, and the hand check runs
+       its own ``signoff sim --corner tt``.
+     - Reference-current check, passing on the design and failing with RB
+       doubled. A candidate with a voided corner is ranked as failed.
+     - Not yet run. The rows without a limit come with the benches, the
+       reference-current check with the hand check and the ranking with the
+       trim stage. The sizer already predicts a ``bias.iref_ua`` row where a
+       specification holds one.
+   * - 15
+     - At the top level the n+ ring of the input pair sits on the tail node,
+       an internal net without a label. A guard-ring check that asks every
+       ring for a labelled supply fails the correct layout of ``opamp``, or
+       has to be loosened until a ring on any net passes.
+     - Medium
+     - The check holds each ring to the body net of the devices inside it,
+       taken from the connectivity of the layout, and substrate rings to
+       ``vss``.
+     - The correct block passes. Copies with the pair's ring removed or tied
+       to ``vdd`` fail.
+     - Not yet built. The guard check holds every device to a closed ring of
+       the right type and every ring to a labelled port. In
+       ``tests/test_guard.py`` a closed ring passes, while an open ring, a
+       ring of the wrong type, a device outside its ring and a ring without
+       a labelled net fail, and the pair cell passes with its two rings. The
+       rule of the body net comes with the layout of the whole block.
+   * - 16
+     - The central cells are signed off before the sizer exists, and the
+       netlist step later writes them from the sizing.
+     - Low
+     - None needed. The cells stay hand-written until the netlist step
+       replaces them with generated files and adds the rebuild test.
+     - Rebuild test, from the netlist step on.
+     - The cells are still hand-written and differ from the sizing. The pair
+       is drawn at W = 320 um and L = 2 um against 1235 um and 1 um, the MIM
+       units at 22.21 um square against 21.64 um, and RB at 6 um long
+       against 7.89 um. The rebuild test comes with netlists.
+
+Cases from the hand-sized schematic
+===================================
+
+A schematic of the planned topology was sized by hand and run through the
+sign-off command on the schematic at the nine corners, with the locked
+limits and 40 mismatch samples of the offset row at each corner. It met every
+binding row there, two of them by thin margins, and nothing was laid out. It
+serves as a point of comparison for the sizer, and its findings changed the
+plan.
+
+.. list-table:: Schematic cases, fixes and covering tests
+   :header-rows: 1
+   :widths: 4 26 8 26 18 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Test or run
+     - Status
+   * - 17
+     - With the output-leg cascodes at the plan's floor of 3 gm1 (legs of
+       27 uA), the phase margin was 55 degrees at ``tt`` and 41 degrees at
+       ``ff_hot``. Reaching 55 degrees at ``ff_hot`` took about 4.8 gm1, and
+       the total current rose from the planned 215 uA to 310 uA at ``tt``
+       and 516 uA at ``ff_hot``.
+     - High
+     - The cascode gm is sized from the stability model at the worst corner,
+       with 3 gm1 as a floor only. The budget table is a starting point, and
+       the predictions at every corner decide.
+     - Stability model held against the loop bench at every corner. Supply
+       bench at ``ff_hot``.
+     - Predicted, not yet simulated: the cascode gm is 3.341 gm1 at
+       ``ff_hot``, its least, where the phase margin is 57.22 degrees, above
+       the limit of 55 degrees and under the target of 60 to 65. The supply
+       current is 325.3 uA at ``tt`` and 542.1 uA at ``ff_hot``. The loop
+       and supply benches are not yet run and come with netlists and
+       benches.
+   * - 18
+     - The gate capacitance of the mirror sources at ``gp1`` makes a
+       pole-zero doublet near the unity-gain frequency. Making M7 8 um long
+       instead of 4 um lowered the offset sigma at ``tt`` from 1.45 to
+       1.07 mV, but cut the worst unity-gain frequency from 11.6 to 9.7 MHz
+       and the worst phase margin from 58 to 50.5 degrees. A wider M7 of the
+       same length left the offset unchanged.
+     - High
+     - The stability model carries ``gp1``. The sizer weighs the mirror's
+       length against the loop and budgets the mirror's offset term with its
+       gm ratio.
+     - Stability model held against the loop bench. Offset bench at every
+       corner.
+     - ``tests/test_stability.py`` finds the doublet of the mirror's gate
+       capacitance in the model. Predicted, not yet simulated: each mirror
+       source is W = 69.58 um and L = 3.28 um, for an area of 227.8 um2. The
+       sizer divides the mirror's share of the offset area by the square
+       root of a cost that doubles on every pass short of the phase-margin
+       target, up to 16, and the sizing ends at 16. The mirror's offset term
+       is still the largest at ``ss_cold`` (0.8843 mV2). At ``tt`` the
+       lowest poles of the model past the dominant one lie at 23.35, 46.39
+       and 82.19 MHz, against a unity-gain frequency of 15.13 MHz. The
+       sizing holds no zeros, so it does not show the doublet itself. The
+       loop and offset benches are not yet run and come with netlists and
+       benches.
+   * - 19
+     - The offset sigma of 40 samples read 1.447 mV at ``ss_cold`` against
+       a limit of 1.5 mV, 3.5 % under it, while the relative spread of a
+       sigma from 40 samples is about 11 %.
+     - Medium
+     - The sizer aims the worst-corner prediction of the offset sigma at no
+       more than 0.8 times the limit.
+     - Sizing report. Offset bench at every corner.
+     - The sizing report lists the target. Predicted, not yet simulated:
+       the offset sigma is worst at ``ss_cold``, 1.197 mV, against 0.8
+       times the limit, 1.2 mV, so the target is met. The offset bench is
+       not yet run and comes with netlists and benches.
+   * - 20
+     - The sinks (gm/ID 5.4) and the mirror (4.3) had a VDSAT of 0.27 and
+       0.38 V at ``tt`` and of 0.44 and 0.58 V at ``ff_hot``. A cascode-gate
+       diode 2 um wide put M5 and M6 in triode at ``ff_hot`` (VDS of 0.05
+       and 0.08 V), where the phase margin read 37 degrees.
+     - High
+     - Every device that must stay saturated is held at least 50 mV above
+       its VDSAT at every corner, from that corner's tables.
+     - Sizing report. Operating point of the supply bench at ``ff_hot``.
+     - The sizer checks the 22 devices that must stay saturated at every
+       corner. Predicted, not yet simulated: the tightest headroom is least
+       at ``fs_cold``, 0.07078 V on M3, and the tightest device of each
+       corner is listed in `Predictions of the sizing`_. At ``ff_hot`` M5
+       and M6 keep 0.08803 and 0.09797 V. The operating point is not yet
+       run and comes with netlists and benches.
+   * - 21
+     - The class-AB output current was 137.6 uA, against 120 to 126 uA from
+       the replica ratio, because the output devices at L = 0.5 um see
+       about 1.65 V of VDS while their replicas sit at their own VGS.
+     - Medium
+     - The output current is taken from the tables at the VDS of the output
+       devices.
+     - Supply bench. Hand check of the supply current at ``tt``.
+     - Predicted, not yet simulated: MOP carries 18.5 (``ss_cold`` and
+       ``ss_hot``) to 19.1 (``ff_cold``) times the current of its
+       translinear stack, against 17.5 from the widths of MOP and MOPR
+       (22.6 and 1.29 um at the same length). The sizing thus counts the
+       output about 6 to 9 % above the replica ratio. The supply bench and
+       the hand check are not yet run and come with netlists and benches,
+       then with the hand check.
+   * - 22
+     - The schematic had no drain or source areas, so no junction
+       capacitance, which the layout will have.
+     - Medium
+     - Every MOS device in the netlists carries areas and perimeters from W
+       and nf, and the stability model counts them.
+     - Netlist test. Hand check of the phase margin.
+     - The model half is in place. Each of the 17 devices of the stability
+       model carries drain and source junctions from areas and perimeters
+       computed from its W and nf (``icepole.circuit.diffusion``), with
+       diffusion 0.29 um long shared between fingers. The bias devices hold
+       nodes that the model takes as AC ground and are not part of it.
+       Every predicted phase margin of the sizing includes the junctions,
+       and none is yet simulated. The netlist half is not yet built and
+       comes with netlists.
+   * - 23
+     - MS1 at the kit's longest length and narrowest width drew 1.6 uA at
+       ``tt``. With MS3 at 4/1, MS2 leaked 0.11 uA at ``ss_cold`` and
+       0.47 uA at ``fs_cold``.
+     - Low
+     - The start-up budget is 1.6 uA, and MS3 is sized for the worst leak.
+     - Bias bench at every corner.
+     - Predicted, not yet simulated: MS1 (W = 0.42 um, L = 100 um) carries
+       0.2185 uA (``sf_hot``) to 0.3737 uA (``fs_cold``), 0.283 uA at
+       ``tt``, and MS2 leaks at most 0.000963 nA (``sf_hot``). MS1 is longer
+       than the tables, so its current is scaled from their longest length
+       of 8 um. The start-up node is an upper bound wherever MS3 holds it
+       below the tables' least VDS, which is the case at every corner, and
+       the leak of MS2 is taken at that bound. MS3 is 4/1, as in the
+       schematic, and is set by the design targets rather than sized for
+       the leak. The sizing reproduces neither the 1.6 uA nor the leak of
+       the schematic, so both wait for the bias bench, which comes with
+       netlists.
+
+Cases from the review of the work items
+=======================================
+
+A later review read the plan's steps from the tables to the first measured
+rows, written as work items, beside the plan and the project. Two of its
+cases (25 and 26) are figures that the stability and noise relations needed
+and the first tables did not hold. The numbers are those of the review of the
+plan.
+
+.. list-table:: Work-item cases, fixes and covering tests
+   :header-rows: 1
+   :widths: 4 26 8 26 18 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Test or run
+     - Status
+   * - 24
+     - The supply bench printed a headroom figure from ``@m...[vdsat]``. A
+       device probe that finds no device voids the whole run at that corner,
+       so ``idd_ua`` was lost with it. On the extracted netlist every device
+       is renumbered, so the binding supply row and the start-up rows would
+       lose their values at every corner.
+     - High
+     - Benches that rows hold measure only node voltages and the currents of
+       their own sources. The reference current comes from the bias bench
+       through a copy of the unit device in the bench. Device figures come
+       from an operating-point bench that holds no row and runs only under
+       ``signoff sim --schematic``, since sign-off runs no bench that no row
+       uses.
+     - Bench tests on model amplifiers. The operating-point bench on a small
+       transistor case. Sign-off on the extracted netlist.
+     - Not yet run. The bench tests and the operating-point bench come with
+       the benches, the run on the extracted netlist with sign-off of the
+       whole block.
    * - 25
      - The stability model needs the capacitance at ``x2`` and ``y2``
        (cascode sources, sink and pair drains, junctions and the MIM bottom
@@ -347,3 +865,27 @@ those of the plan's review.
        (``tests/test_characterise.py``). ``tests/test_hand.py`` holds the
        noise relation, which raises the flicker term to the table's
        exponent, to a hand calculation. The noise bench is not yet run.
+   * - 27
+     - The netlist step held the plain and Hdl21 writers, the regenerated
+       cells, the bias cell and three benches with their model tests, far
+       more than one work item.
+     - Medium
+     - The step is split into the netlists with the bias cell, then the
+       loop, supply, noise and operating-point benches.
+     - None needed.
+     - In place. The steps table lists the netlists and the benches as
+       steps of their own.
+   * - 28
+     - The sizer stopped on a binding row without a relation, which repeats
+       finding 6, and no relation existed for PSRR, CMRR, settling, start-up
+       or area.
+     - High
+     - Such a row is written as "no prediction" and counts as unmet where it
+       binds. Only a specification that cannot be read or that contradicts
+       itself, or a corner outside the tables, stops the run.
+     - Sizer test with such a row. Results print "no prediction".
+     - ``tests/test_size.py`` sizes a specification with a binding row that
+       has no relation and finds it written as "no prediction" and counted
+       as unmet. The committed sizing writes ``psrr_plus``, ``cmrr`` and
+       ``area``, stretch rows there, as "no prediction", and the sizer
+       prints every row without a prediction.

@@ -1,4 +1,3 @@
-import math
 from dataclasses import dataclass, field
 
 from scipy.optimize import brentq
@@ -75,7 +74,6 @@ VGS_RANGE = (0.0, 3.3)
 # the start-up device is longer than the tables, so its current is scaled from their longest length
 STARTUP_TABLE_LENGTH = 8.0
 
-TOLERANCE = 1e-7
 SWEEPS = 4
 
 
@@ -447,10 +445,3 @@ def loop(tables, passives, sizes, op):
     devices = small_signal(tables, sizes, op)
     return stability.analyse(devices, loop_passives(passives, sizes, op.environment), op.environment.name)
 
-
-def gate_area(point):
-    return point.w * point.l
-
-
-def unit_count(total, unit):
-    return max(1, int(math.floor(total / unit + 0.5)))

@@ -45,6 +45,7 @@ class Targets:
     noise_ratio: float
     supply_ratio: float
     supply_corner: str
+    step_top: float
     headroom: float
     passes: int
     design_corner: str
@@ -125,6 +126,7 @@ def read_targets(path):
         offset_ratio=_number(f"{path}: [rows]", rows, "offset_ratio"),
         noise_ratio=_number(f"{path}: [rows]", rows, "noise_ratio"),
         supply_ratio=_number(f"{path}: [rows]", rows, "supply_ratio"), supply_corner=supply_corner,
+        step_top=_number(f"{path}: [rows]", rows, "slew_step_top"),
         headroom=_number(f"{path}: [headroom]", headroom, "margin"), passes=int(count), design_corner=corner,
         start={key: _number(f"{path}: [start]", start, key) for key in START},
         groups=groups, startup=startup, finger=_number(f"{path}: [devices]", devices, "finger"), path=str(path))
@@ -529,6 +531,11 @@ class Sizer:
         device = evaluation.headroom[corner][1]
         found.append(Target("headroom", value + targets.headroom, f"{corner} ({device})",
                             f"at least {targets.headroom:g} V", value >= 0))
+        ceilings = {name: prediction.corner.vcm + prediction.op.points["MT"].headroom
+                    for name, prediction in predictions.items()}
+        value, corner = _least(ceilings)
+        found.append(Target("common-mode ceiling", value, corner, f"above the slew step top, {targets.step_top:g} V",
+                            value > targets.step_top))
         value, corner = _least(evaluation.ratios)
         found.append(Target("cascode gm over gm1", value, corner, f"at least {targets.cascode_floor:g}",
                             value >= targets.cascode_floor))
@@ -720,8 +727,6 @@ def pass_line(number, evaluation):
 # the sizing file and the report
 
 FIGURES = 4
-SIZING = "design/opamp.sizing.json"
-REPORT = "build/size/report.md"
 
 
 def rounded(value):

@@ -92,6 +92,7 @@ The passes stop when every target is met, when the choices move by less than 0.5
 | input noise at the worst corner | at most 0.9 times its limit |
 | supply current at `ff_hot` | at most 0.9 times its limit |
 | headroom of every device that must stay saturated | at least 50 mV at every corner |
+| input common-mode ceiling | above the top of the slew bench's step (1.5 V) at every corner |
 | gm of M6 and M10 together over gm1 | at least 3 at every corner |
 
 The file also gives the starting point of the first pass and the gm/ID and length of each group of devices.
