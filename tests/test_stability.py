@@ -241,6 +241,20 @@ def test_every_odd_half_turn_is_a_phase_crossing():
     assert result.gain_margin == pytest.approx(result.gain_margins[0])
 
 
+@pytest.mark.parametrize("phase, margin", [(150, -30), (-150, 30), (179, -1), (181, 1)])
+def test_phase_risen_past_zero_is_a_margin_within_one_turn(phase, margin):
+    loop = synthetic([(0, 40), (5, 10), (6, -10), (11, -70)], [(0, 0), (5.4, phase), (11, phase)])
+    result = stability.margins(FREQUENCY, loop, "risen")
+    assert result.phase_margin == pytest.approx(margin, abs=1e-6)
+
+
+def test_phase_rising_through_half_a_turn_is_a_phase_crossing():
+    loop = synthetic([(0, 40), (11, -70)], [(0, 0), (11, 270)])
+    result = stability.margins(FREQUENCY, loop, "rising")
+    assert result.phase_crossings == pytest.approx([10 ** (180 / 270 * 11)], rel=1e-6)
+    assert result.gain_margin == pytest.approx(-(40 - 110 / 11 * (180 / 270 * 11)), abs=1e-6)
+
+
 def test_phase_just_short_of_and_just_past_half_a_turn():
     short = synthetic([(0, 40), (11, -70)], [(0, 0), (7, -179.5), (11, -179.5)])
     result = stability.margins(FREQUENCY, short, "short")

@@ -272,11 +272,15 @@ def margins(frequency, loop, case):
         raise StabilityError(f"{case}: loop gain never crosses 0 dB between {frequency[0]:g} and {frequency[-1]:g} Hz "
                              f"({magnitude[0]:.1f} to {magnitude[-1]:.1f} dB)")
     crossings = 10 ** _at(log_frequency, steps, fraction)
-    phase_margins = 180 + _at(phase, steps, fraction)
+
+    # a loop whose phase has risen past 0 sits as near -180 degrees as its phase less 360, so each margin is
+    # taken within one turn, from -180 to 180 degrees
+    phase_margins = np.mod(180 + _at(phase, steps, fraction) + 180, 360) - 180
     worst = int(np.argmin(phase_margins))
 
     phase_crossings, gain_margins = [], []
-    for level in np.arange(-180.0, phase.min() - 360.0, -360.0):
+    levels = list(np.arange(-180.0, phase.min() - 360.0, -360.0)) + list(np.arange(180.0, phase.max() + 360.0, 360.0))
+    for level in levels:
         steps, fraction = _passes(phase, level)
         phase_crossings += list(10 ** _at(log_frequency, steps, fraction))
         gain_margins += list(-_at(magnitude, steps, fraction))
