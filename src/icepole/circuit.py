@@ -75,6 +75,8 @@ VGS_RANGE = (0.0, 3.3)
 STARTUP_TABLE_LENGTH = 8.0
 
 SWEEPS = 4
+BETA_RANGE = (1e-8, 2e-4)
+BETA_STEPS = 40
 
 
 class CircuitError(Exception):
@@ -230,13 +232,32 @@ class Solver:
             pulled = self.current("MB2", vgs1 - drop, vdd - vsg4 - drop, drop)
             return pulled - current, vsg4, vgs1, left
 
-        low, high = 1e-8, 2e-4
-        if not legs(low)[0] > 0 > legs(high)[0]:
-            raise CircuitError(f"{self.env.name}: the beta multiplier has no operating point between "
-                               f"{low * 1e6:g} and {high * 1e6:g} uA")
+        low, high = self._bracket(legs)
         iref = brentq(lambda current: legs(current)[0], low, high, xtol=1e-12, rtol=1e-10)
         _, vsg4, vgs1, left = legs(iref)
         return iref, rb, vdd - vsg4, vgs1, left
+
+    def _bracket(self, legs):
+        """currents around the loop's operating point; where the tables do not reach the wide bracket,
+        a scan over the currents they do reach takes its place"""
+        low, high = BETA_RANGE
+        try:
+            if legs(low)[0] > 0 > legs(high)[0]:
+                return low, high
+        except CircuitError:
+            pass
+        currents = [low * (high / low) ** (step / BETA_STEPS) for step in range(BETA_STEPS + 1)]
+        found = []
+        for current in currents:
+            try:
+                found.append((current, legs(current)[0]))
+            except CircuitError:
+                continue
+        for (first, above), (second, below) in zip(found, found[1:]):
+            if above > 0 > below:
+                return first, second
+        raise CircuitError(f"{self.env.name}: the beta multiplier has no operating point between "
+                           f"{low * 1e6:g} and {high * 1e6:g} uA")
 
     def solve(self):
         vdd, vcm = self.env.vdd, self.env.vcm

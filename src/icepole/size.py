@@ -817,8 +817,9 @@ def record(evaluation, spec, targets, lines):
                    "ohm_typ": evaluation.predictions[typical.name].op.rb},
         },
         "design": evaluation.design,
-        "targets_met": [{"name": target.name, "value": target.value, "corner": target.corner, "goal": target.goal,
-                         "met": target.met} for target in evaluation.targets],
+        "targets_met": [{"name": target.name, "value": target.value if math.isfinite(target.value) else None,
+                         "corner": target.corner, "goal": target.goal, "met": target.met}
+                        for target in evaluation.targets],
         "rows": rows,
         "corners": corners,
     })
