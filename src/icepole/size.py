@@ -589,13 +589,15 @@ class Sizer:
         ratio, output, cost = choices.cascode_ratio, choices.output, choices.mirror_cost
         aim = choices.ugf_ratio
         supply = found.get("supply current")
-        room = supply is None or supply.met
 
-        # the output current may grow only into what the supply target leaves at its corner
-        def spare_fraction():
-            if supply is None:
-                return math.inf
-            return (supply.goal_value - supply.value) * 1e-6 / predictions[targets.supply_corner].op.currents["output"]
+        # the output current may grow only into what the supply target leaves at its corner, and a
+        # sliver of room counts as none so that the steps below it still come
+        if supply is None:
+            spare = math.inf
+        else:
+            spare = (supply.goal_value - supply.value) * 1e-6 / predictions[targets.supply_corner].op.currents["output"]
+        room = spare > SPARE_LEAST
+
         shorter = [length for length in LENGTH_STEPS if length < choices.pair_l and length >= PAIR_SHORTEST]
         pair_l = choices.pair_l
         if phase < low:
@@ -605,7 +607,7 @@ class Sizer:
             elif shorter:
                 pair_l = shorter[-1]
             elif room:
-                output *= 1 + min(0.3, deficit / 30, spare_fraction())
+                output *= 1 + min(0.3, deficit / 30, spare)
             elif aim > UGF_RATIO_FLOOR:
                 aim = max(aim - 0.05, UGF_RATIO_FLOOR)
         elif phase > high and gain >= targets.gain_margin:
@@ -617,10 +619,12 @@ class Sizer:
             elif cost > 1:
                 cost /= 2
         if gain < targets.gain_margin and room:
-            output *= 1 + min(0.3, (targets.gain_margin - gain) / 20, spare_fraction())
+            output *= 1 + min(0.3, (targets.gain_margin - gain) / 20, spare)
         changes["pair_l"] = pair_l
-        changes.update(cascode_ratio=max(ratio, targets.cascode_floor), output=output, mirror_cost=cost,
-                       ugf_ratio=aim)
+        # the floor holds at every corner, and the design corner's ratio is the one the sizes are drawn for
+        least = min(evaluation.ratios.values())
+        floor = targets.cascode_floor * choices.cascode_ratio / least
+        changes.update(cascode_ratio=max(ratio, floor), output=output, mirror_cost=cost, ugf_ratio=aim)
 
         # cascode gates centred between their stacks' limits, the output devices' gm/id lowered where
         # even the centred gate leaves too little room
@@ -696,6 +700,7 @@ UGF_RATIO_FLOOR = 1.1
 OUTPUT_GM_ID_FLOOR = 4.0
 PAIR_SHORTEST = 1.0
 SETTLED = 0.005
+SPARE_LEAST = 0.02
 
 # a pass never leaves these, so that an unreachable row cannot drive the sizes off the tables
 BOUNDS = {"tail": (5e-6, 400e-6), "output": (20e-6, 1e-3), "cc": (0.2e-12, 40e-12), "pair_area": (20.0, 20000.0),

@@ -71,8 +71,8 @@ The sizer runs the steps below once a pass, each driven by the worst corner of i
 
 1. The tail current from the noise row: the thermal part at the worst corner is scaled to leave the flicker part and the noise target, with the step damped to its square root.
 2. The gate areas of pair, sinks and mirror from the offset row. The areas are split so that their sum, weighted by a cost, is least for the offset target. The mirror's cost starts at 1 and rises when the phase margin is short, because the mirror's gate capacitance at `gp1` forms a doublet near the unity-gain frequency.
-3. The leg current from the cascode gm (M6 and M10 together) over gm1, held at or above the floor.
-4. Cc from the unity-gain row, aimed at its aim ratio times the limit at the worst corner. When the phase margin is short, the mirror cost is raised first (up to 16), then the pair is shortened (down to 1 um), then the output current is raised while the supply target leaves room, and last the aim ratio is lowered in steps of 0.05 down to 1.1. The gain margin raises the output current.
+3. The leg current from the cascode gm (M6 and M10 together) over gm1. The ratio is set at the design corner and raised whenever its least value over the corners falls below the floor.
+4. Cc from the unity-gain row, aimed at its aim ratio times the limit at the worst corner. When the phase margin is short, the mirror cost is raised first (up to 16), then the pair is shortened (down to 1 um), then the output current is raised while the supply target leaves at least 2 % of it as room, and last the aim ratio is lowered in steps of 0.05 down to 1.1. The gain margin raises the output current.
 5. Every W and L from the tables at the design corner, at the gm/ID of its group in the targets, and the sinks and mirror from their areas.
 6. RB from the beta-multiplier equation on the tables at the design corner, for the reference current.
 7. The cascode gates, each a diode at its cascode's length (longer where the width would fall below 1 um), moved so that the least headroom above and below each cascode is equal over all corners. Where even that leaves less than the headroom target, the output device on that side is given a lower gm/ID, which raises `gn` or lowers `gp`.
