@@ -71,7 +71,7 @@ The sizer runs the steps below once a pass, each driven by the worst corner of i
 
 1. The tail current from the noise row: the thermal part at the worst corner is scaled to leave the flicker part and the noise target, with the step damped to its square root.
 2. The gate areas of pair, sinks and mirror from the offset row. The areas are split so that their sum, weighted by a cost, is least for the offset target. The mirror's cost starts at 1 and rises when the phase margin is short, because the mirror's gate capacitance at `gp1` forms a doublet near the unity-gain frequency.
-3. The leg current from the cascode gm (M6 and M10 together) over gm1. The ratio starts at the targets' value at the design corner, is raised whenever its least value over the corners falls below the floor, and is lowered toward the floor when the phase margin lies above its window. A higher ratio is never tried for a short phase margin. Chosen alone by the stability model at the worst corner, with Cc held, it rose every pass, and through the sinks' noise it drew the tail and the supply up with it (1100 uA at `ff_hot` after 24 passes).
+3. The leg current from the cascode gm (M6 and M10 together) over gm1. The ratio starts at the targets' value at the design corner, is raised whenever its least value over the corners falls below the floor, and is lowered toward the floor when the phase margin lies above its window. A rule that raised it for a short phase margin, choosing among three trial ratios by the stability model at the worst corner with Cc held, was tried and left out. The ratio rose every pass, and through the sinks' noise the tail and the supply rose with it, past the supply limit at `ff_hot`.
 4. Cc from the unity-gain row, aimed at its aim ratio times the limit at the worst corner. When the phase margin is short, the mirror cost is raised first (up to 16), then the pair is shortened (down to 1 um), then the output current is raised while the supply target leaves at least 2 % of it as room, and last the aim ratio is lowered in steps of 0.05 down to 1.1. The gain margin raises the output current.
 5. Every W and L from the tables at the design corner, at the gm/ID of its group in the targets, and the sinks and mirror from their areas.
 6. RB from the beta-multiplier equation on the tables at the design corner, for the reference current.
