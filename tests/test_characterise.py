@@ -16,6 +16,7 @@ KINDS = list(characterise.KINDS)
 
 SMALL = dict(l=1.0, vgs=1.3, vds=1.65, vsb=0.6)
 BETWEEN = dict(l=1.0, vgs=1.6, vds=1.65, vsb=1.3)
+STARTUP = dict(vgs=3.3, vds=2.9)
 NOISE_L = 2.0
 NOISE_GM_ID = 10.0
 JUNCTION_VR = 1.0
@@ -44,7 +45,8 @@ def second(request, tables, tmp_path_factory):
         kind=kind, models=characterise.models(),
         vga=sign * SMALL["vgs"], vda=sign * SMALL["vds"], vba=-sign * SMALL["vsb"],
         vgb=sign * noise_vgs, vdb=sign * 1.65, vdj=sign * JUNCTION_VR,
-        vgd=sign * BETWEEN["vgs"], vdd=sign * BETWEEN["vds"], vbd=-sign * BETWEEN["vsb"])
+        vgd=sign * BETWEEN["vgs"], vdd=sign * BETWEEN["vds"], vbd=-sign * BETWEEN["vsb"],
+        vge=sign * STARTUP["vgs"], vde=sign * STARTUP["vds"])
     folder = characterise.run_ngspice(tmp_path_factory.mktemp(kind) / "second", deck)
     values = printed((folder / "ngspice.log").read_text())
     return kind, values
@@ -87,6 +89,15 @@ def test_lookup_between_grid_values_of_vsb_matches_a_second_simulation(second, t
     gm = values[f"@m.xd.msky130_fd_pr__{kind}[gm]"][0]
     assert current / 20.0 == pytest.approx(table["id_w"], rel=0.02)
     assert gm / current == pytest.approx(table["gm_id"], rel=0.02)
+
+
+# the start-up pull-up, longer than the tables' lengths, between the vds grid values 2.5 and 3.3 V
+def test_startup_device_matches_a_second_simulation(second, tables):
+    kind, values = second
+    sign = characterise.KINDS[kind]
+    current, size = tables.startup(kind, "tt", 27, **STARTUP)
+    assert size == (0.42, 20.0)
+    assert -sign * values["i(vde)"][0] == pytest.approx(current, rel=0.02)
 
 
 def test_noise_point_matches_a_second_simulation(second, tables):

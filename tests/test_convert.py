@@ -35,6 +35,7 @@ def sweep_plots(change=None):
         vectors = {"v(v-sweep)": np.array(characterise.VGS)}
         for index in range(len(characterise.LENGTHS)):
             vectors.update(parameters(index, BASE, len(characterise.VGS)))
+        vectors[f"{characterise.startup_device(KIND)}[id]"] = np.full(len(characterise.VGS), 1e-6 * (1 + number))
         if change:
             change(number, vectors)
         plots.append(plot("DC transfer characteristic", vectors))
@@ -87,6 +88,9 @@ def test_quantities_and_fits_match_hand_values(tmp_path):
     assert tables["cdd_w"][2, 2, 2, 2] == pytest.approx((1e-16 + 1e-15 + 1e-16) / 10, rel=1e-6)
     assert tables["css_w"][2, 2, 2, 2] == pytest.approx((1e-15 + 1e-15 + 1e-16) / 10, rel=1e-6)
     assert tables["gmb_id"][0, 0, 0, 0] == pytest.approx(0.5, rel=1e-6)
+    assert tables["startup_id"].shape == (9, 6, 331)
+    assert tables["startup_id"][4, 2, 100] == pytest.approx(1e-6 * (1 + 2 * 9 + 4), rel=1e-6)
+    assert (tables["startup_w"], tables["startup_l"]) == (0.42, 20.0)
     assert tables["cj_area"] == pytest.approx(np.full(34, 1e-15))
     assert tables["cj_perimeter"] == pytest.approx(np.full(34, 1e-16))
     assert tables["gamma"] == pytest.approx(np.full((10, 5), GAMMA), rel=1e-3)
@@ -95,6 +99,15 @@ def test_quantities_and_fits_match_hand_values(tmp_path):
     area = np.array(characterise.LENGTHS)[:, None] * characterise.WIDTH
     hand = FLICKER / 1e3 ** EXPONENT / gm[None, :] ** 2 * area * 1e3
     assert tables["flicker_k"] == pytest.approx(hand, rel=1e-3)
+
+
+def test_a_sweep_without_the_startup_device_fails(tmp_path):
+    def spoil(number, vectors):
+        if number == 3:
+            del vectors[f"{characterise.startup_device(KIND)}[id]"]
+
+    with pytest.raises(raw.RawError, match=r"no vector @m.xs"):
+        characterise.convert_sweep(folder_with(tmp_path, sweeps=sweep_plots(spoil)), KIND, "tt", TEMP)
 
 
 def test_a_nan_in_a_stored_column_fails(tmp_path):

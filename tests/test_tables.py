@@ -60,6 +60,19 @@ def test_gm_id_past_a_dip_is_solved_at_the_highest_vgs(tmp_path):
     assert Tables(tmp_path).vgs_at(NFET, "tt", 27, 1.0, 4.75, 1.65) == pytest.approx(0.925, rel=1e-6)
 
 
+def test_startup_device_is_the_hand_value(tables):
+    # 0.42/20 um by the synthetic law at vgs 1.0 V, threshold 0.5 V and vds 1.65 V
+    current, size = tables.startup(NFET, "tt", 27, 1.0, 1.65)
+    assert size == (0.42, 20.0)
+    assert current == pytest.approx(1e-4 * 1.165 / 20 * 0.5 ** 2 * 0.42, rel=1e-6)
+
+    # between vgs points the current is the geometric mean, between vds points it is too
+    between, _ = tables.startup(NFET, "tt", 27, 1.05, 1.65)
+    assert between == pytest.approx(1e-4 * 1.165 / 20 * 0.5 * 0.6 * 0.42, rel=1e-6)
+    middle, _ = tables.startup(NFET, "tt", 27, 1.0, 0.875)
+    assert middle == pytest.approx(1e-4 * (1.01 * 1.165) ** 0.5 / 20 * 0.5 ** 2 * 0.42, rel=1e-6)
+
+
 def test_noise_junction_and_mismatch_are_the_hand_values(tables):
     noise = tables.noise(NFET, "tt", 27, BETWEEN, 6.0)
     assert noise == pytest.approx({"gamma": 0.6 + 0.3 + 0.3, "flicker_k": 1e-9 * 1.6 * 1.5, "flicker_af": 0.9})
@@ -118,6 +131,10 @@ SPOILED = [
                  "tt_27C.npz: gamma holds 1 values that are not finite", id="infinity"),
     pytest.param(rewrite(lambda arrays: arrays.update(cgd_w=arrays["cgd_w"][..., :-1])),
                  r"tt_27C.npz: cgd_w has shape \(4, 3, 3, 33\), not \(4, 3, 3, 34\)", id="short cube"),
+    pytest.param(rewrite(lambda arrays: arrays.pop("startup_id")), "tt_27C.npz: no array startup_id",
+                 id="no start-up device"),
+    pytest.param(rewrite(lambda arrays: arrays.update(startup_id=arrays["startup_id"][:, :, :-1])),
+                 r"tt_27C.npz: startup_id has shape \(3, 3, 33\), not \(3, 3, 34\)", id="short start-up"),
 ]
 
 
@@ -165,6 +182,10 @@ OUTSIDE = [
     outside(lambda t: t.junction(NFET, "tt", 27, 3.3001), "vr 3.3001 V is outside the table, 0 to 3.3 V",
             "junction"),
     outside(lambda t: t.mismatch(PFET, 0.4999), "l 0.4999 um is outside the table, 0.5 to 8 um", "mismatch"),
+    outside(lambda t: t.startup(PFET, "tt", 27, 3.3001, 1.65), "vgs 3.3001 V is outside the table, 0 to 3.3 V",
+            "start-up vgs"),
+    outside(lambda t: t.startup(PFET, "tt", 27, 3.3, 0.0999), "vds 0.0999 V is outside the table, 0.1 to 3.3 V",
+            "start-up vds"),
 ]
 
 

@@ -32,6 +32,11 @@ WHITE_AT = 1e5
 SATURATION_MARGIN = 0.1
 
 JUNCTION_L = 1.0
+
+# the start-up pull-up, the kit's narrowest device at its longest length that the models bin (20 um), which
+# no other table reaches
+STARTUP_W = 0.42
+STARTUP_L = 20.0
 JUNCTION_AREAS = (10.0, 30.0)
 JUNCTION_PERIMETERS = (30.0, 60.0)
 JUNCTION_VR = tuple(round(step * 0.1, 1) for step in range(34))
@@ -69,6 +74,10 @@ def device(kind, index):
     return f"@m.xl{index}.msky130_fd_pr__{kind}"
 
 
+def startup_device(kind):
+    return f"@m.xs.msky130_fd_pr__{kind}"
+
+
 def junction(kind, index):
     return f"@m.xj{index}.msky130_fd_pr__{kind}"
 
@@ -78,7 +87,8 @@ def _signed(values, sign):
 
 
 def _save(kind):
-    return "save v(g) " + " ".join(f"{device(kind, index)}[{name}]" for index in range(len(LENGTHS)) for name in PARAMETERS)
+    return ("save v(g) " + " ".join(f"{device(kind, index)}[{name}]" for index in range(len(LENGTHS))
+                                    for name in PARAMETERS) + f" {startup_device(kind)}[id]")
 
 
 def _header(kind, corner, temp, library, title, section=None):
@@ -99,6 +109,7 @@ def sweep_deck(kind, corner, temp, library):
             f"xl{index} d g s{index} b sky130_fd_pr__{kind} w={WIDTH:g} l={length:g} nf={FINGERS}",
             f"h{index} n{index} 0 vs{index} 1",
         ]
+    lines.append(f"xs d g 0 b sky130_fd_pr__{kind} w={STARTUP_W:g} l={STARTUP_L:g} nf=1")
     lines.append("vj dj 0 0")
     shapes = [(JUNCTION_AREAS[0], JUNCTION_PERIMETERS[0]), (JUNCTION_AREAS[1], JUNCTION_PERIMETERS[0]),
               (JUNCTION_AREAS[0], JUNCTION_PERIMETERS[1])]
@@ -251,6 +262,7 @@ def convert_sweep(folder, kind, corner, temp):
     folder = Path(folder)
     shape = (len(LENGTHS), len(VDS), len(VSB), len(VGS))
     cube = {name: np.empty(shape) for name in QUANTITIES}
+    startup = np.empty(shape[1:])
 
     plots = _plots(folder / "dc.raw", "DC transfer characteristic", len(VSB) * len(VDS))
     for number, plot in enumerate(plots):
@@ -265,6 +277,7 @@ def convert_sweep(folder, kind, corner, temp):
                 raise CharacteriseError(f"{folder}: l={length:g}, vds={VDS[drain]:g}, vsb={VSB[bulk]:g}: {error}")
             for name, value in quantities.items():
                 cube[name][index, drain, bulk] = value
+        startup[drain, bulk] = np.abs(np.real(plot[f"{startup_device(kind)}[id]"]))
 
     junction_plot = _plots(folder / "junction.raw", "DC transfer characteristic", 1)[0]
     reverse = np.abs(junction_plot["v(v-sweep)"])
@@ -283,6 +296,7 @@ def convert_sweep(folder, kind, corner, temp):
         junction_vr=np.array(JUNCTION_VR), cj_area=cj_area, cj_perimeter=cj_perimeter,
         kind=np.array(kind), corner=np.array(corner), temp=np.array(float(temp)),
         width=np.array(WIDTH), fingers=np.array(FINGERS),
+        startup_id=startup, startup_w=np.array(STARTUP_W), startup_l=np.array(STARTUP_L),
     )
     for name, value in tables.items():
         if value.dtype.kind == "f" and not np.all(np.isfinite(value)):

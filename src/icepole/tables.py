@@ -15,7 +15,7 @@ CURRENT = 0
 AXES = ("l", "vds", "vsb", "vgs")
 NOISE = ("noise_gm_id", "noise_id_w", "noise_vgs", "noise_vdsat", "gamma", "flicker_k", "flicker_af")
 JUNCTION = ("cj_area", "cj_perimeter")
-SCALARS = ("kind", "corner", "temp", "width", "fingers", "noise_vds")
+SCALARS = ("kind", "corner", "temp", "width", "fingers", "noise_vds", "startup_w", "startup_l")
 MISMATCH = ("l", "sigma_dvth", "avt", "pairs", "seed")
 UNITS = {"l": "um", "vgs": "V", "vds": "V", "vsb": "V", "vr": "V"}
 MANIFEST_KEYS = ("kinds", "corners", "temperatures", "lengths")
@@ -143,6 +143,11 @@ class _Table:
         for name in SCALARS:
             _shape(path, arrays, name, ())
 
+        # start-up device, one size, over vds, vsb and vgs
+        _shape(path, arrays, "startup_id", shape[1:])
+        self.startup_size = (float(arrays["startup_w"]), float(arrays["startup_l"]))
+        self.startup_log = np.log(np.maximum(arrays["startup_id"].astype(float), TINY))
+
         # every quantity and a usable flag in one stack, rising in 1/l
         usable = (arrays["id_w"] >= FLOOR).astype(np.float32)
         stack = np.stack([arrays[name] for name in QUANTITIES] + [usable], axis=-1)[::-1]
@@ -234,7 +239,7 @@ class Tables:
 
     def _load(self, kind, corner, temp):
         path = self.root / kind / table_name(corner, temp)
-        arrays = read_arrays(path, AXES + QUANTITIES + NOISE + ("junction_vr",) + JUNCTION + SCALARS)
+        arrays = read_arrays(path, AXES + QUANTITIES + NOISE + ("junction_vr", "startup_id") + JUNCTION + SCALARS)
         label = f"{kind} {corner} {temp:g} C"
         table = _Table(path, arrays, label)
         _lengths(path, table.axes["l"], self.lengths)
@@ -326,6 +331,19 @@ class Tables:
         rows = [row for row, _ in _between(table.axes["l"], l)]
         return (max(float(table.noise_gm_id[row][0]) for row in rows),
                 min(float(table.noise_gm_id[row][-1]) for row in rows))
+
+    def startup(self, kind, corner, temp, vgs, vds, vsb=0.0):
+        """drain current in A of the characterised start-up device, and its width and length in um"""
+        table = self._table(kind, corner, temp)
+        point = [_inside(table.where, name, value, table.axes[name])
+                 for name, value in (("vds", vds), ("vsb", vsb), ("vgs", vgs))]
+        block = table.startup_log
+        for axis, value in enumerate(point):
+            values = table.axes[AXES[axis + 1]]
+            low = min(max(int(np.searchsorted(values, value, side="right")) - 1, 0), len(values) - 2)
+            fraction = (value - values[low]) / (values[low + 1] - values[low])
+            block = block[low] * (1 - fraction) + block[low + 1] * fraction
+        return float(np.exp(block)), table.startup_size
 
     def junction(self, kind, corner, temp, vr):
         table = self._table(kind, corner, temp)

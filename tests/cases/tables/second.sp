@@ -32,10 +32,16 @@ vdd dd 0 {vdd}
 vbd bd 0 {vbd}
 xd dd gd 0 bd sky130_fd_pr__{kind} w=20 l=1 nf=4
 
+* e: the start-up device between two grid values of vds
+vge ge 0 {vge}
+vde de 0 {vde}
+xe de ge 0 0 sky130_fd_pr__{kind} w=0.42 l=20 nf=1
+
 .control
 op
 print i(vda) @m.xa.msky130_fd_pr__{kind}[vth] @m.xa.msky130_fd_pr__{kind}[vdsat] i(vsb) @m.xb.msky130_fd_pr__{kind}[gm]
 print i(vdd) @m.xd.msky130_fd_pr__{kind}[gm]
+print i(vde)
 alter @vga[acmag] = 1
 ac lin 1 1e6 1e6
 print real(i(vda)) imag(i(vga)) imag(i(vda))

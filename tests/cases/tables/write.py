@@ -16,6 +16,7 @@ NOISE_GM_ID = (9.0, 7.0, 5.0, 3.0, 1.0)
 JUNCTION_VR = np.round(np.arange(34) * 0.1, 1)
 THRESHOLD = {"tt": 0.5, "ss": 0.6, "ff": 0.4, "sf": 0.55, "fs": 0.45}
 GAIN = {NFET: 1e-4, PFET: 4e-5}
+STARTUP = (0.42, 20.0)
 
 
 def name(corner, temp):
@@ -45,6 +46,10 @@ def table(kind, corner, temp, threshold=None):
         "gmb_id": 0.2 * gm_id,
     }
     arrays = {key: value.astype(np.float32) for key, value in cubes.items()}
+
+    # start-up device of 0.42/20 um by the same law, over vds, vsb and vgs
+    arrays["startup_id"] = (id_w[-1] * LENGTHS[-1] / STARTUP[1] * STARTUP[0]).astype(np.float64)
+    arrays["startup_w"], arrays["startup_l"] = np.array(STARTUP[0]), np.array(STARTUP[1])
 
     # noise rows, linear in gm/id and in 1/l
     inverse = 1 / np.array(LENGTHS)[:, None]
