@@ -71,7 +71,8 @@ VDS_RANGE = (0.1, 3.3)
 VSB_RANGE = (0.0, 1.5)
 VGS_RANGE = (0.0, 3.3)
 
-# the start-up device is longer than the tables, so its current is scaled from their longest length
+# the start-up pull-up is longer than the device tables, so its small-signal figures come from their
+# longest length and its current from the start-up table
 STARTUP_TABLE_LENGTH = 8.0
 
 SWEEPS = 4
@@ -153,6 +154,7 @@ class OperatingPoint:
     points: dict
     currents: dict
     rb: float
+    hold: float
     notes: list = field(default_factory=list)
 
     @property
@@ -323,11 +325,12 @@ class Solver:
         points = {name: self.point(name, nodes) for name in DEVICES}
         points["MS1"].id = self._startup_current(vdd - nodes["st"])
         points["MS3"].id = points["MS1"].id
+        hold = self.hold(nodes)
         currents = {"iref": iref, "mirror_left": left, "tail": points["MT"].id, "sink": points["M3"].id,
                     "leg": points["M3"].id - points["MT"].id / 2, "output": points["MOP"].id,
                     "output_n": points["MON"].id, "stack_p": points["MNB4"].id, "stack_n": points["MPB5"].id,
                     "startup": points["MS1"].id, "startup_leak": points["MS2"].id}
-        result = OperatingPoint(self.env, nodes, points, currents, rb)
+        result = OperatingPoint(self.env, nodes, points, currents, rb, hold)
         result.currents["supply"] = result.supply
         for name, point in points.items():
             if not point.inside and name not in OFF:
@@ -337,8 +340,16 @@ class Solver:
 
     def _startup_current(self, vsd):
         size = self.sizes.devices["MS1"]
-        length = STARTUP_TABLE_LENGTH
-        return self._id_w(PFET, length, self.env.vdd, vsd, 0.0) * size.w * length / size.l
+        current, (width, length) = self.tables.startup(PFET, self.table_corner, self.temp, self.env.vdd,
+                                                       _clamp(vsd, VDS_RANGE))
+        if abs(size.w - width) > 1e-9 or abs(size.l - length) > 1e-9:
+            raise CircuitError(f"MS1 is {size.w:g}/{size.l:g} um, but the tables hold the start-up device "
+                               f"at {width:g}/{length:g} um")
+        return current
+
+    def hold(self, nodes):
+        """current MS3 can sink at the bound of the start-up node, over the current of MS1"""
+        return self.current("MS3", nodes["vbn"], VDS_RANGE[0]) / self._startup_current(self.env.vdd - VDS_RANGE[0])
 
     def _floating(self, suffix, high, low, vpf, vnf):
         vdd = self.env.vdd

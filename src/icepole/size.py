@@ -151,6 +151,7 @@ class Choices:
     ugf_ratio: float = 1.3
     vbn2: float | None = None
     vbp2: float | None = None
+    hold_w: float | None = None
 
 
 def snap(value, grid=GRID):
@@ -299,7 +300,7 @@ class Designer:
         pull, inject, hold = (self.targets.startup[name] for name in STARTUP)
         devices["MS1"] = Size(w=pull["w"], l=pull["l"], nf=1)
         devices["MS2"] = Size(w=inject["w"], l=inject["l"], nf=1)
-        devices["MS3"] = Size(w=hold["w"], l=hold["l"], nf=1)
+        devices["MS3"] = Size(w=choices.hold_w or hold["w"], l=hold["l"], nf=1)
 
         rb = Resistor(width=RB_WIDTH, length=self.rb_length(choices.iref, unit_n, unit_p))
         sizes = Sizes(devices=devices, cc=self.mim(choices.cc), rb=rb)
@@ -428,6 +429,7 @@ class Target:
     goal: str
     met: bool
     goal_value: float | None = None
+    shortfall: float = 0.0
 
 
 @dataclass
@@ -494,51 +496,54 @@ class Sizer:
         return evaluation
 
     def check(self, evaluation):
+        """every target at its worst corner, with its shortfall relative to the goal, zero where met"""
         targets = self.targets
         predictions = evaluation.predictions
         found = []
+
+        def add(name, value, corner, goal, shortfall, goal_value=None):
+            shortfall = max(shortfall, 0.0) if math.isfinite(value) else 0.0
+            found.append(Target(name, value, corner, goal, shortfall == 0, goal_value, shortfall))
+
         margins = {name: prediction.analysis.margins for name, prediction in predictions.items()}
         low, high = targets.phase_margin
         value, corner = _least({name: margin.phase_margin for name, margin in margins.items()})
-        found.append(Target("phase margin", value, corner, f"{low:g} to {high:g} deg", low <= value <= high))
+        add("phase margin", value, corner, f"{low:g} to {high:g} deg", max(low - value, value - high) / low)
         value, corner = _least({name: margin.gain_margin for name, margin in margins.items()})
-        found.append(Target("gain margin", value, corner, f"at least {targets.gain_margin:g} dB",
-                            value >= targets.gain_margin))
+        add("gain margin", value, corner, f"at least {targets.gain_margin:g} dB",
+            (targets.gain_margin - value) / targets.gain_margin)
 
         ugf = _first(evaluation.rows, "loop", "ugf_mhz")
         if ugf is not None and ugf.row.minimum is not None:
             goal = targets.ugf_ratio * ugf.row.minimum
-            value, corner = ugf.worst.least, ugf.worst.least_corner
-            found.append(Target("unity-gain frequency", value, corner, f"{goal:.4g} MHz within "
-                                f"{targets.ugf_tolerance * 100:g} %", abs(value / goal - 1) <= targets.ugf_tolerance))
-        offset = _first(evaluation.rows, "offset")
-        if offset is not None and offset.worst is not None and offset.row.maximum is not None:
-            goal = targets.offset_ratio * offset.row.maximum
-            found.append(Target("offset sigma", offset.worst.worst, offset.worst.corner, f"at most {goal:.4g} mV",
-                                offset.worst.worst <= goal))
-        noise = _first(evaluation.rows, "noise")
-        if noise is not None and noise.worst is not None and noise.row.maximum is not None:
-            goal = targets.noise_ratio * noise.row.maximum
-            found.append(Target("input noise", noise.worst.worst, noise.worst.corner,
-                                f"at most {goal:.4g} nV/rtHz", noise.worst.worst <= goal))
+            add("unity-gain frequency", ugf.worst.least, ugf.worst.least_corner,
+                f"{goal:.4g} MHz within {targets.ugf_tolerance * 100:g} %",
+                abs(ugf.worst.least / goal - 1) - targets.ugf_tolerance)
+        for label, bench, ratio, unit in (("offset sigma", "offset", targets.offset_ratio, "mV"),
+                                          ("input noise", "noise", targets.noise_ratio, "nV/rtHz")):
+            result = _first(evaluation.rows, bench)
+            if result is not None and result.worst is not None and result.row.maximum is not None:
+                goal = ratio * result.row.maximum
+                add(label, result.worst.worst, result.worst.corner, f"at most {goal:.4g} {unit}",
+                    (result.worst.worst - goal) / goal)
         supply = _first(evaluation.rows, "supply")
         if supply is not None and supply.row.maximum is not None:
             goal = targets.supply_ratio * supply.row.maximum
             value = supply.values[targets.supply_corner]
-            found.append(Target("supply current", value, targets.supply_corner, f"at most {goal:.4g} uA",
-                                value <= goal, goal))
+            add("supply current", value, targets.supply_corner, f"at most {goal:.4g} uA", (value - goal) / goal, goal)
+
         value, corner = _least({name: margin for name, (margin, _) in evaluation.headroom.items()})
         device = evaluation.headroom[corner][1]
-        found.append(Target("headroom", value + targets.headroom, f"{corner} ({device})",
-                            f"at least {targets.headroom:g} V", value >= 0))
+        add("headroom", value + targets.headroom, f"{corner} ({device})", f"at least {targets.headroom:g} V",
+            -value / targets.headroom)
         ceilings = {name: prediction.corner.vcm + prediction.op.points["MT"].headroom
                     for name, prediction in predictions.items()}
         value, corner = _least(ceilings)
-        found.append(Target("common-mode ceiling", value, corner, f"above the slew step top, {targets.step_top:g} V",
-                            value > targets.step_top))
+        add("common-mode ceiling", value, corner, f"above the slew step top, {targets.step_top:g} V",
+            (targets.step_top - value) / targets.step_top)
         value, corner = _least(evaluation.ratios)
-        found.append(Target("cascode gm over gm1", value, corner, f"at least {targets.cascode_floor:g}",
-                            value >= targets.cascode_floor))
+        add("cascode gm over gm1", value, corner, f"at least {targets.cascode_floor:g}",
+            (targets.cascode_floor - value) / targets.cascode_floor)
         return found
 
     # the next pass's choices, each step driven by its row's worst corner
@@ -566,7 +571,7 @@ class Sizer:
         # mirror area costs loop bandwidth through the doublet at gp1, so it is weighted by mirror_cost
         offset = _first(evaluation.rows, "offset")
         if offset is not None and offset.worst is not None and offset.row.maximum is not None:
-            goal = targets.offset_ratio * offset.row.maximum * 1e-3
+            goal = targets.offset_ratio * offset.row.maximum * 1e-3 * OFFSET_AIM
             points = predictions[offset.worst.corner].op.points
             weights, costs = {}, {"pair_area": 1.0, "sink_area": 1.0, "mirror_area": choices.mirror_cost}
             for key, name in (("pair_area", "M2"), ("sink_area", "M4"), ("mirror_area", "M8")):
@@ -640,6 +645,12 @@ class Sizer:
         if (upper + lower) / 2 < targets.headroom and least(("M10",)) <= least(("M9",)):
             changes["output_p_gm_id"] = max(choices.output_p_gm_id - 1, OUTPUT_GM_ID_FLOOR)
 
+        # MS3 widened until it holds the start-up node low against MS1 at every corner
+        least_hold = min(prediction.op.hold for prediction in predictions.values())
+        if least_hold < HOLD_RATIO:
+            width = evaluation.sizes.devices["MS3"].w
+            changes["hold_w"] = snap(width * HOLD_RATIO / least_hold)
+
         # pair length, shortened while the tail lacks common-mode room
         shorter = [length for length in LENGTH_STEPS if length < changes["pair_l"]]
         if least(("MT", "M1", "M2")) < targets.headroom and shorter:
@@ -658,8 +669,9 @@ class Sizer:
                        output_n_gm_id=groups["output_n"]["gm_id"], ugf_ratio=self.targets.ugf_ratio)
 
     def run(self, stream=None):
-        """passes until the targets are met, the choices settle or the count is reached; the sizing
-        keeps the pass with the fewest binding rows unmet, then the fewest targets short, the later on a tie"""
+        """passes until the targets are met, the choices settle or the count is reached; a settled run
+        keeps its last pass unless an earlier one has fewer binding rows unmet, and any other run keeps the
+        pass with the fewest binding rows unmet, then the least sum of the targets' relative shortfalls"""
         choices = self.start()
         lines, kept = [], []
 
@@ -684,6 +696,8 @@ class Sizer:
             following = self.step(evaluation)
             if settled(choices, following):
                 say(f"pass {number}: the choices moved by less than {SETTLED:.1%}, so the passes stop")
+                if score(evaluation)[0] <= score(kept[1])[0]:
+                    kept = [number, evaluation]
                 break
             choices = following
         say(f"the sizing keeps pass {kept[0]}")
@@ -692,7 +706,7 @@ class Sizer:
 
 def score(evaluation):
     unmet = sum(1 for result in evaluation.rows.values() if not result.row.stretch and result.status != "met")
-    return unmet, sum(1 for target in evaluation.targets if not target.met)
+    return unmet, round(sum(target.shortfall for target in evaluation.targets), 9)
 
 
 MIRROR_COST_CAP = 16
@@ -701,6 +715,10 @@ OUTPUT_GM_ID_FLOOR = 4.0
 PAIR_SHORTEST = 1.0
 SETTLED = 0.005
 SPARE_LEAST = 0.02
+HOLD_RATIO = 4.0
+
+# the areas are drawn for a little less offset than the target, because the gm ratios move under them
+OFFSET_AIM = 0.98
 
 # a pass never leaves these, so that an unreachable row cannot drive the sizes off the tables
 BOUNDS = {"tail": (5e-6, 400e-6), "output": (20e-6, 1e-3), "cc": (0.2e-12, 40e-12), "pair_area": (20.0, 20000.0),
@@ -779,7 +797,7 @@ def _corner_record(evaluation, name):
         "noise_terms_nv2": {key: value * 1e18 for key, value in
                             prediction.noise[max(prediction.noise)][1].items()},
         "slew_vus": prediction.slew / 1e6, "pair_gm_id": op.points["M2"].gm_id,
-        "cm_ceiling": corner.vcm + op.points["MT"].headroom,
+        "cm_ceiling": corner.vcm + op.points["MT"].headroom, "startup_hold": op.hold,
         "cascode_ratio": evaluation.ratios[name],
         "notes": prediction.notes,
         "devices": devices,
@@ -907,12 +925,13 @@ def report_lines(evaluation, spec, targets, tables, passives, lines):
         points = prediction.op.points
         rows.append((name, _shown(points["M2"].gm_id, 3), _shown(prediction.corner.vcm + points["MT"].headroom, 3),
                      _shown(points["MOP"].id / prediction.op.currents["stack_p"], 3),
-                     _shown(prediction.op.nodes["st"], 3), _shown(points["MS2"].id * 1e9, 3)))
+                     _shown(points["MS1"].id * 1e6, 3), _shown(prediction.op.hold, 3),
+                     _shown(points["MS2"].id * 1e9, 3)))
     text += ["The common-mode ceiling is the input level at which the tail runs out of room. The output ratio is "
-             "the quiescent current of MOP over the current of its translinear stack. The start-up node is an upper "
-             "bound where MS3 holds it below the tables' least VDS, and the leak of MS2 is taken at the node's "
-             "bound.", ""]
-    text += _table(("corner", "pair gm/ID", "common-mode ceiling V", "output ratio", "start-up node V",
+             "the quiescent current of MOP over the current of its translinear stack. MS3 over MS1 is the current "
+             "MS3 can sink with the start-up node at 0.1 V, the tables' least VDS, over the current of MS1. Where "
+             "it is above 1 the node sits below 0.1 V, and the leak of MS2 is taken there as an upper bound.", ""]
+    text += _table(("corner", "pair gm/ID", "common-mode ceiling V", "output ratio", "MS1 uA", "MS3 over MS1",
                     "MS2 leak nA"), rows) + [""]
     text += ["## poles", ""] + pole_lines(evaluation, targets, tables, passives) + [""]
     text += ["## passes", ""] + [f"    {line}" for line in lines] + [""]
