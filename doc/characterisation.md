@@ -37,7 +37,11 @@ Each file `build/tables/KIND/CORNER_TEMPC.npz` (for example `tt_-40C.npz`) holds
 
 The capacitances are taken from the BSIM4 operating point as Cgg = cgg + cgso + cgdo + cgbo, Cgd = -cgd + cgdo, Cdd = cdd + cgdo + capbd and Css = css + cgso + capbs. Because the sweep devices have no drain or source area, `capbd` and `capbs` hold only the sidewall along the gate. The area and outer perimeter of a drain or source are added from the junction table.
 
-The same file holds the junction table, the noise table and the scalars `kind`, `corner`, `temp`, `width` and `fingers`. `manifest.json` is written last. It names the model library, the ngspice version, the grid, the number of workers and the time of each process, and the loader refuses a set without it.
+The same file holds the junction table, the noise table, the start-up table and the scalars `kind`, `corner`, `temp`, `width` and `fingers`. `manifest.json` is written last. It names the model library, the ngspice version, the grid, the number of workers and the time of each process, and the loader refuses a set without it.
+
+## Start-up device
+
+The start-up pull-up of the bias generator is the kit's narrowest device (W = 0.42 um) at 20 um, the longest length the PDK's models bin at that width (they find no model at 50 or 100 um). Its length lies far outside the grid, so one such device of each kind sits in every sweep deck, and its drain current over VDS, VSB and VGS is stored as `startup_id` (A), with its size in `startup_w` and `startup_l`.
 
 ## Junction capacitance
 
@@ -66,14 +70,16 @@ The input-referred density of a device of area W L at frequency f is then 4 k T 
 
 | Call | Returns |
 |---|---|
-| `point(kind, corner, temp, l, vgs, vds, vsb)` | every quantity, linear in VGS, VDS, VSB and 1/L |
+| `point(kind, corner, temp, l, vgs, vds, vsb)` | every quantity, linear in VGS, VDS, VSB and 1/L, except ID/W, which goes in its logarithm along VGS and VSB |
+| `vgs_for(kind, corner, temp, l, id_w, vds, vsb)` | the VGS that carries an ID/W |
+| `startup(kind, corner, temp, vgs, vds, vsb)` | current and size of the start-up device, in its logarithm along every axis |
 | `vgs_at`, `id_w_at`, `at_gm_id(kind, corner, temp, l, gm_id, vds, vsb)` | VGS, ID/W or every quantity at a gm/ID |
 | `noise(kind, corner, temp, l, gm_id)` | gamma, flicker coefficient and exponent, linear in gm/ID and 1/L |
 | `junction(kind, corner, temp, vr)` | capacitance per area and per perimeter |
 | `mismatch(kind, l)` | avt, linear in 1/L |
 | `extreme(quantity, kind, l, vgs, vds, vsb, pick)` | the corner and temperature where a quantity is greatest or least, the first of equal ones |
 
-Interpolation in 1/L makes ID/W exact for a 1/L law between grid lengths. A gm/ID lookup ignores points below 1e-12 A/um, where the model floors its current and gm/ID exceeds 1/UT, and solves past the greatest gm/ID of the column. The long nfet dips past that peak and rises again by up to 1.7 1/V between 0.46 and 1.33 V, so the lookup takes the crossing of highest VGS, which carries the most current.
+Interpolation in 1/L makes ID/W exact for a 1/L law between grid lengths. Near threshold ID/W is close to exponential in VGS and VSB, and a straight line between the VSB values 0.3 and 0.6 V put a PMOS cascode's current about 5 % above ngspice at 0.5 V, so ID/W is interpolated in its logarithm along those two axes. A gm/ID lookup ignores points below 1e-12 A/um, where the model floors its current and gm/ID exceeds 1/UT, and solves past the greatest gm/ID of the column. The long nfet dips past that peak and rises again by up to 1.7 1/V between 0.46 and 1.33 V, so the lookup takes the crossing of highest VGS, which carries the most current.
 
 For designers, `icepole lookup KIND --corner C --temp T --l L --vgs V --vds V --vsb V` prints ID/W, gm/ID, gm/gds and fT at one point, and `icepole characterise --plots` draws gm/ID against ID/W, gm/gds and fT for every length at tt, 27 C, VDS = 1.65 V and VSB = 0 into `build/tables/KIND_tt_27C.png`.
 
@@ -88,6 +94,7 @@ For designers, `icepole lookup KIND --corner C --temp T --l L --vgs V --vds V --
 | ID/W, gm/ID at VSB 1.3 V, between two grid values | operating point of the wider device | 2 % | 1.2 % or better |
 | gamma, flicker coefficient and exponent at L = 2 um, gm/ID 10 | input-referred noise of the wider device at 10 Hz, 1 kHz and 100 kHz | 5 % in density squared | 1.5 % or better |
 | junction capacitance per area and per perimeter at 1 V | ac drive of off devices of other area and perimeter | 2 % | 0.1 % |
+| start-up device current at VGS 3.3 V, VDS 2.9 V, between two grid values | operating point of the same device | 2 % | 0.05 % |
 | weak-inversion gm/ID at 1e-9 A/um | slope of ln(ID/W) over VGS of the same table, 1/(n UT) | 3 %, and n between 1 and 3 | |
 | vth of ss, ff, sf and fs against tt | the kit's corner shift of vth0 times the geometry factors of its subcircuit | 3 mV | |
 | avt | a second draw of 40 pairs with seed 2, and sqrt(2) sw_mm_vth0 of the kit | factor 1.7 a length, 15 % pooled over the lengths | |

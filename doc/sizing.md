@@ -11,9 +11,9 @@ The sizer sizes every device of the block below. Node names are those of the sta
 | MB1 | nfet | vbn vbn vss vss | beta multiplier, diode, one unit |
 | MB2 | nfet | vbp vbn rb vss | beta multiplier, K = 4 units, RB from `rb` to `vss` |
 | MB3, MB4 | pfet | vbn/vbp vbp vdd vdd | 1:1 mirror of the beta multiplier, MB4 the diode |
-| MS1 | pfet | st vss vdd vdd | start-up pull-up, W = 0.42 um, L = 100 um |
+| MS1 | pfet | st vss vdd vdd | start-up pull-up, W = 0.42 um, L = 20 um |
 | MS2 | nfet | vbp st vbn vss | start-up injector, off in operation |
-| MS3 | nfet | st vbn vss vss | holds `st` low once the loop conducts |
+| MS3 | nfet | st vbn vss vss | holds `st` low once the loop conducts, sized by the sizer |
 | MPB1, MNB1 | pfet, nfet | vbn1 | source from `vbp` into a diode replica of the sinks (same length) |
 | MPB2, MNB2 | pfet, nfet | vbn2 | source into the NMOS cascode-gate diode |
 | MNB3, MPB3 | nfet, pfet | vbp2 | sink from `vbn` under the PMOS cascode-gate diode |
@@ -63,7 +63,7 @@ Each row of the specification is predicted from its figure, so a specification w
 
 Any other figure (PSRR, CMRR, settling, start-up, area) is written as "no prediction" and counts as unmet where its row binds. The worst-corner reporter picks each row's worst corner, least and greatest values and margin.
 
-Noise figures are taken at the nearest noise point of the tables where a device's gm/ID lies outside them. The input pair runs in weak inversion at every corner, beyond the highest noise point, so its gamma and flicker coefficient are those of that point, and the sizing records a note for every such case. MS1 is longer than the tables, so its current is scaled from their longest length (8 um) by 8/L.
+Noise figures are taken at the nearest noise point of the tables where a device's gm/ID lies outside them. The input pair runs in weak inversion at every corner, beyond the highest noise point, so its gamma and flicker coefficient are those of that point, and the sizing records a note for every such case. MS1 is longer than the device tables, so its current comes from the start-up table of the characterisation, which holds the one device of 0.42/20 um (20 um is the longest length the PDK's models bin at that width).
 
 ## Passes
 
@@ -75,9 +75,9 @@ The sizer runs the steps below once a pass, each driven by the worst corner of i
 4. Cc from the unity-gain row, aimed at its aim ratio times the limit at the worst corner. When the phase margin is short, the mirror cost is raised first (up to 16), then the pair is shortened (down to 1 um), then the output current is raised while the supply target leaves at least 2 % of it as room, and last the aim ratio is lowered in steps of 0.05 down to 1.1. The gain margin raises the output current.
 5. Every W and L from the tables at the design corner, at the gm/ID of its group in the targets, and the sinks and mirror from their areas.
 6. RB from the beta-multiplier equation on the tables at the design corner, for the reference current.
-7. The cascode gates, each a diode at its cascode's length (longer where the width would fall below 1 um), moved so that the least headroom above and below each cascode is equal over all corners. Where even that leaves less than the headroom target, the output device on that side is given a lower gm/ID, which raises `gn` or lowers `gp`.
+7. The cascode gates, each a diode at its cascode's length (longer where the width would fall below 1 um), moved so that the least headroom above and below each cascode is equal over all corners. Where even that leaves less than the headroom target, the output device on that side is given a lower gm/ID, which raises `gn` or lowers `gp`. MS3 is widened until, at every corner, it can sink four times MS1's current with the start-up node at 0.1 V, so the node stays below 0.1 V and MS2, whose source sits on `vbn`, is held off.
 
-The passes stop when every target is met, when the choices move by less than 0.5 % from one pass to the next, or at the count of the targets file, and a pass whose sizes leave the tables or break the operating point ends them too. The sizing keeps the pass with the fewest binding rows unmet, then the fewest targets short, and the later of two equal passes. The output current grows, for the phase or the gain margin, only into what the supply target leaves at its corner. Every current, area and Cc is held within fixed bounds, so that an unreachable row cannot drive the sizes off the tables.
+The passes stop when every target is met, when the choices move by less than 0.5 % from one pass to the next, or at the count of the targets file, and a pass whose sizes leave the tables or break the operating point ends them too. A run that settles keeps its last pass, unless an earlier pass had fewer binding rows unmet. Any other run keeps the pass with the fewest binding rows unmet and then the least sum of the targets' shortfalls, each relative to its goal. The output current grows, for the phase or the gain margin, only into what the supply target leaves at its corner. Every current, area and Cc is held within fixed bounds, so that an unreachable row cannot drive the sizes off the tables.
 
 ## Targets
 
@@ -117,30 +117,31 @@ Every number is rounded to four significant figures, so that a rebuild on anothe
 
 ## The present sizing
 
-The committed sizing (`make size` on the locked specification, which keeps the last of 14 passes, about 30 s on one core) predicts every binding row met at every corner. Its worst corners are given below as the sizer predicts them. None of them has been simulated yet.
+The committed sizing (`make size` on the locked specification, which settles after 13 passes in about 30 s on one core and keeps the last) predicts every binding row met at every corner. Its worst corners are given below as the sizer predicts them. None of them has been simulated yet.
 
 | Row | Limit | Predicted worst | Corner | Margin |
 |---|---|---|---|---|
-| dc_gain | min 75 dB | 86.9 dB | ff_hot | 11.9 dB |
-| unity_gain_frequency | min 10 MHz | 10.99 MHz | ss_cold | 0.99 MHz |
-| phase_margin | min 55 deg | 57.2 deg | ff_hot | 2.2 deg |
+| dc_gain | min 75 dB | 87.3 dB | ff_hot | 12.3 dB |
+| unity_gain_frequency | min 10 MHz | 10.97 MHz | ss_cold | 0.97 MHz |
+| phase_margin | min 55 deg | 56.6 deg | ff_hot | 1.6 deg |
 | input_noise | max 25 nV/rtHz | 22.5 nV/rtHz | ss_hot | 2.5 nV/rtHz |
-| supply_current | max 600 uA | 542 uA | ff_hot | 58 uA |
-| offset_sigma | max 1.5 mV | 1.20 mV | ss_cold | 0.30 mV |
+| supply_current | max 600 uA | 543 uA | ff_hot | 57 uA |
+| offset_sigma | max 1.5 mV | 1.18 mV | ss_cold | 0.32 mV |
 | slew_rate (stretch) | min 10 V/us | 5.5 V/us | ss_cold | -4.5 V/us |
 
-Three targets are short. The phase margin reaches 57.2 degrees at `ff_hot`, the unity-gain frequency is aimed at 1.1 times its limit instead of 1.3, and the supply at `ff_hot` is 542 uA against 540 uA. The unity-gain frequency spans 11.0 MHz at `ss_cold` to 21.1 MHz at `ff_hot`, and at `ff_hot` the stability model puts the mirror's doublet near 25 MHz, real poles near 56 and 85 MHz and a complex pair near 150 MHz, against a crossing at 21 MHz. The sinks carry the largest noise term (253 of 506 nV^2/Hz at `ss_hot`), because each carries the pair's and the leg's current at a gm/ID of 5.3. The slew stretch row is short because the pair runs at a gm/ID of 15 to 25, and SR / wun = 2 / (gm/ID). The trim stage, which is not built yet, will move Cc and the output stage by simulation.
+Three targets are short. The phase margin reaches 56.6 degrees at `ff_hot`, the unity-gain frequency is aimed at 1.1 times its limit instead of 1.3, and the supply at `ff_hot` is 543 uA against 540 uA. The unity-gain frequency spans 11.0 MHz at `ss_cold` to 21.0 MHz at `ff_hot`, and at `ff_hot` the stability model puts the mirror's doublet near 24 MHz, real poles near 55 and 83 MHz and a complex pair near 147 MHz, against a crossing at 21 MHz. The sinks carry the largest noise term (258 of 505 nV^2/Hz at `ss_hot`), because each carries the pair's and the leg's current at a gm/ID of 5.5 at `tt`. The slew stretch row is short because the pair runs at a gm/ID of 15 to 25, and SR / wun = 2 / (gm/ID). The trim stage, which is not built yet, will move Cc and the output stage by simulation.
 
 | Quantity | tt | ff_hot |
 |---|---|---|
 | reference current | 5.33 uA | 8.83 uA |
-| tail | 37.0 uA | 62.9 uA |
-| each leg | 70.5 uA | 117 uA |
-| output quiescent | 107 uA | 179 uA |
-| supply | 325 uA | 542 uA |
+| tail | 37.7 uA | 63.9 uA |
+| each leg | 71.9 uA | 120 uA |
+| output quiescent | 104 uA | 174 uA |
+| start-up pull-up MS1 | 1.59 uA | 1.45 uA |
+| supply | 327 uA | 543 uA |
 
-The pair is 1235/1 um per device (248 fingers), the sinks 126.5/8 um, the mirror 69.6/3.28 um. Cc is 3.80 pF at the typical corner, two MIM arrays of two 21.64 um squares each. RB is 7.89 um long, 11.7 kOhm at the typical corner. The least headroom is 71 mV (M3 at `fs_cold`).
+The pair is 1290/1 um per device (258 fingers), the sinks 136.1/8 um, the mirror 71.4/3.31 um, MS3 31.23/1 um. Cc is 3.88 pF at the typical corner, two MIM arrays of two 21.86 um squares each. RB is 7.89 um long, 11.7 kOhm at the typical corner. The least headroom is 74 mV (M6 at `sf_hot`).
 
 ## Second simulation
 
-`tests/test_crosscheck.py` simulates the input device M2 and the output-leg cascode M10 alone in ngspice at the sizing's bias at `tt` and `ff_hot` and holds ID, gm and VGS to the sizing within 3 %. With the committed sizing the largest difference is 2.5 % (gm of M10 at `ff_hot`). A record copied from the other corner, or with VGS and VDS swapped, fails.
+`tests/test_crosscheck.py` simulates the input device M2 and the output-leg cascode M10 alone in ngspice at the sizing's bias at `tt` and `ff_hot` and holds ID, gm and VGS to the sizing within 3 %. With the committed sizing every figure agrees within 3 %; `pytest -s tests/test_crosscheck.py` prints each ratio. A record copied from the other corner, or with VGS and VDS swapped, fails.
