@@ -75,9 +75,9 @@ M2 drains into `x2`, the fold node of the output leg, and its gate is `inp`. A r
 `stability.margins` reads the loop gain as follows:
 
 - the DC gain is the magnitude at the lowest grid point, whose phase must be within 90 degrees of 0, or else the loop is positive feedback and an error;
-- every 0 dB crossing is found by linear interpolation in log f, and the phase margin is the least of 180 degrees plus the phase over all of them, with the frequency where it falls;
+- every 0 dB crossing is found by linear interpolation in log f, and the phase margin is the least of 180 degrees plus the phase over all of them, taken within one turn (-180 to 180 degrees, so a phase that has risen to +150 degrees gives -30), with the frequency where it falls;
 - the unity-gain frequency is the first crossing;
-- every crossing of -180 degrees (and of -540 degrees and so on) of the unwrapped phase gives a gain margin, and the least is reported, or infinity with a note when the phase never gets there on the grid;
+- every crossing of -180 degrees (and of -540 degrees and so on, and of +180 degrees for a phase that rises) of the unwrapped phase gives a gain margin, and the least is reported, or infinity with a note when the phase never gets there on the grid;
 - a loop gain that never crosses 0 dB raises `StabilityError` naming the case.
 
 A loop with little damping crosses 0 dB more than once (design review, finding 1), so only the least margin is reported.
