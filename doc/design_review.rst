@@ -80,12 +80,12 @@ Predictions of the sizing
 =========================
 
 By prediction, the committed sizing meets every binding row of the locked
-limits at the nine corners and misses the slew stretch row (5.522 V/us at
+limits at the nine corners and misses the slew stretch row (5.502 V/us at
 ``ss_cold`` against 10 V/us). It is short of three of its design targets:
 
-* a phase margin of 57.22 degrees at ``ff_hot``, against 60 to 65 degrees
-* a unity-gain frequency of 10.99 MHz at ``ss_cold``, against 13 MHz
-* a supply current of 542.1 uA at ``ff_hot``, against 540 uA
+* a phase margin of 56.57 degrees at ``ff_hot``, against 60 to 65 degrees
+* a unity-gain frequency of 10.97 MHz at ``ss_cold``, against 13 MHz
+* a supply current of 543.3 uA at ``ff_hot``, against 540 uA
 
 The figures below are the sizing's own, predicted and not yet simulated. The
 tightest headroom names, among the devices that must stay saturated, the one
@@ -106,178 +106,190 @@ MFNR.
      - MNB4 headroom (V)
      - MPB5 headroom (V)
    * - ``tt``
-     - 4.02
-     - 67.37
-     - 15.34
-     - one, at 15.13 MHz
-     - M7, 0.114
+     - 4.03
+     - 66.81
+     - 15.17
+     - one, at 15.08 MHz
+     - M7, 0.113
      - 0.5085
      - 0.8656
    * - ``ss_cold``
      - 4.35
-     - 72.58
-     - 17.11
-     - one, at 10.99 MHz
-     - M3, 0.0744
+     - 72.10
+     - 16.93
+     - one, at 10.97 MHz
+     - M3, 0.0780
      - 0.3143
      - 0.7926
    * - ``ss_hot``
-     - 3.98
-     - 69.79
-     - 15.95
-     - one, at 12.17 MHz
-     - M7, 0.144
+     - 3.99
+     - 69.31
+     - 15.80
+     - one, at 12.13 MHz
+     - M7, 0.143
      - 0.597
      - 0.8047
    * - ``ff_cold``
-     - 4.01
-     - 63.44
-     - 14.44
-     - one, at 19.28 MHz
-     - M7, 0.0922
+     - 4.02
+     - 62.82
+     - 14.26
+     - one, at 19.21 MHz
+     - M7, 0.0915
      - 0.4655
      - 0.9159
    * - ``ff_hot``
      - 3.34
-     - 57.22
-     - 11.92
-     - one, at 21.08 MHz
-     - M10, 0.0851
+     - 56.57
+     - 11.77
+     - one, at 20.97 MHz
+     - M10, 0.0849
      - 0.6808
      - 0.8542
    * - ``sf_cold``
      - 4.29
-     - 68.55
-     - 15.83
-     - one, at 14.19 MHz
-     - M7, 0.0838
+     - 68.00
+     - 15.65
+     - one, at 14.15 MHz
+     - M7, 0.0833
      - 0.1909
      - 1.066
    * - ``sf_hot``
      - 3.71
-     - 63.27
-     - 13.51
-     - one, at 15.61 MHz
-     - M6, 0.0718
+     - 62.68
+     - 13.36
+     - one, at 15.55 MHz
+     - M6, 0.0742
      - 0.444
      - 1.05
    * - ``fs_cold``
      - 4.13
-     - 68.63
-     - 15.86
-     - one, at 14.59 MHz
-     - M3, 0.0708
+     - 68.06
+     - 15.68
+     - one, at 14.55 MHz
+     - M3, 0.0746
      - 0.5981
      - 0.654
    * - ``fs_hot``
      - 3.66
-     - 64.61
-     - 14.28
-     - one, at 16.05 MHz
-     - M10, 0.0998
+     - 64.05
+     - 14.13
+     - one, at 15.99 MHz
+     - M10, 0.0997
      - 0.8518
      - 0.6309
 
 The output ratio is the quiescent current of MOP over the current of its
 translinear stack. The common-mode ceiling is the input level at which the
-tail runs out of room. The start-up node sits below the tables' least VDS at
-every corner, so the sizing takes it at that bound (0.100 V) and the leak of
-MS2 there is an upper bound.
+tail runs out of room. MS3 over MS1 is the current that MS3 can sink with the
+start-up node at the tables' least VDS (0.1 V), over the current of MS1. The
+sizer widens MS3 until this ratio is at least 4 at every corner, so the node
+sits below 0.1 V and MS2 is held off. The leak of MS2 is taken with the node
+at 0.1 V and is therefore an upper bound.
 
 .. list-table:: Currents at each corner, predicted, not yet simulated
    :header-rows: 1
-   :widths: 12 11 11 11 11 12 10 11 11
+   :widths: 10 10 9 9 9 9 11 9 12 12
 
    * - Corner
      - Supply (uA)
      - IREF (uA)
      - Output ratio
      - MS1 (uA)
+     - MS3 over MS1
      - MS2 leak (nA)
      - Pair gm/ID
      - Common-mode ceiling (V)
      - Slew rate (V/us)
    * - ``tt``
-     - 325.3
+     - 326.6
      - 5.333
-     - 18.9
-     - 0.283
+     - 18.3
+     - 1.59
+     - 9.51
      - 1.65e-07
      - 19.6
-     - 2.25
-     - 9.752
+     - 2.26
+     - 9.716
    * - ``ss_cold``
-     - 210.3
+     - 211.7
      - 3.503
-     - 18.5
-     - 0.3254
+     - 18.0
+     - 1.74
+     - 5.00
      - 1.19e-11
      - 24.9
      - 2.13
-     - 5.522
+     - 5.502
    * - ``ss_hot``
-     - 374.9
+     - 375.9
      - 6.158
-     - 18.5
-     - 0.2244
+     - 17.9
+     - 1.15
+     - 13.1
      - 0.000133
      - 15.0
      - 2.37
-     - 10.19
+     - 10.15
    * - ``ff_cold``
-     - 303.8
+     - 305.6
      - 4.930
-     - 19.1
-     - 0.3622
+     - 18.5
+     - 2.21
+     - 7.39
      - 9.16e-11
      - 24.6
      - 2.19
-     - 10.05
+     - 10.01
    * - ``ff_hot``
-     - 542.1
+     - 543.3
      - 8.834
-     - 19.0
-     - 0.2467
+     - 18.4
+     - 1.45
+     - 16.6
      - 0.000414
      - 14.8
      - 2.41
-     - 18.76
+     - 18.69
    * - ``sf_cold``
-     - 249.1
+     - 250.6
      - 4.088
-     - 19.0
-     - 0.3149
+     - 18.4
+     - 1.84
+     - 8.85
      - 3.60e-10
      - 24.8
      - 2.07
-     - 7.203
+     - 7.176
    * - ``sf_hot``
-     - 442.1
+     - 443.2
      - 7.235
-     - 18.9
-     - 0.2185
+     - 18.3
+     - 1.22
+     - 18.1
      - 0.000963
      - 14.9
      - 2.30
-     - 13.39
+     - 13.34
    * - ``fs_cold``
-     - 249.9
+     - 251.6
      - 4.110
-     - 18.8
-     - 0.3737
+     - 18.2
+     - 2.11
+     - 4.00
      - 2.86e-12
      - 24.8
      - 2.25
-     - 7.444
+     - 7.416
    * - ``fs_hot``
-     - 446.7
+     - 447.9
      - 7.291
-     - 18.8
-     - 0.253
+     - 18.2
+     - 1.37
+     - 11.7
      - 5.73e-05
      - 14.9
      - 2.48
-     - 13.75
+     - 13.70
 
 Findings of the review
 ======================
@@ -316,8 +328,8 @@ committed sizing.
        0 dB crossings and two -180 degree crossings, given with the worst
        crossing first and last, report the least phase and gain margin.
        Predicted, not yet simulated: the cascode gm over gm1 is least at
-       ``ff_hot``, 3.341 against the floor of 3. The gain margin is least at
-       ``ff_hot``, 11.92 dB, and the loop crosses 0 dB once at each of the
+       ``ff_hot``, 3.344 against the floor of 3. The gain margin is least at
+       ``ff_hot``, 11.77 dB, and the loop crosses 0 dB once at each of the
        nine corners (`Predictions of the sizing`_). The simulated half is
        not yet run and comes with netlists and benches, then with sign-off
        of the whole block.
@@ -354,14 +366,14 @@ committed sizing.
        input noise and the offset sigma of pair, sinks and mirror each match
        a hand calculation written out in the test within 0.01 %, so a
        factor of 2 or a missing term fails. Predicted, not yet simulated:
-       the sizer gives each sink 1012 um2 (W = 126.5 um, L = 8 um) and each
-       mirror source 227.8 um2 (W = 69.58 um, L = 3.28 um), at a gm/ID of
-       5.29 and 4.19 at ``tt``. The input noise is worst at ``ss_hot``,
-       22.49 nV/rtHz against 25, with terms of 77.32 (pair thermal), 3.313
-       (pair flicker), 253.1 (sink thermal), 73.72 (sink flicker), 60.81
-       (mirror thermal) and 37.76 nV2/Hz (mirror flicker). The offset sigma
-       is worst at ``ss_cold``, 1.197 mV against 1.5, with terms of 0.3022
-       (pair), 0.2473 (sinks) and 0.8843 mV2 (mirror). The pair runs past the
+       the sizer gives each sink 1089 um2 (W = 136.1 um, L = 8 um) and each
+       mirror source 236.5 um2 (W = 71.4 um, L = 3.31 um), at a gm/ID of
+       5.46 and 4.18 at ``tt``. The input noise is worst at ``ss_hot``,
+       22.47 nV/rtHz against 25, with terms of 76.03 (pair thermal), 3.172
+       (pair flicker), 257.5 (sink thermal), 71.94 (sink flicker), 59.83
+       (mirror thermal) and 36.48 nV2/Hz (mirror flicker). The offset sigma
+       is worst at ``ss_cold``, 1.175 mV against 1.5, with terms of 0.2893
+       (pair), 0.2441 (sinks) and 0.8484 mV2 (mirror). The pair runs past the
        tables' noise points, so its noise is taken at the nearest one (gm/ID
        11.7 for 15 at ``ss_hot``), as the sizing notes. The simulated half
        is not yet run and comes with netlists and benches, then with
@@ -380,10 +392,10 @@ committed sizing.
      - Sizer report of the common-mode margin at the cold corners. Operating
        point of the supply bench.
      - The sizing report gives the common-mode ceiling at every corner.
-       Predicted, not yet simulated: the sizer sets the pair to W = 1235 um
+       Predicted, not yet simulated: the sizer sets the pair to W = 1290 um
        and L = 1 um per device, at a gm/ID of 14.8 (``ff_hot``) to 24.9
-       (``ss_cold``). At ``sf_cold`` the tail keeps 0.4204 V above its
-       VDSAT, and the common-mode ceiling is least there, at 2.07 V. The
+       (``ss_cold``). At ``sf_cold`` the tail keeps 0.4215 V above its
+       VDSAT, and the common-mode ceiling is least there, at 2.072 V. The
        drawn pair cell stays at 320/2 until the netlist step writes it from
        the sizing. The operating point is not yet run and comes with
        netlists and benches.
@@ -400,9 +412,9 @@ committed sizing.
        and the supply bench at ``ff_hot``.
      - Supply bench at ``ff_hot``. Hand prediction of IREF held against
        ngspice within a factor of 1.15.
-     - Predicted, not yet simulated: the supply current is 325.3 uA at
-       ``tt`` and 542.1 uA at ``ff_hot``, 1.67 times as much. That is under
-       the limit of 600 uA but 2.1 uA over the target of 540 uA (90 % of
+     - Predicted, not yet simulated: the supply current is 326.6 uA at
+       ``tt`` and 543.3 uA at ``ff_hot``, 1.66 times as much. That is under
+       the limit of 600 uA but 3.3 uA over the target of 540 uA (90 % of
        the limit). IREF is 1.66 times its ``tt`` value at ``ff_hot`` and
        0.657 times at ``ss_cold``. The supply bench and the IREF check are
        not yet run and come with netlists and benches, then with the hand
@@ -432,7 +444,7 @@ committed sizing.
        step against the common-mode ceiling.
      - Slew bench at ``sf_cold``.
      - Predicted, not yet simulated: the common-mode ceiling at ``sf_cold``
-       is 2.07 V, 0.57 V above the top of the step at 1.5 V. The sizer
+       is 2.072 V, 0.572 V above the top of the step at 1.5 V. The sizer
        reports the ceiling at every corner and holds its least value above
        the step top as one of its targets. The slew bench is not yet run and
        comes with netlists and benches.
@@ -444,7 +456,7 @@ committed sizing.
        slew stretch row and reports the trade.
      - Slew bench at ``ss_cold``.
      - Predicted, not yet simulated: the slew rate is least at ``ss_cold``,
-       5.522 V/us against the stretch row's 10 V/us, with the pair at a
+       5.502 V/us against the stretch row's 10 V/us, with the pair at a
        gm/ID of 24.9 there, so the stretch row is predicted unmet. The sizer
        reports the slew rate and the pair's gm/ID at every corner. It
        shortens the pair when the phase margin is short and never lengthens
@@ -470,7 +482,7 @@ committed sizing.
        among them. Predicted, not yet simulated: MNB4 has its least
        headroom at ``sf_cold``, 0.1909 V, and MPB5 at ``fs_hot``, 0.6309 V,
        over the nine corners. MFP1 sits at a VSB of 1.542 V at ``sf_cold``
-       and 1.530 V at ``sf_hot``, past the tables' 1.5 V, as the sizing
+       and 1.531 V at ``sf_hot``, past the tables' 1.5 V, as the sizing
        notes, and its figures there are taken at the edge of the tables.
    * - 10
      - Two faults can go uncaught. Halving Cc fails the ``phase_margin`` row
@@ -652,8 +664,8 @@ those of the first review.
        replaces them with generated files and adds the rebuild test.
      - Rebuild test, from the netlist step on.
      - The cells are still hand-written and differ from the sizing. The pair
-       is drawn at W = 320 um and L = 2 um against 1235 um and 1 um, the MIM
-       units at 22.21 um square against 21.64 um, and RB at 6 um long
+       is drawn at W = 320 um and L = 2 um against 1290 um and 1 um, the MIM
+       units at 22.21 um square against 21.86 um, and RB at 6 um long
        against 7.89 um. The rebuild test comes with netlists.
 
 Cases from the hand-sized schematic
@@ -688,10 +700,10 @@ plan.
        the predictions at every corner decide.
      - Stability model held against the loop bench at every corner. Supply
        bench at ``ff_hot``.
-     - Predicted, not yet simulated: the cascode gm is 3.341 gm1 at
-       ``ff_hot``, its least, where the phase margin is 57.22 degrees, above
+     - Predicted, not yet simulated: the cascode gm is 3.344 gm1 at
+       ``ff_hot``, its least, where the phase margin is 56.57 degrees, above
        the limit of 55 degrees and under the target of 60 to 65. The supply
-       current is 325.3 uA at ``tt`` and 542.1 uA at ``ff_hot``. The loop
+       current is 326.6 uA at ``tt`` and 543.3 uA at ``ff_hot``. The loop
        and supply benches are not yet run and come with netlists and
        benches.
    * - 18
@@ -709,13 +721,13 @@ plan.
        corner.
      - ``tests/test_stability.py`` finds the doublet of the mirror's gate
        capacitance in the model. Predicted, not yet simulated: each mirror
-       source is W = 69.58 um and L = 3.28 um, for an area of 227.8 um2. The
+       source is W = 71.4 um and L = 3.31 um, for an area of 236.5 um2. The
        sizer divides the mirror's share of the offset area by the square
        root of a cost that doubles on every pass short of the phase-margin
        target, up to 16, and the sizing ends at 16. The mirror's offset term
-       is still the largest at ``ss_cold`` (0.8843 mV2). At ``tt`` the
-       lowest poles of the model past the dominant one lie at 23.35, 46.39
-       and 82.19 MHz, against a unity-gain frequency of 15.13 MHz. The
+       is still the largest at ``ss_cold`` (0.8484 mV2). At ``tt`` the
+       lowest poles of the model past the dominant one lie at 22.70, 45.85
+       and 78.12 MHz, against a unity-gain frequency of 15.08 MHz. The
        sizing holds no zeros, so it does not show the doublet itself. The
        loop and offset benches are not yet run and come with netlists and
        benches.
@@ -728,7 +740,7 @@ plan.
        more than 0.8 times the limit.
      - Sizing report. Offset bench at every corner.
      - The sizing report lists the target. Predicted, not yet simulated:
-       the offset sigma is worst at ``ss_cold``, 1.197 mV, against 0.8
+       the offset sigma is worst at ``ss_cold``, 1.175 mV, against 0.8
        times the limit, 1.2 mV, so the target is met. The offset bench is
        not yet run and comes with netlists and benches.
    * - 20
@@ -742,9 +754,9 @@ plan.
      - Sizing report. Operating point of the supply bench at ``ff_hot``.
      - The sizer checks the 22 devices that must stay saturated at every
        corner. Predicted, not yet simulated: the tightest headroom is least
-       at ``fs_cold``, 0.07078 V on M3, and the tightest device of each
+       at ``sf_hot``, 0.07423 V on M6, and the tightest device of each
        corner is listed in `Predictions of the sizing`_. At ``ff_hot`` M5
-       and M6 keep 0.08803 and 0.09797 V. The operating point is not yet
+       and M6 keep 0.09077 and 0.1006 V. The operating point is not yet
        run and comes with netlists and benches.
    * - 21
      - The class-AB output current was 137.6 uA, against 120 to 126 uA from
@@ -754,13 +766,12 @@ plan.
      - The output current is taken from the tables at the VDS of the output
        devices.
      - Supply bench. Hand check of the supply current at ``tt``.
-     - Predicted, not yet simulated: MOP carries 18.5 (``ss_cold`` and
-       ``ss_hot``) to 19.1 (``ff_cold``) times the current of its
-       translinear stack, against 17.5 from the widths of MOP and MOPR
-       (22.6 and 1.29 um at the same length). The sizing thus counts the
-       output about 6 to 9 % above the replica ratio. The supply bench and
-       the hand check are not yet run and come with netlists and benches,
-       then with the hand check.
+     - Predicted, not yet simulated: MOP carries 17.9 (``ss_hot``) to
+       18.5 (``ff_cold``) times the current of its translinear stack,
+       against 17.0 from the widths of MOP and MOPR (21.92 and 1.29 um at
+       the same length). The sizing thus counts the output about 6 to 9 %
+       above the replica ratio. The supply bench and the hand check are not
+       yet run and come with netlists and benches, then with the hand check.
    * - 22
      - The schematic had no drain or source areas, so no junction
        capacitance, which the layout will have.
@@ -783,17 +794,19 @@ plan.
      - Low
      - The start-up budget is 1.6 uA, and MS3 is sized for the worst leak.
      - Bias bench at every corner.
-     - Predicted, not yet simulated: MS1 (W = 0.42 um, L = 100 um) carries
-       0.2185 uA (``sf_hot``) to 0.3737 uA (``fs_cold``), 0.283 uA at
-       ``tt``, and MS2 leaks at most 0.000963 nA (``sf_hot``). MS1 is longer
-       than the tables, so its current is scaled from their longest length
-       of 8 um. The start-up node is an upper bound wherever MS3 holds it
-       below the tables' least VDS, which is the case at every corner, and
-       the leak of MS2 is taken at that bound. MS3 is 4/1, as in the
-       schematic, and is set by the design targets rather than sized for
-       the leak. The sizing reproduces neither the 1.6 uA nor the leak of
-       the schematic, so both wait for the bias bench, which comes with
-       netlists.
+     - Predicted, not yet simulated: MS1 (W = 0.42 um, L = 20 um, the
+       longest length that the PDK's models bin at that width) carries
+       1.15 uA (``ss_hot``) to 2.21 uA (``ff_cold``), and 1.59 uA at
+       ``tt``, in line with the 1.6 uA of the schematic. Its current comes
+       from the start-up table of the characterisation. The sizer widens
+       MS3 until it can sink at least 4 times the current of MS1 with the
+       start-up node at 0.1 V, the tables' least VDS, at every corner. MS3
+       is W = 31.23 um and L = 1 um, against 4/1 in the schematic, and the
+       ratio runs from 4.00 (``fs_cold``) to 18.1 (``sf_hot``), so the node
+       stays below 0.1 V and MS2 is held off. The leak of MS2, taken with
+       the node at 0.1 V, is an upper bound of at most 0.000963 nA
+       (``sf_hot``). The bias bench must confirm the current of MS1 and the
+       leak at every corner, and comes with netlists.
 
 Cases from the review of the work items
 =======================================

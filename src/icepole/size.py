@@ -701,6 +701,7 @@ class Sizer:
                 break
             choices = following
         say(f"the sizing keeps pass {kept[0]}")
+        self.count, self.kept = number, kept[0]
         return kept[1], lines
 
 
@@ -896,11 +897,12 @@ def pole_lines(evaluation, targets, tables, passives):
     return _table(("figure", f"relation, sizing at {name}", "stability model", "document example"), rows)
 
 
-def report_lines(evaluation, spec, targets, tables, passives, lines):
+def report_lines(evaluation, spec, targets, tables, passives, lines, count, kept):
     results = [result.worst for result in evaluation.rows.values() if result.worst is not None]
     units = {result.row.name: result.row.unit for result in evaluation.rows.values()}
     text = [f"# sizing of opamp", "",
-            f"Sized by `icepole size {spec.path}` with the targets of `{targets.path}` in {len(lines)} passes.", ""]
+            f"Sized by `icepole size {spec.path}` with the targets of `{targets.path}` in {count} passes, "
+            f"keeping pass {kept}.", ""]
     text += ["## rows at the worst corner", ""] + report.table(results, units) + [""]
     status = _table(("row", "binds", "status"),
                     [(name, "no" if result.row.stretch else "yes", result.status)
@@ -977,7 +979,7 @@ def main(args):
         sizer = Sizer(spec, targets, tables, passives)
         evaluation, lines = sizer.run(stream=sys.stdout)
         sizing = record(evaluation, spec, targets, lines)
-        text = report_lines(evaluation, spec, targets, tables, passives, lines)
+        text = report_lines(evaluation, spec, targets, tables, passives, lines, sizer.count, sizer.kept)
     except (SpecError, SizeError, TableError, PassiveError, CircuitError, StabilityError, report.ReportError,
             hand.HandError) as error:
         print(f"size: {error}", file=sys.stderr)

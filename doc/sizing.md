@@ -108,7 +108,7 @@ A specification that cannot be read, a row with a min above its max or without a
 | `devices` | kind, W, L, fingers and terminals of every device |
 | `passives` | the MIM array (side, count per capacitor) and RB (width, length), with their typical values |
 | `choices`, `design` | the choices of the last pass and the design-corner figures they gave |
-| `passes` | the line of every pass |
+| `passes` | the printed line of every pass, the reason the passes stopped and the pass the sizing keeps |
 | `targets_met` | every target with its worst figure and corner |
 | `rows` | every row with its value at each corner, worst, corner, least, greatest, margin and status |
 | `corners` | per corner: node voltages, branch currents, every device's ID, gm, gds, VGS, VDS, VSB, VDSAT and headroom, the loop figures and poles, noise and offset with their terms, the common-mode ceiling and the notes |
@@ -140,7 +140,7 @@ Three targets are short. The phase margin reaches 56.6 degrees at `ff_hot`, the 
 | start-up pull-up MS1 | 1.59 uA | 1.45 uA |
 | supply | 327 uA | 543 uA |
 
-The pair is 1290/1 um per device (258 fingers), the sinks 136.1/8 um, the mirror 71.4/3.31 um, MS3 31.23/1 um. Cc is 3.88 pF at the typical corner, two MIM arrays of two 21.86 um squares each. RB is 7.89 um long, 11.7 kOhm at the typical corner. The least headroom is 74 mV (M6 at `sf_hot`).
+The pair is 1290/1 um per device (258 fingers), the sinks 136.1/8 um, the mirror 71.4/3.31 um, MS3 31.23/1 um. Cc is 3.88 pF at the typical corner, Cc1 and Cc2 each an array of two 21.86 um MIM squares. RB is 7.89 um long, 11.7 kOhm at the typical corner. The least headroom is 74 mV (M6 at `sf_hot`).
 
 ## Second simulation
 
