@@ -32,14 +32,14 @@ WHITE_AT = 1e5
 SATURATION_MARGIN = 0.1
 
 JUNCTION_L = 1.0
+JUNCTION_AREAS = (10.0, 30.0)
+JUNCTION_PERIMETERS = (30.0, 60.0)
+JUNCTION_VR = tuple(round(step * 0.1, 1) for step in range(34))
 
 # the start-up pull-up, the kit's narrowest device at its longest length that the models bin (20 um), which
 # no other table reaches
 STARTUP_W = 0.42
 STARTUP_L = 20.0
-JUNCTION_AREAS = (10.0, 30.0)
-JUNCTION_PERIMETERS = (30.0, 60.0)
-JUNCTION_VR = tuple(round(step * 0.1, 1) for step in range(34))
 
 MISMATCH_PAIRS = 40
 MISMATCH_SEED = 1

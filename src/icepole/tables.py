@@ -98,6 +98,12 @@ def _inside(where, name, value, axis):
     return value
 
 
+def _bracket(values, value):
+    """index of the grid interval that holds value, and the fraction of the way along it"""
+    low = min(max(bisect.bisect_right(values, value) - 1, 0), len(values) - 2)
+    return low, (value - values[low]) / (values[low + 1] - values[low])
+
+
 def _between(lengths, l):
     # rows and weights of a length, linear in 1/l
     upper = int(np.searchsorted(lengths, l))
@@ -159,23 +165,12 @@ class _Table:
 
     # multilinear interpolation, except that ID/W goes in its logarithm along vsb and vgs, where it is
     # exponential near threshold; a straight line there put a cascode 5 % high between vsb points
-    def cube(self, coordinates):
-        return self._interpolate(coordinates[0], 4)[None, :]
-
-    def column(self, coordinates):
-        return self._interpolate(coordinates[0], 3)[None, :, :]
-
-    def _interpolate(self, point, axes):
-        lows, fractions = [], []
-        for axis in range(axes):
-            values = self.grid[axis]
-            value = float(point[axis])
-            low = min(max(bisect.bisect_right(values, value) - 1, 0), len(values) - 2)
-            lows.append(low)
-            fractions.append((value - values[low]) / (values[low + 1] - values[low]))
+    def interpolate(self, point):
+        """every quantity at (1/l, vds, vsb, vgs), or over the vgs axis at (1/l, vds, vsb)"""
+        lows, fractions = zip(*(_bracket(self.grid[axis], value) for axis, value in enumerate(point)))
         block = self.stack[tuple(slice(low, low + 2) for low in lows)].copy()
         block[..., CURRENT] = np.log(np.maximum(block[..., CURRENT], TINY))
-        for axis in reversed(range(axes)):
+        for axis in reversed(range(len(point))):
             if axis == AXES.index("vds"):
                 block[..., CURRENT] = np.exp(block[..., CURRENT])
             first = np.take(block, 0, axis=axis)
@@ -186,10 +181,10 @@ class _Table:
         l = _inside(self.where, "l", l, self.axes["l"])
         vds = _inside(self.where, "vds", vds, self.axes["vds"])
         vsb = _inside(self.where, "vsb", vsb, self.axes["vsb"])
-        point = [np.clip(1 / l, self.inverse[0], self.inverse[-1]), vds, vsb]
+        point = [float(np.clip(1 / l, self.inverse[0], self.inverse[-1])), vds, vsb]
         if vgs is not None:
             point.append(_inside(self.where, "vgs", vgs, self.axes["vgs"]))
-        return np.array([point])
+        return point
 
 
 class Tables:
@@ -251,7 +246,7 @@ class Tables:
     # lookups
     def point(self, kind, corner, temp, l, vgs, vds, vsb=0.0):
         table = self._table(kind, corner, temp)
-        values = table.cube(table.coordinates(l, vds, vsb, vgs))[0]
+        values = table.interpolate(table.coordinates(l, vds, vsb, vgs))
         return {name: float(value) for name, value in zip(QUANTITIES, values)}
 
     def at_gm_id(self, kind, corner, temp, l, gm_id, vds, vsb=0.0):
@@ -265,7 +260,7 @@ class Tables:
 
     def vgs_at(self, kind, corner, temp, l, gm_id, vds, vsb=0.0):
         table = self._table(kind, corner, temp)
-        column = table.column(table.coordinates(l, vds, vsb))[0]
+        column = table.interpolate(table.coordinates(l, vds, vsb))
         where = f"{table.where} at l {float(l):g} um, vds {float(vds):g} V, vsb {float(vsb):g} V"
         gm_id = _number(where, "gm/id", gm_id)
 
@@ -295,7 +290,7 @@ class Tables:
     def vgs_for(self, kind, corner, temp, l, id_w, vds, vsb=0.0):
         """vgs that carries id_w, linear in log id_w between the grid points above the floor"""
         table = self._table(kind, corner, temp)
-        column = table.column(table.coordinates(l, vds, vsb))[0]
+        column = table.interpolate(table.coordinates(l, vds, vsb))
         where = f"{table.where} at l {float(l):g} um, vds {float(vds):g} V, vsb {float(vsb):g} V"
         id_w = _number(where, "id/w", id_w)
         usable = column[:, -1] >= 1 - 1e-6
@@ -339,9 +334,7 @@ class Tables:
                  for name, value in (("vds", vds), ("vsb", vsb), ("vgs", vgs))]
         block = table.startup_log
         for axis, value in enumerate(point):
-            values = table.axes[AXES[axis + 1]]
-            low = min(max(int(np.searchsorted(values, value, side="right")) - 1, 0), len(values) - 2)
-            fraction = (value - values[low]) / (values[low + 1] - values[low])
+            low, fraction = _bracket(table.grid[axis + 1], value)
             block = block[low] * (1 - fraction) + block[low + 1] * fraction
         return float(np.exp(block)), table.startup_size
 
