@@ -193,8 +193,6 @@ class Solver:
 
     # one device
     def _id_w(self, kind, l, vgs, vds, vsb):
-        if vgs <= VGS_RANGE[0]:
-            vgs = VGS_RANGE[0]
         point = self.tables.point(kind, self.table_corner, self.temp, l, _clamp(vgs, VGS_RANGE),
                                   _clamp(vds, VDS_RANGE), _clamp(vsb, VSB_RANGE))
         return point["id_w"]
@@ -317,15 +315,18 @@ class Solver:
             return self._startup_current(vdd - node) - self.current("MS3", vbn, node)
 
         low, high = VDS_RANGE[0], vdd - VDS_RANGE[0]
-        if startup(low) > 0 > startup(high):
+        pull = self._startup_current(vdd - low)
+        hold = self.current("MS3", vbn, low) / pull
+        if hold >= 1:
+            nodes["st"] = low
+        elif startup(high) < 0:
             nodes["st"] = brentq(startup, low, high, xtol=1e-6)
         else:
-            nodes["st"] = low if startup(low) <= 0 else high
+            nodes["st"] = high
 
         points = {name: self.point(name, nodes) for name in DEVICES}
         points["MS1"].id = self._startup_current(vdd - nodes["st"])
         points["MS3"].id = points["MS1"].id
-        hold = self.hold(nodes)
         currents = {"iref": iref, "mirror_left": left, "tail": points["MT"].id, "sink": points["M3"].id,
                     "leg": points["M3"].id - points["MT"].id / 2, "output": points["MOP"].id,
                     "output_n": points["MON"].id, "stack_p": points["MNB4"].id, "stack_n": points["MPB5"].id,
@@ -346,10 +347,6 @@ class Solver:
             raise CircuitError(f"MS1 is {size.w:g}/{size.l:g} um, but the tables hold the start-up device "
                                f"at {width:g}/{length:g} um")
         return current
-
-    def hold(self, nodes):
-        """current MS3 can sink at the bound of the start-up node, over the current of MS1"""
-        return self.current("MS3", nodes["vbn"], VDS_RANGE[0]) / self._startup_current(self.env.vdd - VDS_RANGE[0])
 
     def _floating(self, suffix, high, low, vpf, vnf):
         vdd = self.env.vdd
@@ -390,17 +387,16 @@ class Solver:
         if guess is not None:
             grid = sorted({round(guess + sign * step, 6) for step in (0.02, 0.05, 0.1, 0.2) for sign in (-1, 1)}
                           | {guess}) + grid
-        values = []
+        previous = None
         for gn in grid:
             value = balance(gn) if 0.05 < gn < vdd - 0.2 else None
             if value is None:
                 continue
-            for low, first in values:
-                if first * value < 0:
-                    low, high = sorted((low, gn))
-                    gn = brentq(balance, low, high, xtol=1e-6)
-                    return stage(gn), gn
-            values = [(gn, value)]
+            if previous is not None and previous[1] * value < 0:
+                low, high = sorted((previous[0], gn))
+                gn = brentq(balance, low, high, xtol=1e-6)
+                return stage(gn), gn
+            previous = (gn, value)
         raise CircuitError(f"{self.env.name}: the output stage has no balanced point with a leg of "
                            f"{leg * 1e6:.4g} uA")
 
@@ -435,17 +431,14 @@ def _junction(tables, environment, kind, area, perimeter, reverse):
 
 def small_signal(tables, sizes, op):
     devices = {}
-    nodes = op.nodes
     for name in stability.FOLLOWER:
         point = op.points[name]
-        kind, d, g, s, b = DEVICES[name]
+        kind, _, _, s, b = DEVICES[name]
         size = sizes.devices[name]
         drain_area, source_area, drain_perimeter, source_perimeter = diffusion(size.w, size.nf)
-        sign = 1 if kind == NFET else -1
         drain_junction = _junction(tables, op.environment, kind, drain_area, drain_perimeter,
-                                   sign * (nodes[d] - nodes[b]))
-        source_junction = _junction(tables, op.environment, kind, source_area, source_perimeter,
-                                    sign * (nodes[s] - nodes[b]))
+                                   point.vds + point.vsb)
+        source_junction = _junction(tables, op.environment, kind, source_area, source_perimeter, point.vsb)
         cgs = max(point.cgg - point.cgd, 0.0)
         devices[name] = {
             "gm": point.gm, "gds": point.gds, "gmb": point.gmb if s != b else 0.0,
@@ -470,7 +463,8 @@ def loop_passives(passives, sizes, environment):
 
 
 def compensation(passives, sizes, environment):
-    return 2 * passives.capacitance(environment.cap, environment.temp, sizes.cc.w, sizes.cc.l) * sizes.cc.count
+    values = loop_passives(passives, sizes, environment)
+    return values["cc1"] + values["cc2"]
 
 
 def loop(tables, passives, sizes, op):

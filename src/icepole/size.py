@@ -373,6 +373,11 @@ def predict(tables, passives, sizes, corner, frequencies):
     return Prediction(corner, op, analysis, noise, offset, offset_terms, slew, compensation, notes)
 
 
+def ceiling(prediction):
+    """input common-mode level at which the tail runs out of room"""
+    return prediction.corner.vcm + prediction.op.points["MT"].headroom
+
+
 def noise_frequency(measure):
     match = NOISE_FIGURE.match(measure)
     if not match:
@@ -489,7 +494,7 @@ class Sizer:
         for name, prediction in predictions.items():
             points = prediction.op.points
             device = min(circuit.SATURATED, key=lambda device: points[device].headroom)
-            headroom[name] = (points[device].headroom - self.targets.headroom, device)
+            headroom[name] = (points[device].headroom, device)
             ratios[name] = (points["M6"].gm + points["M10"].gm) / points["M2"].gm
         evaluation = Evaluation(choices, sizes, design, predictions, rows, [], headroom, ratios)
         evaluation.targets = self.check(evaluation)
@@ -534,11 +539,9 @@ class Sizer:
 
         value, corner = _least({name: margin for name, (margin, _) in evaluation.headroom.items()})
         device = evaluation.headroom[corner][1]
-        add("headroom", value + targets.headroom, f"{corner} ({device})", f"at least {targets.headroom:g} V",
-            -value / targets.headroom)
-        ceilings = {name: prediction.corner.vcm + prediction.op.points["MT"].headroom
-                    for name, prediction in predictions.items()}
-        value, corner = _least(ceilings)
+        add("headroom", value, f"{corner} ({device})", f"at least {targets.headroom:g} V",
+            (targets.headroom - value) / targets.headroom)
+        value, corner = _least({name: ceiling(prediction) for name, prediction in predictions.items()})
         add("common-mode ceiling", value, corner, f"above the slew step top, {targets.step_top:g} V",
             (targets.step_top - value) / targets.step_top)
         value, corner = _least(evaluation.ratios)
@@ -627,8 +630,7 @@ class Sizer:
             output *= 1 + min(0.3, (targets.gain_margin - gain) / 20, spare)
         changes["pair_l"] = pair_l
         # the floor holds at every corner, and the design corner's ratio is the one the sizes are drawn for
-        least = min(evaluation.ratios.values())
-        floor = targets.cascode_floor * choices.cascode_ratio / least
+        floor = targets.cascode_floor * choices.cascode_ratio / min(evaluation.ratios.values())
         changes.update(cascode_ratio=max(ratio, floor), output=output, mirror_cost=cost, ugf_ratio=aim)
 
         # cascode gates centred between their stacks' limits, the output devices' gm/id lowered where
@@ -798,10 +800,11 @@ def _corner_record(evaluation, name):
         "noise_terms_nv2": {key: value * 1e18 for key, value in
                             prediction.noise[max(prediction.noise)][1].items()},
         "slew_vus": prediction.slew / 1e6, "pair_gm_id": op.points["M2"].gm_id,
-        "cm_ceiling": corner.vcm + op.points["MT"].headroom, "startup_hold": op.hold,
+        "cm_ceiling": ceiling(prediction), "startup_hold": op.hold,
         "cascode_ratio": evaluation.ratios[name],
         "notes": prediction.notes,
         "devices": devices,
+        "tightest": {"device": evaluation.headroom[name][1], "headroom": evaluation.headroom[name][0]},
     }
 
 
@@ -821,8 +824,6 @@ def record(evaluation, spec, targets, lines):
     corners = {}
     for corner in spec.corners:
         corners[corner.name] = _corner_record(evaluation, corner.name)
-        corners[corner.name]["tightest"] = {"device": evaluation.headroom[corner.name][1],
-                                            "headroom": evaluation.headroom[corner.name][0] + targets.headroom}
     return rounded({
         "generator": "icepole size",
         "specification": str(spec.path),
@@ -917,7 +918,7 @@ def report_lines(evaluation, spec, targets, tables, passives, lines, count, kept
     for name, prediction in evaluation.predictions.items():
         margin, device = evaluation.headroom[name]
         currents = prediction.op.currents
-        rows.append((name, _shown(evaluation.ratios[name], 3), f"{device} {_shown(margin + targets.headroom, 3)} V",
+        rows.append((name, _shown(evaluation.ratios[name], 3), f"{device} {_shown(margin, 3)} V",
                      _shown(currents["iref"] * 1e6), _shown(currents["tail"] * 1e6), _shown(currents["leg"] * 1e6),
                      _shown(currents["output"] * 1e6), _shown(currents["supply"] * 1e6)))
     text += _table(("corner", "cascode gm / gm1", "tightest headroom", "iref uA", "tail uA", "leg uA",
@@ -925,7 +926,7 @@ def report_lines(evaluation, spec, targets, tables, passives, lines, count, kept
     rows = []
     for name, prediction in evaluation.predictions.items():
         points = prediction.op.points
-        rows.append((name, _shown(points["M2"].gm_id, 3), _shown(prediction.corner.vcm + points["MT"].headroom, 3),
+        rows.append((name, _shown(points["M2"].gm_id, 3), _shown(ceiling(prediction), 3),
                      _shown(points["MOP"].id / prediction.op.currents["stack_p"], 3),
                      _shown(points["MS1"].id * 1e6, 3), _shown(prediction.op.hold, 3),
                      _shown(points["MS2"].id * 1e9, 3)))
