@@ -2,6 +2,7 @@ PYTHON ?= python3.11
 PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 VENV := .venv
+HDL21_VENV := .venv-hdl21
 PY := PYTHONPATH=$(CURDIR)/src $(VENV)/bin/python
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CELLS := pair ccomp rbias
@@ -12,11 +13,12 @@ SPEC := signoff/opamp.limits.toml
 TARGETS := specs/opamp.targets.toml
 SIZING := design/opamp.sizing.json
 SIZE_REPORT := build/size/report.md
+NETLISTS := $(addprefix cells/,opamp.spice bias.spice $(CELLS:=.spice)) $(CELLS:%=layout/params/%.tcl)
 
-.PHONY: all venv tables size layout check-guard check-report check-mim test signoff
+.PHONY: all venv hdl21-venv tables size netlist layout check-guard check-report check-mim test signoff
 .DELETE_ON_ERROR:
 
-all: tables size layout signoff
+all: tables size netlist layout signoff
 
 venv: $(VENV)/.installed
 
@@ -25,18 +27,31 @@ $(VENV)/.installed: pyproject.toml
 	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check -e '.[test]'
 	touch $@
 
+hdl21-venv: $(HDL21_VENV)/.installed
+
+$(HDL21_VENV)/.installed:
+	$(PYTHON) -m venv $(HDL21_VENV)
+	$(HDL21_VENV)/bin/python -m pip install --quiet --disable-pip-version-check --no-cache-dir hdl21==7.0.0 sky130-hdl21==7.0.0
+	touch $@
+
 # the manifest is written last, so its presence marks a whole set
 tables: $(TABLES)
 
-$(TABLES): src/icepole/characterise.py src/icepole/raw.py src/icepole/passives.py $(VENV)/.installed
+$(TABLES): src/icepole/characterise.py src/icepole/schema.py src/icepole/raw.py src/icepole/passives.py src/icepole/tables.py src/icepole/plots.py $(VENV)/.installed
 	$(PY) -m icepole.cli characterise --out build/tables --plots
 
 # the sizing is committed, so make rebuilds it only when one of its sources changed
 size: $(SIZING)
 
 $(SIZING): $(SPEC) $(TARGETS) $(TABLES) src/icepole/size.py src/icepole/circuit.py src/icepole/stability.py \
-		src/icepole/hand.py src/icepole/spec.py src/icepole/tables.py
+		src/icepole/hand.py src/icepole/spec.py src/icepole/tables.py src/icepole/schema.py src/icepole/files.py
 	$(PY) -m icepole.cli size $(SPEC) --targets $(TARGETS) --out $(SIZING) --report $(SIZE_REPORT)
+
+# one run writes every schematic and layout parameter file from the sizing, and tries the hdl21 route
+netlist: $(NETLISTS)
+
+$(NETLISTS) &: $(SIZING) src/icepole/netlist.py src/icepole/generator.py src/icepole/files.py | $(HDL21_VENV)/.installed
+	$(PY) -m icepole.cli netlist --sizing $(SIZING)
 
 layout: $(GDS)
 
@@ -58,8 +73,8 @@ check-mim: venv tables
 check-report: venv
 	$(PY) -m pytest -q -p no:cacheprovider tests/test_report.py
 
-test: venv tables
+test: venv hdl21-venv tables
 	$(PY) -m pytest -q
 
-signoff: layout
+signoff: netlist layout
 	signoff run signoff/opamp.toml

@@ -11,7 +11,7 @@ plan now carries and the testbench or test that will show the change holds.
 Coverage today
 ==============
 
-The first four steps of the order of work are built. The first contains the
+The first five steps of the order of work are built. The first contains the
 three central cells (input pair, compensation capacitors and bias resistor),
 which the sign-off command takes through DRC, LVS and extraction, and the
 guard-ring check ``icepole.checks.guard``. The second contains the device
@@ -20,15 +20,21 @@ model and the worst-corner reporter (*Device characterisation* and *Hand
 relations, stability model and worst-corner reporter*). The fourth is the
 sizer, ``icepole size``, which ``make size`` runs on the locked limits. It
 writes the sizing, committed as ``design/opamp.sizing.json``, with a
-prediction of every row at the nine corners, and a report beside it. CI
-rebuilds the sizing in a step of its own and fails when the rebuild changes
-it. The trim stage that will end the sizer is not built.
+prediction of every row at the nine corners, and a report beside it. The
+fifth is the netlist step, ``icepole netlist``, which writes the schematic
+of ``opamp``, its bias cell and the central cells and their layout
+parameters from the sizing alone, by a plain writer and by an Hdl21
+generator, and the operating-point bench, whose run at the nine corners
+``icepole check oppoint`` holds against the sizing. CI rebuilds the sizing
+and the netlists in steps of their own and fails when a rebuild changes a
+committed file. The trim stage that will end the sizer is not built.
 
-The netlists, the benches, the layout of the whole block and the views do not
-exist yet, so no relation has been held against a simulated amplifier. Every
-figure of the sizing in this document is a prediction from the tables and the
-models, and is marked as predicted, not yet simulated. Most tests or runs
-below are therefore marked as not yet run, with the step that will add them.
+The operating point is the only simulation of the whole amplifier so far,
+and its comparison with the sizing is in ``doc/results.md``. No row of the
+specification is simulated yet, because the benches that hold the rows come
+next. Figures of the sizing marked as predicted come from the tables and
+the models. Tests or runs that do not exist yet are marked as not yet run,
+with the step that will add them.
 
 .. list-table:: Steps of the order of work
    :header-rows: 1
@@ -56,12 +62,12 @@ below are therefore marked as not yet run, with the step that will add them.
        predictions of every row at the nine corners.
      - Built, without the trim stage
    * - Netlists
-     - Hdl21 and plain netlists and the bias cell with its bench.
-     - Not built
+     - Hdl21 and plain netlists, the bias cell, and the operating-point
+       bench held against the sizing at every corner.
+     - Built
    * - Benches
-     - The loop, supply, noise and operating-point benches, then the
-       remaining benches, with every row held on the schematic at every
-       corner.
+     - The bias, loop, supply, noise and settle benches, then the remaining
+       benches, with every row held on the schematic at every corner.
      - Not built
    * - Trim and hand check
      - The trim stage at the end of ``icepole size``, which moves Cc and the
@@ -80,12 +86,12 @@ Predictions of the sizing
 =========================
 
 By prediction, the committed sizing meets every binding row of the locked
-limits at the nine corners and misses the slew stretch row (5.502 V/us at
+limits at the nine corners and misses the slew stretch row (5.499 V/us at
 ``ss_cold`` against 10 V/us). It is short of three of its design targets:
 
-* a phase margin of 56.57 degrees at ``ff_hot``, against 60 to 65 degrees
-* a unity-gain frequency of 10.97 MHz at ``ss_cold``, against 13 MHz
-* a supply current of 543.3 uA at ``ff_hot``, against 540 uA
+* a phase margin of 56.59 degrees at ``ff_hot``, against 60 to 65 degrees
+* a unity-gain frequency of 10.96 MHz at ``ss_cold``, against 13 MHz
+* a supply current of 540.7 uA at ``ff_hot``, against 540 uA
 
 The figures below are the sizing's own, predicted and not yet simulated. The
 tightest headroom names, among the devices that must stay saturated, the one
@@ -107,75 +113,75 @@ MFNR.
      - MPB5 headroom (V)
    * - ``tt``
      - 4.03
-     - 66.81
-     - 15.17
-     - one, at 15.08 MHz
+     - 66.85
+     - 15.12
+     - one, at 15.07 MHz
      - M7, 0.113
-     - 0.5085
+     - 0.5083
      - 0.8656
    * - ``ss_cold``
      - 4.35
-     - 72.10
-     - 16.93
-     - one, at 10.97 MHz
-     - M3, 0.0780
-     - 0.3143
+     - 72.13
+     - 16.89
+     - one, at 10.96 MHz
+     - M3, 0.0778
+     - 0.3142
      - 0.7926
    * - ``ss_hot``
      - 3.99
-     - 69.31
-     - 15.80
-     - one, at 12.13 MHz
-     - M7, 0.143
-     - 0.597
+     - 69.35
+     - 15.76
+     - one, at 12.12 MHz
+     - M7, 0.144
+     - 0.5968
      - 0.8047
    * - ``ff_cold``
-     - 4.02
-     - 62.82
-     - 14.26
-     - one, at 19.21 MHz
-     - M7, 0.0915
-     - 0.4655
+     - 4.01
+     - 62.86
+     - 14.22
+     - one, at 19.19 MHz
+     - M7, 0.0917
+     - 0.4654
      - 0.9159
    * - ``ff_hot``
      - 3.34
-     - 56.57
-     - 11.77
-     - one, at 20.97 MHz
-     - M10, 0.0849
-     - 0.6808
+     - 56.59
+     - 11.73
+     - one, at 20.96 MHz
+     - M10, 0.0848
+     - 0.6805
      - 0.8542
    * - ``sf_cold``
      - 4.29
-     - 68.00
-     - 15.65
-     - one, at 14.15 MHz
-     - M7, 0.0833
-     - 0.1909
+     - 68.05
+     - 15.61
+     - one, at 14.14 MHz
+     - M7, 0.0834
+     - 0.1908
      - 1.066
    * - ``sf_hot``
      - 3.71
-     - 62.68
-     - 13.36
-     - one, at 15.55 MHz
-     - M6, 0.0742
-     - 0.444
+     - 62.70
+     - 13.32
+     - one, at 15.54 MHz
+     - M5, 0.0745
+     - 0.4437
      - 1.05
    * - ``fs_cold``
      - 4.13
-     - 68.06
-     - 15.68
-     - one, at 14.55 MHz
-     - M3, 0.0746
-     - 0.5981
+     - 68.11
+     - 15.64
+     - one, at 14.54 MHz
+     - M3, 0.0744
+     - 0.598
      - 0.654
    * - ``fs_hot``
      - 3.66
-     - 64.05
-     - 14.13
-     - one, at 15.99 MHz
-     - M10, 0.0997
-     - 0.8518
+     - 64.08
+     - 14.08
+     - one, at 15.98 MHz
+     - M10, 0.0995
+     - 0.8515
      - 0.6309
 
 The output ratio is the quiescent current of MOP over the current of its
@@ -201,39 +207,39 @@ at 0.1 V and is therefore an upper bound.
      - Common-mode ceiling (V)
      - Slew rate (V/us)
    * - ``tt``
-     - 326.6
+     - 325.1
      - 5.333
-     - 18.3
+     - 18.0
      - 1.59
      - 9.51
      - 1.65e-07
      - 19.6
      - 2.26
-     - 9.716
+     - 9.711
    * - ``ss_cold``
-     - 211.7
+     - 210.7
      - 3.503
-     - 18.0
+     - 17.7
      - 1.74
      - 5.00
      - 1.19e-11
      - 24.9
      - 2.13
-     - 5.502
+     - 5.499
    * - ``ss_hot``
-     - 375.9
+     - 374.1
      - 6.158
-     - 17.9
+     - 17.7
      - 1.15
      - 13.1
      - 0.000133
-     - 15.0
+     - 15
      - 2.37
      - 10.15
    * - ``ff_cold``
-     - 305.6
-     - 4.930
-     - 18.5
+     - 304.2
+     - 4.93
+     - 18.3
      - 2.21
      - 7.39
      - 9.16e-11
@@ -241,55 +247,55 @@ at 0.1 V and is therefore an upper bound.
      - 2.19
      - 10.01
    * - ``ff_hot``
-     - 543.3
+     - 540.7
      - 8.834
-     - 18.4
+     - 18.2
      - 1.45
      - 16.6
      - 0.000414
      - 14.8
      - 2.41
-     - 18.69
+     - 18.68
    * - ``sf_cold``
-     - 250.6
+     - 249.5
      - 4.088
-     - 18.4
+     - 18.1
      - 1.84
      - 8.85
-     - 3.60e-10
+     - 3.6e-10
      - 24.8
      - 2.07
-     - 7.176
+     - 7.173
    * - ``sf_hot``
-     - 443.2
+     - 441.1
      - 7.235
-     - 18.3
+     - 18.1
      - 1.22
      - 18.1
      - 0.000963
      - 14.9
-     - 2.30
-     - 13.34
+     - 2.3
+     - 13.33
    * - ``fs_cold``
-     - 251.6
-     - 4.110
-     - 18.2
+     - 250.4
+     - 4.11
+     - 18.0
      - 2.11
-     - 4.00
+     - 4
      - 2.86e-12
      - 24.8
      - 2.25
-     - 7.416
+     - 7.413
    * - ``fs_hot``
-     - 447.9
+     - 445.8
      - 7.291
-     - 18.2
-     - 1.37
+     - 17.9
+     - 1.38
      - 11.7
      - 5.73e-05
      - 14.9
      - 2.48
-     - 13.70
+     - 13.69
 
 Findings of the review
 ======================
@@ -328,10 +334,10 @@ committed sizing.
        0 dB crossings and two -180 degree crossings, given with the worst
        crossing first and last, report the least phase and gain margin.
        Predicted, not yet simulated: the cascode gm over gm1 is least at
-       ``ff_hot``, 3.344 against the floor of 3. The gain margin is least at
-       ``ff_hot``, 11.77 dB, and the loop crosses 0 dB once at each of the
+       ``ff_hot``, 3.343 against the floor of 3. The gain margin is least at
+       ``ff_hot``, 11.73 dB, and the loop crosses 0 dB once at each of the
        nine corners (`Predictions of the sizing`_). The simulated half is
-       not yet run and comes with netlists and benches, then with sign-off
+       not yet run and comes with the benches, then with sign-off
        of the whole block.
    * - 2
      - The pole relation of the folded-cascode reference has no load term.
@@ -349,7 +355,7 @@ committed sizing.
        model's pair with the 5 pF load between the two (943 MHz). The
        stability model now covers ``x2``, ``y2``, ``gp``, ``gn``, ``gp1`` and
        ``out``. The comparison with the loop bench is not yet run and comes
-       with netlists and benches.
+       with the benches.
    * - 3
      - The plan sized only the input pair. With sinks of 30/2 and mirror
        devices of 38/2 the input noise reached 45 nV/rtHz against 25, and the
@@ -366,17 +372,17 @@ committed sizing.
        input noise and the offset sigma of pair, sinks and mirror each match
        a hand calculation written out in the test within 0.01 %, so a
        factor of 2 or a missing term fails. Predicted, not yet simulated:
-       the sizer gives each sink 1089 um2 (W = 136.1 um, L = 8 um) and each
-       mirror source 236.5 um2 (W = 71.4 um, L = 3.31 um), at a gm/ID of
-       5.46 and 4.18 at ``tt``. The input noise is worst at ``ss_hot``,
-       22.47 nV/rtHz against 25, with terms of 76.03 (pair thermal), 3.172
-       (pair flicker), 257.5 (sink thermal), 71.94 (sink flicker), 59.83
-       (mirror thermal) and 36.48 nV2/Hz (mirror flicker). The offset sigma
-       is worst at ``ss_cold``, 1.175 mV against 1.5, with terms of 0.2893
-       (pair), 0.2441 (sinks) and 0.8484 mV2 (mirror). The pair runs past the
+       the sizer gives each sink 1087 um2 (W = 135.8 um, L = 8 um) and each
+       mirror source 236 um2 (W = 71.4 um, L = 3.31 um), at a gm/ID of
+       5.45 and 4.18 at ``tt``. The input noise is worst at ``ss_hot``,
+       22.47 nV/rtHz against 25, with terms of 76.07 (pair thermal), 3.197
+       (pair flicker), 257.4 (sink thermal), 71.99 (sink flicker), 59.90
+       (mirror thermal) and 36.50 nV2/Hz (mirror flicker). The offset sigma
+       is worst at ``ss_cold``, 1.177 mV against 1.5, with terms of 0.2915
+       (pair), 0.2443 (sinks) and 0.8491 mV2 (mirror). The pair runs past the
        tables' noise points, so its noise is taken at the nearest one (gm/ID
        11.7 for 15 at ``ss_hot``), as the sizing notes. The simulated half
-       is not yet run and comes with netlists and benches, then with
+       is not yet run and comes with the benches, then with
        sign-off of the whole block.
    * - 4
      - At L = 4 um and 640 um2 the input pair reaches a gm/ID of only 11 to
@@ -392,13 +398,16 @@ committed sizing.
      - Sizer report of the common-mode margin at the cold corners. Operating
        point of the supply bench.
      - The sizing report gives the common-mode ceiling at every corner.
-       Predicted, not yet simulated: the sizer sets the pair to W = 1290 um
-       and L = 1 um per device, at a gm/ID of 14.8 (``ff_hot``) to 24.9
-       (``ss_cold``). At ``sf_cold`` the tail keeps 0.4215 V above its
-       VDSAT, and the common-mode ceiling is least there, at 2.072 V. The
-       drawn pair cell stays at 320/2 until the netlist step writes it from
-       the sizing. The operating point is not yet run and comes with
-       netlists and benches.
+       Predicted: the sizer sets the pair to W = 1280 um and L = 1 um per
+       device, at a gm/ID of 14.8 (``ff_hot``) to 24.9 (``ss_cold``). At
+       ``sf_cold`` the tail keeps 0.4212 V above its VDSAT, and the
+       common-mode ceiling is least there, at 2.071 V. The netlist step
+       writes the pair cell at that size, and sign-off passes its DRC, LVS
+       and extraction. The operating-point bench on the schematic (*Results*,
+       ``doc/results.md``) keeps every device that must stay saturated out
+       of triode at every corner, ``sf_cold`` included. The common-mode
+       ceiling itself is not yet simulated and comes with
+       the benches.
    * - 5
      - A K = 4 beta multiplier with ``res_xhigh_po`` ran at 1.94 times its
        typical current at ``ff_hot`` with low resistance, and at 0.65 times
@@ -412,13 +421,16 @@ committed sizing.
        and the supply bench at ``ff_hot``.
      - Supply bench at ``ff_hot``. Hand prediction of IREF held against
        ngspice within a factor of 1.15.
-     - Predicted, not yet simulated: the supply current is 326.6 uA at
-       ``tt`` and 543.3 uA at ``ff_hot``, 1.66 times as much. That is under
-       the limit of 600 uA but 3.3 uA over the target of 540 uA (90 % of
+     - Predicted: the supply current is 325.1 uA at ``tt`` and 540.7 uA
+       at ``ff_hot``, 1.66 times as much. The operating-point bench on the
+       schematic gave 313.0 and 518.2 uA (``doc/results.md``), and MB1, the
+       reference current, 5.696 and 9.447 uA against 5.721 and 9.429 uA
+       predicted. The prediction is under
+       the limit of 600 uA but 0.7 uA over the target of 540 uA (90 % of
        the limit). IREF is 1.66 times its ``tt`` value at ``ff_hot`` and
-       0.657 times at ``ss_cold``. The supply bench and the IREF check are
-       not yet run and come with netlists and benches, then with the hand
-       check.
+       0.657 times at ``ss_cold``. The supply bench, the bias bench and the
+       IREF check are not yet run and come with the benches, then with the
+       hand check.
    * - 6
      - When a row was unmet, the sizer stopped and wrote nothing. No netlist
        or layout was built, and sign-off failed instead of staying open with
@@ -444,10 +456,10 @@ committed sizing.
        step against the common-mode ceiling.
      - Slew bench at ``sf_cold``.
      - Predicted, not yet simulated: the common-mode ceiling at ``sf_cold``
-       is 2.072 V, 0.572 V above the top of the step at 1.5 V. The sizer
+       is 2.071 V, 0.571 V above the top of the step at 1.5 V. The sizer
        reports the ceiling at every corner and holds its least value above
        the step top as one of its targets. The slew bench is not yet run and
-       comes with netlists and benches.
+       comes with the benches.
    * - 8
      - Because SR / wun = Itail / gm1 = 2 / (gm/ID), a pair at gm/ID 18 and
        13 MHz cannot exceed 9.1 V/us on the slew stretch row.
@@ -456,13 +468,12 @@ committed sizing.
        slew stretch row and reports the trade.
      - Slew bench at ``ss_cold``.
      - Predicted, not yet simulated: the slew rate is least at ``ss_cold``,
-       5.502 V/us against the stretch row's 10 V/us, with the pair at a
+       5.499 V/us against the stretch row's 10 V/us, with the pair at a
        gm/ID of 24.9 there, so the stretch row is predicted unmet. The sizer
        reports the slew rate and the pair's gm/ID at every corner. It
        shortens the pair when the phase margin is short and never lengthens
        it for slew, so the stretch row yields to the binding phase-margin
-       row. The slew bench is not yet run and comes with netlists and
-       benches.
+       row. The slew bench is not yet run and comes with the benches.
    * - 9
      - The floating-source devices sit at a VSB of 1.1 to 1.3 V, beyond the
        planned table range of 1.0 V. An nfet driven fully on returns nan
@@ -480,7 +491,7 @@ committed sizing.
        sizer checks the headroom of every device that must stay saturated at
        every corner, the sinks and sources under the translinear stacks
        among them. Predicted, not yet simulated: MNB4 has its least
-       headroom at ``sf_cold``, 0.1909 V, and MPB5 at ``fs_hot``, 0.6309 V,
+       headroom at ``sf_cold``, 0.1908 V, and MPB5 at ``fs_hot``, 0.6309 V,
        over the nine corners. MFP1 sits at a VSB of 1.542 V at ``sf_cold``
        and 1.531 V at ``sf_hot``, past the tables' 1.5 V, as the sizing
        notes, and its figures there are taken at the edge of the tables.
@@ -519,7 +530,7 @@ committed sizing.
      - The sizer takes the worst corner from the tables, not from the text of
        the plan.
      - Loop bench at every corner.
-     - Not yet run. Comes with netlists and benches, then with sign-off of
+     - Not yet run. Comes with the benches, then with sign-off of
        the whole block.
 
 The pole relation of finding 2 is equation (1b) in section III of
@@ -559,8 +570,8 @@ corner.
      - Startup bench at every corner, with the ``startup`` and
        ``startup_current`` rows.
      - Not built yet. The rule is in the description of the ``startup`` row
-       and the row is listed in ``signoff/pending``. Runs come with netlists
-       and benches, then with sign-off of the whole block.
+       and the row is listed in ``signoff/pending``. Runs come with the
+       benches, then with sign-off of the whole block.
    * - 2
      - The local loop from ``out`` through Cc1, M6, ``gn`` and MON back to
        ``out`` is not cut by the probe at ``out``. It can oscillate while the
@@ -613,13 +624,19 @@ those of the first review.
      - ``make`` twice from a clean clone, the second run doing nothing and
        ``git diff`` staying empty. A test that Cc, RB and the output-stage
        sizes are equal in the sizing, ``cells/`` and ``layout/params/``.
-     - The sizer half is in place. ``icepole size`` is the only writer of
-       ``design/opamp.sizing.json``, and the size step of ``.ci/run`` runs
-       ``make size`` and fails when the committed sizing changes.
+     - ``icepole size`` is the only writer of ``design/opamp.sizing.json``,
+       and ``icepole netlist`` reads only that file and writes ``cells/``
+       and ``layout/params/``. The size and netlist steps of ``.ci/run``
+       rebuild both and fail when a committed file changes, and its last
+       step asks ``make --question`` whether the tables, the sizing, the
+       netlists or the GDS files would be rebuilt, and fails if so.
        ``tests/test_size.py`` rebuilds the sizing through ``make size`` and
-       finds it equal, byte for byte, to the committed file. The netlist
-       half and the test of equal sizes are not yet built and come with
-       netlists. The trim stage is not yet built.
+       finds it equal, byte for byte, to the committed file, and
+       ``tests/test_netlist.py`` rebuilds the netlists and parameter files
+       and finds them equal, and holds Cc (unit size and count), RB, the
+       pair (W, L, fingers and rows) and the output stage equal in the
+       sizing, ``cells/`` and ``layout/params/``. The trim stage is not yet
+       built.
    * - 14
      - The values file of a sign-off run holds only figures that a row
        names. The supply bench printed ``iref_ua``, but no row named it, so
@@ -663,10 +680,12 @@ those of the first review.
      - None needed. The cells stay hand-written until the netlist step
        replaces them with generated files and adds the rebuild test.
      - Rebuild test, from the netlist step on.
-     - The cells are still hand-written and differ from the sizing. The pair
-       is drawn at W = 320 um and L = 2 um against 1290 um and 1 um, the MIM
-       units at 22.21 um square against 21.86 um, and RB at 6 um long
-       against 7.89 um. The rebuild test comes with netlists.
+     - In place. ``icepole netlist`` writes the schematics and layout
+       parameters of ``pair``, ``ccomp`` and ``rbias`` from the sizing
+       (1280/1 um in 8 rows, two 21.86 um MIM squares a capacitor, RB
+       7.89 um long), and sign-off passes DRC, LVS and extraction of each.
+       ``tests/test_netlist.py`` holds a rebuild equal to the committed
+       files.
 
 Cases from the hand-sized schematic
 ===================================
@@ -700,12 +719,11 @@ plan.
        the predictions at every corner decide.
      - Stability model held against the loop bench at every corner. Supply
        bench at ``ff_hot``.
-     - Predicted, not yet simulated: the cascode gm is 3.344 gm1 at
-       ``ff_hot``, its least, where the phase margin is 56.57 degrees, above
+     - Predicted, not yet simulated: the cascode gm is 3.343 gm1 at
+       ``ff_hot``, its least, where the phase margin is 56.59 degrees, above
        the limit of 55 degrees and under the target of 60 to 65. The supply
-       current is 326.6 uA at ``tt`` and 543.3 uA at ``ff_hot``. The loop
-       and supply benches are not yet run and come with netlists and
-       benches.
+       current is 325.1 uA at ``tt`` and 540.7 uA at ``ff_hot``. The loop
+       and supply benches are not yet run and come with the benches.
    * - 18
      - The gate capacitance of the mirror sources at ``gp1`` makes a
        pole-zero doublet near the unity-gain frequency. Making M7 8 um long
@@ -721,16 +739,15 @@ plan.
        corner.
      - ``tests/test_stability.py`` finds the doublet of the mirror's gate
        capacitance in the model. Predicted, not yet simulated: each mirror
-       source is W = 71.4 um and L = 3.31 um, for an area of 236.5 um2. The
+       source is W = 71.4 um and L = 3.31 um, for an area of 236 um2. The
        sizer divides the mirror's share of the offset area by the square
        root of a cost that doubles on every pass short of the phase-margin
        target, up to 16, and the sizing ends at 16. The mirror's offset term
-       is still the largest at ``ss_cold`` (0.8484 mV2). At ``tt`` the
-       lowest poles of the model past the dominant one lie at 22.70, 45.85
-       and 78.12 MHz, against a unity-gain frequency of 15.08 MHz. The
+       is still the largest at ``ss_cold`` (0.8491 mV2). At ``tt`` the
+       lowest poles of the model past the dominant one lie at 22.84, 45.86
+       and 78.39 MHz, against a unity-gain frequency of 15.07 MHz. The
        sizing holds no zeros, so it does not show the doublet itself. The
-       loop and offset benches are not yet run and come with netlists and
-       benches.
+       loop and offset benches are not yet run and come with the benches.
    * - 19
      - The offset sigma of 40 samples read 1.447 mV at ``ss_cold`` against
        a limit of 1.5 mV, 3.5 % under it, while the relative spread of a
@@ -740,9 +757,9 @@ plan.
        more than 0.8 times the limit.
      - Sizing report. Offset bench at every corner.
      - The sizing report lists the target. Predicted, not yet simulated:
-       the offset sigma is worst at ``ss_cold``, 1.175 mV, against 0.8
+       the offset sigma is worst at ``ss_cold``, 1.177 mV, against 0.8
        times the limit, 1.2 mV, so the target is met. The offset bench is
-       not yet run and comes with netlists and benches.
+       not yet run and comes with the benches.
    * - 20
      - The sinks (gm/ID 5.4) and the mirror (4.3) had a VDSAT of 0.27 and
        0.38 V at ``tt`` and of 0.44 and 0.58 V at ``ff_hot``. A cascode-gate
@@ -753,11 +770,16 @@ plan.
        its VDSAT at every corner, from that corner's tables.
      - Sizing report. Operating point of the supply bench at ``ff_hot``.
      - The sizer checks the 22 devices that must stay saturated at every
-       corner. Predicted, not yet simulated: the tightest headroom is least
-       at ``sf_hot``, 0.07423 V on M6, and the tightest device of each
-       corner is listed in `Predictions of the sizing`_. At ``ff_hot`` M5
-       and M6 keep 0.09077 and 0.1006 V. The operating point is not yet
-       run and comes with netlists and benches.
+       corner. Predicted: the tightest headroom is least at ``fs_cold``,
+       0.07443 V on M3, and the tightest device of each corner is listed in
+       `Predictions of the sizing`_. At ``ff_hot`` M5 and M6 keep 0.09091
+       and 0.1010 V. The operating-point bench on the schematic keeps every
+       one of the 22 out of triode at every corner, but with less room than
+       predicted: M5 and M6 keep 0.0393 and 0.0392 V at ``ff_hot`` and
+       0.0108 and 0.0209 V at ``sf_hot`` (0.0745 predicted), and M7 and M8
+       30 to 42 mV at the cold corners (``doc/results.md``). The target of
+       50 mV is therefore missed on the schematic, which
+       ``icepole:hand_check:oppoint`` in ``signoff/pending`` carries.
    * - 21
      - The class-AB output current was 137.6 uA, against 120 to 126 uA from
        the replica ratio, because the output devices at L = 0.5 um see
@@ -766,12 +788,15 @@ plan.
      - The output current is taken from the tables at the VDS of the output
        devices.
      - Supply bench. Hand check of the supply current at ``tt``.
-     - Predicted, not yet simulated: MOP carries 17.9 (``ss_hot``) to
-       18.5 (``ff_cold``) times the current of its translinear stack,
-       against 17.0 from the widths of MOP and MOPR (21.92 and 1.29 um at
-       the same length). The sizing thus counts the output about 6 to 9 %
-       above the replica ratio. The supply bench and the hand check are not
-       yet run and come with netlists and benches, then with the hand check.
+     - Predicted: MOP carries 17.7 (``ss_hot``) to 18.3 (``ff_cold``)
+       times the current of its translinear stack, against 16.8 from the
+       widths of MOP and MOPR (21.64 and 1.29 um at the same length). The
+       sizing thus counts the output about 5 to 9 % above the replica
+       ratio. On the schematic the operating-point bench found MOP 11 to
+       25 % under the prediction at ``tt``, ``ff_cold``, ``ff_hot``,
+       ``sf_cold`` and ``sf_hot`` and 9 % over it at ``ss_hot``, through the
+       replicas' fingers (finding 30). The supply bench and the hand check
+       are not yet run.
    * - 22
      - The schematic had no drain or source areas, so no junction
        capacitance, which the layout will have.
@@ -785,8 +810,15 @@ plan.
        diffusion 0.29 um long shared between fingers. The bias devices hold
        nodes that the model takes as AC ground and are not part of it.
        Every predicted phase margin of the sizing includes the junctions,
-       and none is yet simulated. The netlist half is not yet built and
-       comes with netlists.
+       and none is yet simulated. The sizing records the areas and
+       perimeters of every device, and both netlists carry them:
+       ``tests/test_netlist.py`` holds every MOS device of ``cells/`` to
+       ``icepole.circuit.diffusion`` of its W and fingers within 0.1 % (the
+       sizing's four figures) and to a hand value for four fingers, and
+       compares the Hdl21 netlist with the plain one device by device
+       (kind, W, L, fingers, areas, perimeters and nets). sky130-hdl21
+       writes the same convention by default, as expressions, and the
+       generator passes the sizing's numbers.
    * - 23
      - MS1 at the kit's longest length and narrowest width drew 1.6 uA at
        ``tt``. With MS3 at 4/1, MS2 leaked 0.11 uA at ``ss_cold`` and
@@ -805,8 +837,12 @@ plan.
        ratio runs from 4.00 (``fs_cold``) to 18.1 (``sf_hot``), so the node
        stays below 0.1 V and MS2 is held off. The leak of MS2, taken with
        the node at 0.1 V, is an upper bound of at most 0.000963 nA
-       (``sf_hot``). The bias bench must confirm the current of MS1 and the
-       leak at every corner, and comes with netlists.
+       (``sf_hot``). The operating-point bench on the schematic gave MS1
+       within 0.09 % of its prediction at every corner and a leak of MS2 of
+       at most 1.2e-18 A (``sf_hot``), far under its bound of 5 % of MS1's
+       current, with the start-up node holding MS2's gate below its
+       threshold at every corner (``doc/results.md``). The bias bench is not
+       yet built.
 
 Cases from the review of the work items
 =======================================
@@ -842,9 +878,13 @@ plan.
        uses.
      - Bench tests on model amplifiers. The operating-point bench on a small
        transistor case. Sign-off on the extracted netlist.
-     - Not yet run. The bench tests and the operating-point bench come with
-       the benches, the run on the extracted netlist with sign-off of the
-       whole block.
+     - The operating-point bench, ``benches/oppoint.sp``, holds no row and
+       runs under ``signoff sim --schematic`` at the nine corners, where its
+       device probes are allowed. It writes every device and node to a file
+       of its run folder, which ``icepole check oppoint`` reads, and the run
+       of sign-off notes it as not run because no row uses it. The benches
+       that rows hold, their tests on model amplifiers and the run on the
+       extracted netlist are not yet built.
    * - 25
      - The stability model needs the capacitance at ``x2`` and ``y2``
        (cascode sources, sink and pair drains, junctions and the MIM bottom
@@ -902,3 +942,260 @@ plan.
        as unmet. The committed sizing writes ``psrr_plus``, ``cmrr`` and
        ``area``, stretch rows there, as "no prediction", and the sizer
        prints every row without a prediction.
+
+Cases from the first sizing on the schematic
+============================================
+
+The committed sizing of the sizer was typed into a schematic with drain and
+source areas as the sizer models them and run through benches of the plan's
+kinds by the sign-off command at the nine corners, and its operating point
+at each corner was compared device by device with the sizing. It met five
+of the six binding rows on the schematic and missed the phase margin. The
+figures in the failing cases are that review's, on the sizing of that time.
+
+.. list-table:: Cases of the first sizing on the schematic, fixes and covering tests
+   :header-rows: 1
+   :widths: 4 26 8 26 18 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Test or run
+     - Status
+   * - 29
+     - The phase margin was 49.1 degrees at ``ff_hot`` against 56.6
+       predicted, and 55.5 against 62.7 at ``sf_hot``. The stability model
+       grounds the bias lines, but ``vbp2`` is held only by a 1.02/2 um
+       diode (about 12 uS) and carries the gate capacitance of M9 and M10
+       (about 0.7 pF each), so it couples ``y1`` to ``y2``, where Cc2
+       lands. A large capacitor on ``vbp2`` gave back 5.7 degrees, a MOS
+       capacitor of 20/20 um 4.0 of them.
+     - High
+     - Every bias line is a node of the stability model, held by the gm and
+       capacitance of its diode. A line whose impedance costs more than
+       0.5 degree at any corner is bypassed by a capacitor drawn from kit
+       devices, sized by the sizer and placed beside its diode.
+     - Stability model against the loop bench at every corner, within
+       2 degrees.
+     - Not yet run. The stability model still grounds the bias lines and
+       the loop bench is not built. The operating-point bench shows the
+       line itself off its prediction: ``vbp2`` sits 24 to 89 mV from it at
+       every corner (``doc/results.md``).
+   * - 30
+     - The tables are swept at a 5 um finger, but the kit bins its models by
+       finger width, and the sizer drew fingers of 0.56 to 8.2 um for the
+       bias diodes, the translinear replicas, MON and MNB1. At ``ff_hot``
+       ``vbp2`` sat 88 mV and ``vpf`` 57 mV from prediction, the output
+       current was 147.6 against 173.6 uA, M5 and M6 kept 11 to 39 mV from
+       triode at ``ff_hot`` and ``sf_hot`` (74 to 100 predicted), M7 and M8
+       30 to 42 mV at the cold corners, and the DC gain at ``ff_hot`` was
+       81.0 against 87.3 dB.
+     - High
+     - Every device is a whole number of unit fingers of one width per kind,
+       inside a bin and away from its edges, and the tables are swept at
+       that width and to the longest length drawn.
+     - Second simulation of every device of the sizing at its own size.
+       Operating-point bench against the sizing at every corner (20 mV,
+       5 %).
+     - The operating-point comparison runs (``icepole check oppoint``, at
+       the nine corners in CI) and shows the same misses on the present
+       sizing: ``vbp2`` 88.5 mV high at ``ff_hot``, ``vbn2`` 101 mV at
+       ``ss_hot``, ``vpf`` up to 62 mV at ``fs_hot``, the output current 11
+       to 25 % low at five corners, M5 and M6 at 11 to 39 mV at ``ff_hot``
+       and ``sf_hot`` (75 to 101 mV predicted), M7 and M8 at 30 to 42 mV at
+       the cold corners (74 to 92 mV predicted). The unit fingers and the
+       tables at their width are not yet built, and the second simulation
+       of every device is not yet run. Listed in ``signoff/pending`` as
+       ``icepole:hand_check:oppoint``.
+   * - 31
+     - The DC gain at ``ss_cold`` was 83.0 dB against 104.8 predicted. At
+       the ss corners ``pfet_g5v0d10v5`` carries a substrate current of
+       impact ionization that the model's ``id`` and ``gds`` leave out.
+       For the output-leg cascode M10 at ``ss_cold`` its slope, 0.64 uS,
+       lands on ``gp`` beside the cascode's own 0.09 uS and costs about
+       18.6 dB.
+     - High
+     - The tables store the drain's terminal current, channel and substrate
+       current, and a gds with the slope of the substrate current. Where it
+       matters the sizer lowers the VSD of the PMOS cascodes at the ss
+       corners or counts the loss.
+     - Second simulation of M10 at ``ss_cold``, terminal conductance within
+       5 %. Loop bench against the stability model at ``ss_cold``, within
+       3 dB.
+     - Not yet built. The tables still hold the channel current
+       (``@m[id]``). The operating-point bench writes the substrate current
+       of every device beside its channel current, and
+       ``tests/test_oppoint.py`` holds their sum on the devices of ``vdd``
+       to the bench's own supply source within 0.01 %, where the channel
+       currents alone miss it by more at ``ss_cold``.
+   * - 32
+     - The MB1 current at ``ss_cold`` and ``ss_hot`` was 10 to 13 % above
+       prediction, and the supply at ``ss_hot`` 415 against 376 uA. MB3 at a
+       VSD of 2.35 V carries 6.6 % of its current as substrate current, and
+       MB1 receives both.
+     - Medium
+     - As finding 31. The bias bench holds the MB1 current to the sizing
+       within 5 % at every corner.
+     - Bias bench at every corner.
+     - The operating-point bench repeats it on the present sizing: MB1
+       4.145 against 3.777 uA at ``ss_cold`` (+9.7 %) and 7.453 against
+       6.581 uA at ``ss_hot`` (+13.2 %), MB3 carrying 0.256 uA of substrate
+       current beside 3.889 uA of channel current at ``ss_cold``, and the
+       supply 413.2 against 374.1 uA at ``ss_hot``. Every other corner is
+       within 2.1 %. The bias bench is not yet built.
+   * - 33
+     - Noise was predicted 6 to 10 % high and the unity-gain frequency 3 to
+       7 % high at every corner, and the offset sigma 7 to 10 % low, which
+       errs on the unsafe side of a limit aimed at 0.8 times.
+     - Low
+     - The hand check's bounds (10 %, 5 %, 15 %) hold them, and the offset
+       relation is compared with the 40-sample run at every corner.
+     - Hand check at every corner.
+     - Not yet run. The noise, loop and offset benches and the hand check
+       come later.
+
+Cases from the work items after the first sizing
+================================================
+
+The steps that follow were written as work items and read by a reviewer
+beside the plan, the measurements above and the project, with three small
+decks run at ``tt``.
+
+.. list-table:: Work-item cases after the first sizing, fixes and covering tests
+   :header-rows: 1
+   :widths: 4 26 8 26 18 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Test or run
+     - Status
+   * - 34
+     - The benches item planted Cc halved against the phase-margin row,
+       which the clean design already misses at ``ff_hot``, and the current
+       half of the resistor fault against a 5 % bound that the clean design
+       misses at ``ss_cold`` and ``ss_hot``. A fault must turn a passing
+       item into a failing one, so both entries would fail and sign-off
+       would end FAIL.
+     - High
+     - The benches item plants only the noise and unity-gain faults, each
+       naming the row's schematic item. Cc halved and the current fault
+       come with the hand check, once their items pass on the clean design.
+     - ``signoff run`` at the end of each item, with its faults passing.
+     - Not yet run. No fault of the design is planted yet, and
+       ``signoff/pending`` lists each. The operating-point run confirms
+       that MB1 misses 5 % at ``ss_cold`` and ``ss_hot`` on the clean
+       design.
+   * - 35
+     - The sizing's reference current was the current of MB2 (the leg
+       through RB), while a copy on ``vbn`` mirrors MB1 (the diode leg). The
+       two legs sit 6.6 to 8.3 % apart, and a copy with its drain at
+       ``vdd`` reads another 2.2 % high, so every corner missed 5 % where
+       the model was right within 0.4 %.
+     - High
+     - The reference current is MB1's. The bias bench holds its copy's drain
+       at ``v(vbn)`` with a source of its own and reads that source's
+       current. A second simulation probes MB1 on the schematic.
+     - Bias bench at ``tt`` within 1 % of MB1's probe and within 5 % of the
+       sizing.
+     - The sizing records MB1's current as ``currents.mirror_left`` and
+       per device, and the operating-point bench probes MB1 on the
+       schematic at every corner (5.696 against 5.721 uA at ``tt``). The
+       bias bench is not yet built.
+   * - 36
+     - The hand check held the slew rate and offset sigma at ``tt``, but
+       their benches came one item later, and a missing simulated value is
+       an error, so CI would fail.
+     - Medium
+     - The remaining benches come before the hand check, so every figure it
+       holds has a bench.
+     - ``.ci/run`` at the end of the hand-check item.
+     - In the order of work. ``icepole check oppoint`` holds only the
+       operating point, whose bench exists.
+   * - 37
+     - Relative bounds on every device current and every device in the
+       second simulation cannot hold for the start-up devices: MS2 is off
+       (4e-13 A predicted, 5e-20 A simulated), MS3 sits in deep triode
+       (gm 20 times apart), and MS1's gm differed by 2.1 times while its
+       current agreed within 0.1 %.
+     - Medium
+     - Relative bounds hold for devices that carry bias or signal current.
+       MS1 is held by its current, MS2 by an absolute leak bound from the
+       supply budget, MS3 by the start-up node staying below MS2's
+       threshold.
+     - The operating-point comparison and the second simulation flag no
+       start-up device on the present sizing, while a 10 % error planted
+       in MS1's current is flagged.
+     - ``icepole check oppoint`` holds MS1 by its current within 5 %, MS2 by
+       a leak under 5 % of MS1's predicted current at the corner (the
+       start-up branch's share of the supply budget is MS1's current, held
+       to 5 %), and MS3 by the start-up node holding MS2's VGS under its
+       simulated threshold. On the present sizing it flags none of them at
+       any corner. ``tests/test_oppoint.py`` flags MS1 just past 5 %, a leak
+       just past its bound and a start-up node just past the threshold, and
+       passes each just inside.
+   * - 38
+     - A two-pole model loop never reaches -180 degrees, so the loop bench's
+       ``gm_db`` had no hand value to be tested against.
+     - Low
+     - The bench tests use a three-pole model with a gain margin worked out
+       by hand. Where the phase never reaches -180 degrees, ``gm_db`` is
+       the attenuation at the top of the sweep, a lower bound, and a
+       two-pole model tests that case.
+     - Loop bench tests.
+     - Not yet built. It comes with the loop bench.
+
+Cases from the input pair at its sized size
+===========================================
+
+The pair cell's generator was run at the size of the first sizing in a
+scratch copy of the project and signed off alone.
+
+.. list-table:: Cases of the pair at its sized size, fixes and covering tests
+   :header-rows: 1
+   :widths: 4 26 8 26 18 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Test or run
+     - Status
+   * - 39
+     - The sizer drew each input device as 1290/1 um in 258 fingers of
+       5 um. The ABBA over BAAB pattern needs a whole number of fingers in
+       each of 2 x rows units, so 258 fingers cannot be drawn at any even
+       row count, and the generator stopped.
+     - High
+     - The sizer sizes the pair in whole units of the layout's pattern
+       (fingers a device a multiple of 2 x rows, rows chosen for a
+       near-square cell) and records the row count, so the sizing,
+       ``cells/`` and ``layout/params/`` agree without the netlist step
+       rounding.
+     - The netlist step's rebuild test. ``signoff run`` on the pair at its
+       sized size.
+     - In place. The sizer draws each device as 1280/1 um, 256 fingers in
+       8 rows (a cell of 95.8 by 81.3 um), and records the rows in the
+       sizing. ``tests/test_size.py`` holds the fingers to whole units for
+       several areas, the row count to the most nearly square and
+       1290 um2 at 1 um to a hand value of 256 fingers in 8 rows, and
+       ``tests/test_netlist.py`` refuses a pair two fingers past whole
+       units. The generator now also draws units of an odd finger count.
+       Sign-off passes DRC, LVS and extraction of the pair at 7790.5 um2.
+   * - 40
+     - At 1280/1 um in 4 rows the pair passed at 9007 um2 with 1859 fF of
+       wiring, about 300 fF of it on ``x2``, where Cc1 lands, and 135 fF
+       between the inputs: about a quarter of the 1336 fF the stability
+       model puts on ``x2`` at ``tt``, far above the plan's 20 fF a node.
+     - High
+     - The stability model takes the wiring of the drawn cells, per pair of
+       nets, from the last extraction of each cell, when it predicts the
+       block after extraction, and the layout step sizes with it.
+     - Stability model with the pair's extracted wiring against the loop
+       bench on the extracted netlist at ``ff_hot``.
+     - Not yet built. The pair in 8 rows extracts 1813 fF of wiring in all
+       (sign-off at this commit), and about 302 fF of it on ``x2`` in a
+       trial run of the drawn sizes in a scratch copy. The stability model
+       does not yet read extracted wiring.

@@ -67,22 +67,37 @@ proc pad_center {k} {
 }
 
 # nets of the stripes and fingers of one row
+proc drain_net {kind unit} {
+    return [expr {[string index $kind $unit] eq "A" ? "x1" : "x2"}]
+}
+
+# with an odd number of fingers a unit the stripe between A and B must still be a source, so
+# the pattern ends on drains, and the dummy fingers beyond them are shorted to those drains.
 proc stripe_net {kind k} {
     global nf dummy_fingers per_unit
-    if {$kind eq "dummy" || $k <= $dummy_fingers || $k >= $nf - $dummy_fingers} {
+    if {$kind eq "dummy"} {
         return s
     }
     set j [expr {$k - $dummy_fingers}]
-    if {$j % 2 == 0} {
+    set odd [expr {$per_unit % 2}]
+    if {$j <= 0 || $j >= 4 * $per_unit} {
+        if {!$odd} {
+            return s
+        }
+        return [drain_net $kind [expr {$j <= 0 ? 0 : 3}]]
+    }
+    if {($j + $per_unit) % 2 == 0} {
         return s
     }
-    set unit [expr {$j / $per_unit}]
-    return [expr {[string index $kind $unit] eq "A" ? "x1" : "x2"}]
+    return [drain_net $kind [expr {$j / $per_unit}]]
 }
 proc finger_net {kind k} {
     global nf dummy_fingers per_unit
-    if {$kind eq "dummy" || $k < $dummy_fingers || $k >= $nf - $dummy_fingers} {
+    if {$kind eq "dummy"} {
         return s
+    }
+    if {$k < $dummy_fingers || $k >= $nf - $dummy_fingers} {
+        return [stripe_net $kind [expr {$k < $dummy_fingers ? 0 : $nf}]]
     }
     set unit [expr {($k - $dummy_fingers) / $per_unit}]
     return [expr {[string index $kind $unit] eq "A" ? "inn" : "inp"}]
@@ -144,6 +159,13 @@ for {set r 0} {$r < $count} {incr r} {
             if {$k == 0} { set x0 [expr {$ring_x0 + 0.1}] }
             if {$last == $nf - 1} { set x1 [expr {$ring_x1 - 0.1}] }
             rect m1 $x0 $gate_y0 $x1 [expr {$gate_y0 + 0.6}]
+        } elseif {$net in {x1 x2}} {
+            set end [expr {$k == 0 ? 0 : $nf}]
+            if {$k == 0} { set x0 [expr {[stripe 0] - 0.16}] }
+            if {$last == $nf - 1} { set x1 [expr {[stripe $nf] + 0.16}] }
+            rect m1 $x0 $gate_y0 $x1 [expr {$gate_y0 + 0.6}]
+            rect m1 [expr {[stripe $end] - 0.16}] [expr {$y1 - 0.1}] \
+                [expr {[stripe $end] + 0.16}] [expr {$gate_y0 + 0.6}]
         } else {
             rect m1 $x0 $gate_y0 $x1 $gate_y1
             via1 [expr {([pad_center $k] + [pad_center $last]) / 2.0}] [dict get $gate_bus $net]

@@ -1,3 +1,4 @@
+import json
 import math
 import os
 import re
@@ -11,7 +12,8 @@ MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combi
 
 
 def params(cell):
-    words = (ROOT / "layout" / "params" / f"{cell}.tcl").read_text().split()
+    text = (ROOT / "layout" / "params" / f"{cell}.tcl").read_text()
+    words = re.sub(r"#.*", "", text).split()
     return {key: float(value) for key, value in zip(words[::2], words[1::2])}
 
 
@@ -35,22 +37,26 @@ def simulated(tmp_path_factory):
 
 def test_schematics_carry_the_layout_sizes():
     cap = params("ccomp")
-    for name in ("XC1", "XC2"):
+    count = int(cap["count"])
+    for name in [f"XC{index}_{unit}" for index in (1, 2) for unit in range(count)]:
         assert instance("ccomp", name) == {"w": cap["w"], "l": cap["l"]}
+    with pytest.raises(StopIteration):
+        instance("ccomp", f"XC1_{count}")
     res = params("rbias")
     assert instance("rbias", "XR1") == {"l": res["l"]}
     assert "res_xhigh_po_1p41" in (ROOT / "cells" / "rbias.spice").read_text()
     assert res["w"] == 1.41
 
 
-# area term of the kit's model, 2 fF/um2 on the drawn size grown by 0.15 um
+# area term of the kit's model, 2 fF/um2 on the drawn size grown by 0.15 um, count units a capacitor
 def test_each_compensation_cap_matches_the_hand_value(simulated):
     cap = params("ccomp")
-    hand = 2e-15 * (cap["w"] + 0.15) * (cap["l"] + 0.15)
+    hand = cap["count"] * 2e-15 * (cap["w"] + 0.15) * (cap["l"] + 0.15)
     for probe in ("mag(i(vx))", "mag(i(vy))"):
         farads = simulated[probe] / (2 * math.pi * 1e6)
         assert farads == pytest.approx(hand, rel=0.01)
-    assert hand == pytest.approx(1e-12, rel=0.001)
+    sizing = json.loads((ROOT / "design" / "opamp.sizing.json").read_text())
+    assert 2 * hand == pytest.approx(sizing["passives"]["cc"]["total_typ_f"], rel=0.01)
 
 
 # 2000 ohm/sq over the effective size, and two heads of 188.2 ohm um over (weff + 1.41)

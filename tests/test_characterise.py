@@ -6,13 +6,13 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from icepole import characterise
+from icepole import characterise, schema
 from icepole.tables import Tables
 
 ROOT = Path(__file__).resolve().parents[1]
 TABLES = Path(os.environ.get("ICEPOLE_TABLES", ROOT / "build" / "tables"))
 CASES = ROOT / "tests" / "cases" / "tables"
-KINDS = list(characterise.KINDS)
+KINDS = list(schema.KINDS)
 
 SMALL = dict(l=1.0, vgs=1.3, vds=1.65, vsb=0.6)
 BETWEEN = dict(l=1.0, vgs=1.6, vds=1.65, vsb=1.3)
@@ -39,7 +39,7 @@ def printed(stdout):
 @pytest.fixture(scope="module", params=KINDS)
 def second(request, tables, tmp_path_factory):
     kind = request.param
-    sign = characterise.KINDS[kind]
+    sign = schema.KINDS[kind]
     noise_vgs = tables.vgs_at(kind, "tt", 27, NOISE_L, NOISE_GM_ID, 1.65, 0.0)
     deck = (CASES / "second.sp").read_text().format(
         kind=kind, models=characterise.models(),
@@ -55,7 +55,7 @@ def second(request, tables, tmp_path_factory):
 # terminal currents of a device twice as wide, read from the op and from ac runs at 1 MHz
 def test_small_signal_point_matches_a_second_simulation(second, tables):
     kind, values = second
-    sign = characterise.KINDS[kind]
+    sign = schema.KINDS[kind]
     table = tables.point(kind, "tt", 27, **SMALL)
     width = 20.0
     current = -sign * values["i(vda)"][0]
@@ -83,7 +83,7 @@ def test_small_signal_point_matches_a_second_simulation(second, tables):
 # the floating-source devices sit near a vsb of 1.3 V, between two grid values
 def test_lookup_between_grid_values_of_vsb_matches_a_second_simulation(second, tables):
     kind, values = second
-    sign = characterise.KINDS[kind]
+    sign = schema.KINDS[kind]
     table = tables.point(kind, "tt", 27, **BETWEEN)
     current = -sign * values["i(vdd)"][0]
     gm = values[f"@m.xd.msky130_fd_pr__{kind}[gm]"][0]
@@ -94,7 +94,7 @@ def test_lookup_between_grid_values_of_vsb_matches_a_second_simulation(second, t
 # the start-up pull-up, longer than the tables' lengths, between the vds grid values 2.5 and 3.3 V
 def test_startup_device_matches_a_second_simulation(second, tables):
     kind, values = second
-    sign = characterise.KINDS[kind]
+    sign = schema.KINDS[kind]
     current, size = tables.startup(kind, "tt", 27, **STARTUP)
     assert size == (0.42, 20.0)
     assert -sign * values["i(vde)"][0] == pytest.approx(current, rel=0.02)
@@ -102,7 +102,7 @@ def test_startup_device_matches_a_second_simulation(second, tables):
 
 def test_noise_point_matches_a_second_simulation(second, tables):
     kind, values = second
-    sign = characterise.KINDS[kind]
+    sign = schema.KINDS[kind]
     current = -sign * values["i(vsb)"][0]
     gm = values[f"@m.xb.msky130_fd_pr__{kind}[gm]"][0]
     assert gm / current == pytest.approx(NOISE_GM_ID, rel=0.02)
@@ -138,7 +138,7 @@ def test_drain_capacitance_of_another_width_adds_up_from_the_tables(second, tabl
 # slope of ln(ID) over vgs from the stored currents, against the stored gm/ID
 @pytest.mark.parametrize("kind", KINDS)
 def test_weak_inversion_gm_id_matches_the_slope_of_the_current(kind, tables):
-    table = np.load(TABLES / kind / characterise.table_name("tt", 27))
+    table = np.load(TABLES / kind / schema.table_name("tt", 27))
     index = list(table["l"]).index(2.0)
     drain = list(table["vds"]).index(1.65)
     current = table["id_w"][index, drain, 0].astype(float)

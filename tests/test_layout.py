@@ -82,18 +82,49 @@ def centroid(fingers):
             sum(width * place.y for width, _, place in fingers) / total)
 
 
-@pytest.mark.parametrize("case, w, l, dummies", [(None, 320, 2, 40), ("pair_small", 80, 1, 32)])
+FIRST = ("inn", ("s", "x1"), "s")
+SECOND = ("inp", ("s", "x2"), "s")
+DUMMY = ("s", ("s", "s"), "s")
+
+
+def parameters(path):
+    lines = (line.split("#")[0].split() for line in path.read_text().splitlines())
+    return {words[0]: float(words[1]) for words in lines if words}
+
+
+def test_pair_at_its_parameters_is_a_common_centroid(tmp_path):
+    size = parameters(ROOT / "layout" / "params" / "pair.tcl")
+    out, log = build("pair", None, tmp_path)
+    assert out.exists(), log
+    groups = pair_devices(out)
+
+    first, second = groups.pop(FIRST), groups.pop(SECOND)
+    for fingers in (first, second):
+        assert sum(width for width, _, _ in fingers) == pytest.approx(size["w"])
+        assert {length for _, length, _ in fingers} == {size["l"]}
+    assert groups and all(drain == source and gate in ("s", drain) for gate, (drain, source), _ in groups)
+    assert centroid(first) == pytest.approx(centroid(second), abs=0.005)
+
+
+# with an odd number of fingers a unit the end dummies of a row are shorted to its end drains
+@pytest.mark.parametrize(
+    "case, w, l, dummies",
+    [
+        ("pair_small", 80, 1, {DUMMY: 32}),
+        ("pair_odd_units", 60, 1, {DUMMY: 28, ("x1", ("x1", "x1"), "s"): 2, ("x2", ("x2", "x2"), "s"): 2}),
+    ],
+)
 def test_pair_is_a_common_centroid(tmp_path, case, w, l, dummies):
     out, log = build("pair", case, tmp_path)
     assert out.exists(), log
     groups = pair_devices(out)
-    assert set(groups) == {("inn", ("s", "x1"), "s"), ("inp", ("s", "x2"), "s"), ("s", ("s", "s"), "s")}
+    assert set(groups) == {FIRST, SECOND} | set(dummies)
 
-    first, second = groups[("inn", ("s", "x1"), "s")], groups[("inp", ("s", "x2"), "s")]
+    first, second = groups[FIRST], groups[SECOND]
     for fingers in (first, second):
         assert sum(width for width, _, _ in fingers) == pytest.approx(w)
         assert {length for _, length, _ in fingers} == {l}
-    assert len(groups[("s", ("s", "s"), "s")]) == dummies
+    assert {key: len(groups[key]) for key in dummies} == dummies
     assert centroid(first) == pytest.approx(centroid(second), abs=0.005)
 
 
@@ -122,14 +153,53 @@ def test_pair_follows_its_parameters(tmp_path):
     assert set(found) == {(1.0, 10.0)}
 
 
-def test_ccomp_follows_its_parameters(tmp_path):
-    out, log = build("ccomp", "ccomp_small", tmp_path)
-    assert out.exists(), log
+# each mim plate with its size, the height of its centre and the nets of its top and bottom plates
+def plates(path):
     layout = db.Layout()
-    layout.read(str(out))
-    plates = [p.bbox() for p in region(layout, 89, 44).each()]
-    sizes = sorted((round(b.width() * layout.dbu, 3), round(b.height() * layout.dbu, 3)) for b in plates)
-    assert sizes == [(10.0, 12.0), (10.0, 12.0)]
+    layout.read(str(path))
+    top = layout.top_cell()
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+
+    def layer(number, datatype=20):
+        return l2n.make_layer(layout.layer(number, datatype))
+
+    m3, via3, m4, capm = layer(70), layer(70, 44), layer(71), layer(89, 44)
+    through, onto = via3 - capm, via3 & capm
+    for shapes in (m3, m4, capm, through, onto):
+        l2n.connect(shapes)
+    for lower, upper in ((m3, through), (through, m4), (capm, onto), (onto, m4)):
+        l2n.connect(lower, upper)
+    l2n.connect(m3, l2n.make_text_layer(layout.layer(70, 5)))
+    l2n.connect(m4, l2n.make_text_layer(layout.layer(71, 5)))
+    l2n.extract_netlist()
+
+    found = []
+    for plate in region(layout, 89, 44).each():
+        box = plate.bbox().to_dtype(layout.dbu)
+        centre = box.center()
+        found.append((round(box.width(), 3), round(box.height(), 3), round(centre.y, 3),
+                      l2n.probe_net(capm, centre).name, l2n.probe_net(m3, centre).name))
+    return found
+
+
+@pytest.mark.parametrize(
+    "case, w, l, count, rows",
+    [
+        ("ccomp_small", 10, 12, 1, 1),
+        ("ccomp_three", 10, 12, 3, 3),
+        ("ccomp_five", 10, 12, 5, 3),
+        ("ccomp_tall", 10, 30, 2, 1),
+        ("ccomp_wide", 30, 10, 2, 2),
+    ],
+)
+def test_ccomp_follows_its_parameters(tmp_path, case, w, l, count, rows):
+    out, log = build("ccomp", case, tmp_path)
+    assert out.exists(), log
+    assert "drc ccomp: 0" in log
+    found = plates(out)
+    assert sorted((width, height) for width, height, *_ in found) == [(w, l)] * (2 * count)
+    assert sorted((top, bottom) for *_, top, bottom in found) == [("out", "x2")] * count + [("out", "y2")] * count
+    assert len({y for _, _, y, _, _ in found}) == rows
 
 
 @pytest.mark.parametrize(
@@ -137,6 +207,9 @@ def test_ccomp_follows_its_parameters(tmp_path):
     [
         ("pair", "pair_odd_rows", "rows must be even"),
         ("pair", "pair_uneven", "not a whole number"),
+        ("ccomp", "ccomp_no_units", "count must be a whole number of at least 1, got 0"),
+        ("ccomp", "ccomp_half_unit", "count must be a whole number of at least 1, got 1.5"),
+        ("ccomp", "ccomp_no_count", 'key "count" not known'),
         ("rbias", "rbias_width", "res_xhigh_po comes in widths"),
     ],
 )

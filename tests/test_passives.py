@@ -413,7 +413,7 @@ def test_missing_mag_file_is_refused(tmp_path):
 
 # check of the mim parasitics against an extracted ccomp
 
-def extraction(tmp_path, changes=None, total=None):
+def extraction(tmp_path, changes=None, total=None, count=1):
     text = (CASES / "ccomp.spice").read_text()
     for old, new in (changes or {}).items():
         assert text.count(old) == 1, old
@@ -426,7 +426,11 @@ def extraction(tmp_path, changes=None, total=None):
     report["figures"]["ccomp.wiring_fF"] = total
     (tmp_path / "report.json").write_text(json.dumps(report))
     tables = cases.write(tmp_path / "tables")
-    return dict(report=tmp_path / "report.json", netlist=netlist, tables=tables, params=CASES / "ccomp.tcl")
+    params = CASES / "ccomp.tcl"
+    if count != 1:
+        params = tmp_path / "ccomp.tcl"
+        params.write_text((CASES / "ccomp.tcl").read_text().replace("count 1", f"count {count}"))
+    return dict(report=tmp_path / "report.json", netlist=netlist, tables=tables, params=params)
 
 
 def test_extraction_within_the_factor_passes(tmp_path):
@@ -490,6 +494,42 @@ SPOILED_EXTRACTION = [
 def test_spoiled_extractions_are_refused(tmp_path, changes, message):
     with pytest.raises(PassiveError, match=message):
         passives.check_extraction(**extraction(tmp_path, changes))
+
+
+# two mims a capacitor carry twice the model's parasitics on each pair of nets
+PAIRED = {"X1 out x2 sky130_fd_pr__cap_mim_m3_1 l=20 w=20": "X1 out x2 sky130_fd_pr__cap_mim_m3_1 l=20 w=20\n"
+          "X2 out x2 sky130_fd_pr__cap_mim_m3_1 l=20 w=20\nX3 out y2 sky130_fd_pr__cap_mim_m3_1 l=20 w=20",
+          "Cw1 out x2 3.8e-14": "Cw1 out x2 7.6e-14", "Cw2 out y2 3.8e-14": "Cw2 out y2 7.6e-14",
+          "Cw3 sub x2 6.5e-15": "Cw3 sub x2 1.3e-14", "Cw4 sub y2 6.5e-15": "Cw4 sub y2 1.3e-14"}
+
+
+def test_an_array_of_two_is_held_to_twice_the_model(tmp_path):
+    rows = passives.check_extraction(**extraction(tmp_path, PAIRED, count=2))
+    assert rows[0][1:] == pytest.approx((2 * TOP_BOTTOM, 76e-15, TOP_BOTTOM / 38e-15))
+    assert rows[3][1:] == pytest.approx((2 * BOTTOM_SUBSTRATE, 13e-15, BOTTOM_SUBSTRATE / 6.5e-15))
+
+
+def test_an_array_of_two_against_one_unit_of_the_model_fails(tmp_path):
+    unpaired = dict(PAIRED)
+    unpaired["Cw1 out x2 3.8e-14"] = "Cw1 out x2 3.8e-14"
+    with pytest.raises(PassiveError, match="out-x2 coupling of the model, 79.80 fF, is 2.100 times"):
+        passives.check_extraction(**extraction(tmp_path, unpaired, count=2))
+
+
+@pytest.mark.parametrize("count, message", [(1, "2 mims from out to x2, not 1 as in"),
+                                            (3, "2 mims from out to x2, not 3 as in")])
+def test_a_count_other_than_the_extraction_is_refused(tmp_path, count, message):
+    with pytest.raises(PassiveError, match=message):
+        passives.check_extraction(**extraction(tmp_path, PAIRED, count=count))
+
+
+@pytest.mark.parametrize("count", ["0", "1.5", "two"])
+def test_a_count_that_is_no_whole_number_is_refused(tmp_path, count):
+    paths = extraction(tmp_path)
+    paths["params"] = tmp_path / "bad.tcl"
+    paths["params"].write_text(f"w 20\nl 20\ncount {count}\n")
+    with pytest.raises(PassiveError, match="count|not a number"):
+        passives.check_extraction(**paths)
 
 
 def test_netlist_other_than_the_report_is_refused(tmp_path):

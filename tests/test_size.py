@@ -463,3 +463,43 @@ def test_beta_multiplier_against_hand_and_its_resistor(synthetic):
 def test_beta_multiplier_at_tt_27(synthetic):
     environment = corner("tt", 27.0)
     assert solved(synthetic, environment, 4.0)[0] == pytest.approx(hand(environment, 4.0), rel=0.01)
+
+
+# the pair in whole units of its ABBA over BAAB cell
+
+@pytest.mark.parametrize("area, length", [(1290.0, 1.0), (600.0, 2.0), (40.0, 1.0), (3000.0, 0.5), (9.0, 1.0)])
+def test_pair_fingers_are_whole_pattern_units(area, length):
+    count, rows = size.pair_fingers(area, length, 5.0)
+    assert rows % 2 == 0 and count % (2 * rows) == 0 and count > 0
+
+
+def aspect(count, rows, length, finger=5.0):
+    width = (2 * count // rows + 2 * size.PAIR_DUMMY_FINGERS) * (length + circuit.DIFFUSION)
+    return width / ((rows + 2 * size.PAIR_DUMMY_ROWS) * (finger + size.PAIR_ROW_GAP))
+
+
+# 1290 um2 at 1 um: 8 rows give 66 fingers of 1.29 um (85.1 um) over 10 rows of 7.705 um (77.1 um);
+# 6 rows round to 264 fingers, 116.1 um over 61.6 um, and 10 rows to 260, 69.7 um over 92.5 um
+def test_pair_rows_hand_value():
+    assert size.pair_fingers(1290.0, 1.0, 5.0) == (256, 8)
+    assert aspect(256, 8, 1.0) == pytest.approx(85.14 / 77.05, rel=1e-3)
+    assert aspect(264, 6, 1.0) == pytest.approx(116.1 / 61.64, rel=1e-3)
+    assert aspect(260, 10, 1.0) == pytest.approx(69.66 / 92.46, rel=1e-3)
+
+
+def test_pair_rows_are_the_nearest_to_square():
+    for area, length in ((1290.0, 1.0), (600.0, 2.0), (3000.0, 0.5)):
+        count, rows = size.pair_fingers(area, length, 5.0)
+        chosen = abs(math.log(aspect(count, rows, length)))
+        for other in size.PAIR_ROWS:
+            units = 2 * other
+            fingers = max(1, round(area / (length * 5.0) / units)) * units
+            assert chosen <= abs(math.log(aspect(fingers, other, length))) + 1e-12
+
+
+def test_committed_pair_is_recorded_in_whole_units():
+    sizing = json.loads(SIZING.read_text())
+    pair, rows = sizing["devices"]["M1"], sizing["pair"]["rows"]
+    assert pair["nf"] % (2 * rows) == 0
+    assert pair["w"] == pair["nf"] * sizing["pair"]["finger"]
+    assert sizing["devices"]["M2"] == {**pair, "drain": "x2", "gate": "inp"}

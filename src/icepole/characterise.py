@@ -10,9 +10,9 @@ from pathlib import Path
 
 import numpy as np
 
-from icepole import passives, raw
+from icepole import passives, plots, raw
+from icepole.schema import KINDS, QUANTITIES, table_name
 
-KINDS = {"nfet_g5v0d10v5": 1, "pfet_g5v0d10v5": -1}
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 TEMPERATURES = (-40, 27, 125)
 LENGTHS = (0.5, 0.6, 0.8, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0)
@@ -51,7 +51,6 @@ BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 PARAMETERS = ("id", "gm", "gds", "gmbs", "vth", "vdsat", "cgg", "cgd", "cdd", "css",
               "cgso", "cgdo", "cgbo", "capbd", "capbs")
-QUANTITIES = ("id_w", "gm_id", "gm_gds", "ft", "cgg_w", "cgd_w", "cdd_w", "css_w", "vth", "vdsat", "gmb_id")
 
 
 class CharacteriseError(Exception):
@@ -64,10 +63,6 @@ def models():
     if not path.is_file():
         raise CharacteriseError(f"no model library at {path}")
     return path
-
-
-def table_name(corner, temp):
-    return f"{corner}_{temp}C.npz"
 
 
 def device(kind, index):
@@ -465,7 +460,6 @@ def main(args):
     try:
         manifest = characterise(args.out, args.jobs)
         if args.plots:
-            from icepole import plots
             for path in plots.typical(args.out):
                 print(f"tables: plot {path}", flush=True)
     except (CharacteriseError, raw.RawError, passives.PassiveError) as error:

@@ -109,6 +109,7 @@ class Sizes:
     devices: dict
     cc: Capacitor
     rb: Resistor
+    pair_rows: int = 2
 
     def __post_init__(self):
         missing = sorted(set(DEVICES) - set(self.devices))

@@ -33,6 +33,21 @@ def main(argv=None):
     size.add_argument("--out", default="design/opamp.sizing.json")
     size.add_argument("--report", default="build/size/report.md")
 
+    netlist = commands.add_parser("netlist", help="schematics and layout parameters of opamp from its sizing")
+    netlist.add_argument("--sizing", default="design/opamp.sizing.json")
+    netlist.add_argument("--cells", default="cells")
+    netlist.add_argument("--params", default="layout/params")
+    netlist.add_argument("--hdl21", default="build/hdl21", help="folder of the Hdl21 generator and its netlist")
+    netlist.add_argument("--hdl21-venv", default=".venv-hdl21")
+
+    compare = commands.add_parser("check", help="simulated figures of opamp against its sizing")
+    checks = compare.add_subparsers(dest="check", required=True)
+    oppoint = checks.add_parser("oppoint", help="operating point at every corner against the sizing's predictions")
+    oppoint.add_argument("--sizing", default="design/opamp.sizing.json")
+    oppoint.add_argument("--run", default="build/signoff/opamp.sim.oppoint/spec/oppoint",
+                         help="folder of the bench's run folders, one a corner")
+    oppoint.add_argument("--out", default="build/check/oppoint.md", help="report; the list goes beside it as .json")
+
     args = parser.parse_args(argv)
     if args.command == "check-guard":
         from icepole.checks import guard
@@ -49,6 +64,12 @@ def main(argv=None):
     if args.command == "size":
         from icepole import size
         return size.main(args)
+    if args.command == "netlist":
+        from icepole import netlist
+        return netlist.main(args)
+    if args.command == "check":
+        from icepole import check
+        return check.main(args)
     return 2
 
 

@@ -1,11 +1,11 @@
-import json
 import math
 import re
 from pathlib import Path
 from typing import NamedTuple
 
-from icepole import characterise
-from icepole.characterise import KINDS, CharacteriseError
+from icepole import characterise, files
+from icepole.characterise import CharacteriseError
+from icepole.schema import KINDS
 
 FIGURES = ("id", "gm", "vgs")
 FIELDS = FIGURES + ("vds", "vsb")
@@ -30,16 +30,7 @@ class Row(NamedTuple):
 
 
 def read(path):
-    path = Path(path)
-    try:
-        sizing = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise CrossCheckError(f"{path}: no such sizing") from None
-    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
-        raise CrossCheckError(f"{path}: unreadable ({error})") from None
-    if not isinstance(sizing, dict):
-        raise CrossCheckError(f"{path}: not a json object")
-    return sizing
+    return files.read_object(path, CrossCheckError)
 
 
 # sizing entries

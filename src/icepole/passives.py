@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from icepole import raw
+from icepole.tables import read_arrays, read_manifest
 
 FILE = "passives.npz"
 CORNERS = {"typ": "tt", "high": "hh", "low": "ll"}
@@ -447,12 +448,6 @@ def finish(out, work):
 
 # loader
 
-def _tables():
-    # tables imports characterise, which imports this module, so the loader is reached on use
-    from icepole import tables
-    return tables
-
-
 def _shape(path, arrays, name, shape):
     value = arrays[name]
     if value.shape != shape or value.dtype.kind not in "fiu":
@@ -473,12 +468,12 @@ def _number(where, name, value):
 class Passives:
     def __init__(self, root="build/tables"):
         self.root = Path(root)
-        manifest, record = _tables().read_manifest(self.root, PassiveError)
+        manifest, record = read_manifest(self.root, PassiveError)
         if not isinstance(record.get("passives"), dict):
             raise PassiveError(f"{manifest}: the set was built without the passives")
 
         self.path = path = self.root / FILE
-        arrays = _tables().read_arrays(path, ARRAYS, PassiveError)
+        arrays = read_arrays(path, ARRAYS, PassiveError)
         if arrays["corners"].ndim != 1 or arrays["corners"].dtype.kind != "U" or not len(arrays["corners"]):
             raise PassiveError(f"{path}: corners is not a list of names")
         self.corners = tuple(str(name) for name in arrays["corners"])
@@ -563,11 +558,14 @@ def read_params(path):
         raise PassiveError(f"{path}: not a list of names and values")
     params = dict(zip(words[::2], words[1::2]))
     try:
-        return {name: float(params[name]) for name in ("w", "l")}
+        values = {name: float(params[name]) for name in ("w", "l", "count")}
     except KeyError as error:
         raise PassiveError(f"{path}: no {error.args[0]}") from None
     except ValueError:
-        raise PassiveError(f"{path}: w or l is not a number") from None
+        raise PassiveError(f"{path}: w, l or count is not a number") from None
+    if values["count"] < 1 or values["count"] != int(values["count"]):
+        raise PassiveError(f"{path}: count {values['count']:g} is not a whole number of mims")
+    return values
 
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
@@ -672,12 +670,21 @@ def compare(report, netlist, tables, params):
         found = ", ".join(f"{width:g} x {length:g}" for width, length in sizes) or "none"
         raise PassiveError(f"{netlist}: mims of {found} um, not of {size['w']:g} x {size['l']:g} um as in {params}")
 
+    # each capacitor is an array of count mims in parallel, so a pair of nets carries count times the model
     model = Passives(tables).mim_parasitics(size["w"], size["l"])
+    plates = {}
+    for top, bottom, *_ in extracted["mims"]:
+        plates[(top, bottom)] = plates.get((top, bottom), 0) + 1
+    for (top, bottom), found in sorted(plates.items(), key=lambda plate: plate[0][1]):
+        if found != size["count"]:
+            raise PassiveError(f"{netlist}: {found} mims from {top} to {bottom}, not {size['count']:g} as in {params}")
     rows = []
-    for top, bottom, *_ in sorted(extracted["mims"], key=lambda mim: mim[1]):
-        for label, key, value in ((f"{top}-{bottom} coupling", tuple(sorted((top, bottom))), model["top_bottom"]),
+    for top, bottom in sorted(plates, key=lambda plate: plate[1]):
+        count = plates[(top, bottom)]
+        for label, key, value in ((f"{top}-{bottom} coupling", tuple(sorted((top, bottom))),
+                                   count * model["top_bottom"]),
                                   (f"{bottom} to substrate", tuple(sorted((bottom, "substrate"))),
-                                   model["bottom_substrate"])):
+                                   count * model["bottom_substrate"])):
             if not couplings.get(key, 0) > 0:
                 raise PassiveError(f"{netlist}: no Cw for {label}")
             rows.append((label, value, couplings[key], value / couplings[key]))

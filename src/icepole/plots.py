@@ -2,7 +2,7 @@ from pathlib import Path
 
 import numpy as np
 
-from icepole.characterise import KINDS, table_name
+from icepole.schema import KINDS, table_name
 
 CORNER = "tt"
 TEMP = 27

@@ -4,11 +4,10 @@ import re
 import sys
 import tomllib
 from dataclasses import dataclass, replace
-from pathlib import Path
 
 from scipy.optimize import brentq
 
-from icepole import circuit, hand, report
+from icepole import circuit, files, hand, report
 from icepole.circuit import NFET, PFET, Capacitor, CircuitError, Resistor, Size, Sizes
 from icepole.passives import PassiveError
 from icepole.spec import SpecError
@@ -20,6 +19,13 @@ GRID = 0.01
 MIN_WIDTH = 0.42
 GATE_WIDTH = 1.0
 MIM_SIDE = (2.0, 30.0)
+
+# the pair's cell: each row is ABBA or BAAB, one dummy finger at each row end and a dummy row above and
+# below; a finger is l + 0.29 um wide and a row is the finger plus 2.705 um of gate contacts and tap bar
+PAIR_DUMMY_FINGERS = 1
+PAIR_DUMMY_ROWS = 1
+PAIR_ROW_GAP = 2.705
+PAIR_ROWS = range(2, 33, 2)
 TABLE_LENGTHS = (0.5, 8.0)
 DESIGN_VDS = 1.0
 
@@ -158,12 +164,25 @@ def snap(value, grid=GRID):
     return round(round(value / grid) * grid, 6)
 
 
-def fingers(w, finger, even=False):
+def fingers(w, finger):
     count = max(1, int(math.floor(w / finger + 0.5)))
-    if even and count % 2:
-        count += 1
     width = max(snap(w / count), MIN_WIDTH)
     return Size(w=round(width * count, 6), l=0.0, nf=count)
+
+
+def pair_fingers(area, l, finger):
+    """fingers a device and rows of the ABBA over BAAB cell, whole pattern units, nearest to square"""
+    wanted = area / (l * finger)
+    best = None
+    for rows in PAIR_ROWS:
+        units = 2 * rows
+        count = max(1, round(wanted / units)) * units
+        width = (2 * count // rows + 2 * PAIR_DUMMY_FINGERS) * (l + circuit.DIFFUSION)
+        height = (rows + 2 * PAIR_DUMMY_ROWS) * (finger + PAIR_ROW_GAP)
+        key = (abs(math.log(width / height)), abs(count - wanted))
+        if best is None or key < best[0]:
+            best = (key, count, rows)
+    return best[1], best[2]
 
 
 class Designer:
@@ -182,14 +201,14 @@ class Designer:
         except TableError as error:
             raise SizeError(f"{self.where}: {error}") from None
 
-    def size(self, w, l, even=False):
-        result = fingers(w, self.targets.finger, even)
+    def size(self, w, l):
+        result = fingers(w, self.targets.finger)
         return replace(result, l=snap(l))
 
-    def at_density(self, kind, group, current, vds, vsb=0.0, even=False, gm_id=None):
+    def at_density(self, kind, group, current, vds, vsb=0.0, gm_id=None):
         choice = self.targets.groups[group]
         values = self._table(kind, choice["l"], gm_id or choice["gm_id"], vds, vsb)
-        return self.size(current / values["id_w"], choice["l"], even)
+        return self.size(current / values["id_w"], choice["l"])
 
     def from_area(self, kind, group, current, area, vds):
         """length and width that give the group's gm/id at this current within this gate area"""
@@ -263,7 +282,8 @@ class Designer:
 
         # pair, with its area from the offset row
         half = choices.tail / 2
-        pair = self.size(choices.pair_area / choices.pair_l, choices.pair_l, even=True)
+        count, pair_rows = pair_fingers(choices.pair_area, choices.pair_l, self.targets.finger)
+        pair = Size(w=round(count * self.targets.finger, 6), l=snap(choices.pair_l), nf=count)
         devices["M1"] = devices["M2"] = pair
         gm1 = self.pair_gm_id(pair, half) * half
 
@@ -303,7 +323,7 @@ class Designer:
         devices["MS3"] = Size(w=choices.hold_w or hold["w"], l=hold["l"], nf=1)
 
         rb = Resistor(width=RB_WIDTH, length=self.rb_length(choices.iref, unit_n, unit_p))
-        sizes = Sizes(devices=devices, cc=self.mim(choices.cc), rb=rb)
+        sizes = Sizes(devices=devices, cc=self.mim(choices.cc), rb=rb, pair_rows=pair_rows)
         design = {"gm1": gm1, "leg": leg, "sink": sink, "vbn2": vbn2, "vbp2": vbp2}
         return sizes, design
 
@@ -808,6 +828,14 @@ def _corner_record(evaluation, name):
     }
 
 
+def _device_record(name, size):
+    kind, drain, gate, source, body = circuit.DEVICES[name]
+    drain_area, source_area, drain_perimeter, source_perimeter = circuit.diffusion(size.w, size.nf)
+    return {"kind": kind, "w": size.w, "l": size.l, "nf": size.nf, "ad": drain_area, "as": source_area,
+            "pd": drain_perimeter, "ps": source_perimeter, "drain": drain, "gate": gate, "source": source,
+            "body": body}
+
+
 def record(evaluation, spec, targets, lines):
     sizes = evaluation.sizes
     typical = spec.corner(targets.design_corner)
@@ -831,10 +859,9 @@ def record(evaluation, spec, targets, lines):
         "significant_figures": FIGURES,
         "passes": lines,
         "choices": {key: getattr(evaluation.choices, key) for key in evaluation.choices.__dataclass_fields__},
-        "devices": {name: {"kind": circuit.DEVICES[name][0], "w": size.w, "l": size.l, "nf": size.nf,
-                           "drain": circuit.DEVICES[name][1], "gate": circuit.DEVICES[name][2],
-                           "source": circuit.DEVICES[name][3], "body": circuit.DEVICES[name][4]}
-                    for name, size in sizes.devices.items()},
+        "devices": {name: _device_record(name, size) for name, size in sizes.devices.items()},
+        "pair": {"rows": sizes.pair_rows, "finger": sizes.devices["M1"].w / sizes.devices["M1"].nf,
+                 "dummy_fingers": PAIR_DUMMY_FINGERS, "dummy_rows": PAIR_DUMMY_ROWS},
         "passives": {
             "cc": {"w": sizes.cc.w, "l": sizes.cc.l, "count": sizes.cc.count,
                    "total_typ_f": evaluation.predictions[typical.name].compensation},
@@ -941,14 +968,6 @@ def report_lines(evaluation, spec, targets, tables, passives, lines, count, kept
     return text
 
 
-def _write(path, text):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_name(path.name + ".partial")
-    temporary.write_text(text)
-    temporary.replace(path)
-
-
 def summary_lines(evaluation):
     binding = [result for result in evaluation.rows.values() if not result.row.stretch]
     unmet = [result.row.name for result in binding if result.status != "met"]
@@ -986,8 +1005,8 @@ def main(args):
         print(f"size: {error}", file=sys.stderr)
         return 1
 
-    _write(args.out, json.dumps(sizing, indent=1, sort_keys=False) + "\n")
-    _write(args.report, "\n".join(text) + "\n")
+    files.write_whole(args.out, json.dumps(sizing, indent=1, sort_keys=False) + "\n")
+    files.write_whole(args.report, "\n".join(text) + "\n")
     print()
     print("\n".join(text[4:text.index("## passes")]))
     for line in summary_lines(evaluation):

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from icepole.characterise import QUANTITIES, table_name
+from icepole.schema import QUANTITIES, table_name
 
 FLOOR = 1e-12
 TINY = 1e-30

@@ -2,7 +2,7 @@
 
 Icepole turns an op-amp specification into a sized, simulated and laid-out amplifier on the SKY130 PDK. Its first block, `opamp`, is a 3.3 V PMOS-input folded-cascode amplifier with a class-AB output stage and indirect compensation, drawn only with the thick-oxide devices `nfet_g5v0d10v5` and `pfet_g5v0d10v5`, the resistor `res_xhigh_po` and the MIM capacitor `cap_mim_m3_1`. The tool characterises the devices into gm/ID tables, sizes the amplifier, writes its netlists, runs ngspice testbenches over corners and mismatch, lays the block out in Magic and delivers its views.
 
-Today the central cells are built and signed off on their own, the device and passive tables are built from the PDK's models (`doc/characterisation.md`), the hand relations, the stability model of the follower loop and the worst-corner reporter are in place (`doc/relations.md`), and the sizer sizes `opamp` to the specification with predictions of every row at the nine corners (`doc/sizing.md`, committed as `design/opamp.sizing.json`). The netlists, the benches, the layout of the whole block and the views follow, and `signoff/pending` lists each of them.
+Today the device and passive tables are built from the PDK's models (`doc/characterisation.md`), the hand relations, the stability model of the follower loop and the worst-corner reporter are in place (`doc/relations.md`), and the sizer sizes `opamp` to the specification with predictions of every row at the nine corners (`doc/sizing.md`, committed as `design/opamp.sizing.json`). The netlist step writes the schematic of `opamp` and of its cells from that sizing, the central cells are drawn at the sized sizes and signed off on their own, and the operating point of the schematic is compared with the sizer's at every corner (`doc/results.md`). The benches that hold the rows, the layout of the whole block and the views follow, and `signoff/pending` lists each of them.
 
 ## Commands
 
@@ -10,10 +10,10 @@ On a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make` | builds the device tables, the sizing and the layouts from source and runs sign-off |
+| `make` | builds the venvs, the device tables, the sizing, the netlists and the layouts from source and runs sign-off |
 | `make test` | builds the venv and the device tables and runs the tests |
 
-Other targets are `make tables` (device and passive tables with their plots into `build/tables/`), `make size` (the sizing of `opamp` to `signoff/opamp.limits.toml` into `design/opamp.sizing.json`, with its report in `build/size/report.md`; it reruns only when the specification, the targets, the tables or the sizer changed), `make layout` (GDS of every cell into `build/gds/`), `make check-guard` (the guard-ring check on those GDS files), `make check-report` (the tests of the worst-corner reporter, which its planted fault must fail), `make signoff` and `make check-mim` (the MIM parasitics of the tables against the extraction of `ccomp` in the last sign-off run). `.ci/run` is the CI job. It installs what it needs, builds the tables, runs the tests, rebuilds the sizing and fails if it differs from the committed one, builds every layout from source, runs the guard-ring check, `signoff run signoff/opamp.toml` and `make check-mim`, and prints `signoff/pending` and the time of each step.
+Other targets are `make tables` (device and passive tables with their plots into `build/tables/`), `make size` (the sizing of `opamp` to `signoff/opamp.limits.toml` into `design/opamp.sizing.json`, with its report in `build/size/report.md`; it reruns only when the specification, the targets, the tables or the sizer changed), `make layout` (GDS of every cell into `build/gds/`), `make check-guard` (the guard-ring check on those GDS files), `make check-report` (the tests of the worst-corner reporter, which its planted fault must fail), `make signoff` and `make check-mim` (the MIM parasitics of the tables against the extraction of `ccomp` in the last sign-off run). `.ci/run` is the CI job. It installs what it needs, builds the tables, runs the tests, rebuilds the sizing and the netlists and fails if they differ from the committed ones, builds every layout from source, runs the guard-ring check, `signoff run signoff/opamp.toml` and `make check-mim`, runs the operating-point bench and `icepole check oppoint` and prints its table, checks that a second `make` finds nothing to do, and prints `signoff/pending` and the time of each step.
 
 The package has one command line, `icepole`, in `.venv/bin/`.
 
@@ -23,6 +23,8 @@ The package has one command line, `icepole`, in `.venv/bin/`.
 | `icepole lookup KIND --corner C --temp T --l L --vgs V --vds V --vsb V` | prints ID/W, gm/ID, gm/gds and fT at one point of the tables |
 | `icepole hand` | prints the worked example of the folded-cascode document through the hand relations, beside the document's figures |
 | `icepole size SPEC [--targets T] [--out F] [--report R]` | sizes `opamp` to a specification, prints a line a pass and the worst-corner table, and writes the sizing and its report |
+| `icepole netlist [--sizing F] [--hdl21-venv V]` | writes `cells/*.spice` and `layout/params/*.tcl` from the sizing, then the Hdl21 generator into `build/hdl21/` and runs it in its venv; when that route fails, the plain netlist stands and the reason is printed |
+| `icepole check oppoint` | compares the operating point of the last `signoff sim signoff/opamp.toml oppoint --schematic` run with the sizing at every corner, into `build/check/oppoint.md` |
 | `icepole check-guard GDS...` | the guard-ring check |
 
 ## Sign-off
@@ -33,11 +35,13 @@ Sign-off is the `signoff` command, which the project needs but does not contain.
 
 | Cell | Devices | Size | Ports |
 |---|---|---|---|
-| `pair` | two `pfet_g5v0d10v5` | W = 320 um, L = 2 um each, 20 um fingers, ABBA over BAAB, one dummy finger at each row end and a dummy row above and below, own n-well tied to `s`, n+ ring then p+ ring | `inp inn x1 x2 s vss` (`inp` drives `x2`) |
-| `ccomp` | two `cap_mim_m3_1` | 22.21 x 22.21 um each (1 pF at the typical corner), bottom plates on `x2` and `y2`, top plates joined at `out` on metal4 | `out x2 y2` |
-| `rbias` | one `res_xhigh_po` | w = 1.41 um, l = 6 um, a tied-off dummy strip on each side, p+ ring | `a b vss` |
+| `opamp` | the amplifier: tail, sinks, cascodes, mirror, floating sources and class-AB output, with the cells below | as sized | `inp inn out vdd vss` |
+| `bias` | the beta multiplier (K = 4) with `rbias`, the start-up branch, the cascode-gate and translinear replica branches | as sized | `vdd vss vbp vbn vbn1 vbn2 vbp2 vpf vnf` |
+| `pair` | two `pfet_g5v0d10v5` | W = 1280 um, L = 1 um each, 5 um fingers in 8 rows, ABBA over BAAB, one dummy finger at each row end and a dummy row above and below, own n-well tied to `s`, n+ ring then p+ ring | `inp inn x1 x2 s vss` (`inp` drives `x2`) |
+| `ccomp` | two arrays of `cap_mim_m3_1` | Cc1 and Cc2 each two 21.86 um squares, 3.88 pF in all at the typical corner, bottom plates on `x2` and `y2`, top plates joined at `out` on metal4 | `out x2 y2` |
+| `rbias` | one `res_xhigh_po` | w = 1.41 um, l = 7.89 um, a tied-off dummy strip on each side, p+ ring | `a b vss` |
 
-The sizes are provisional until the sizer writes them. Each cell takes its sizes from a Tcl dict in `layout/params/`, and `ICEPOLE_LAYOUT_PARAMS` can name another folder of such files. The layouts (`layout/*.tcl`) place the PDK's own Magic device generators and draw the rings, taps and wiring around them. The schematics in `cells/` are hand-written SPICE.
+`icepole netlist` writes every schematic in `cells/` and every parameter file in `layout/params/` from `design/opamp.sizing.json`, and each says so in its first line. The sizes in the table are those of the committed sizing. Every MOS device carries drain and source areas and perimeters from its W and fingers, 0.29 um of diffusion to a finger side as the sizer's junction model counts them. Each drawn cell takes its sizes from a Tcl dict in `layout/params/`, and `ICEPOLE_LAYOUT_PARAMS` can name another folder of such files. The layouts (`layout/*.tcl`) place the PDK's own Magic device generators and draw the rings, taps and wiring around them. `opamp` and `bias` have no layout yet.
 
 ## Tools and packages
 
@@ -51,5 +55,5 @@ The sizes are provisional until the sizer writes them. Each cell takes its sizes
 | OpenVAF | compiling the Verilog-A view | the machine's `openvaf` |
 | signoff | sign-off | the machine's `signoff` |
 | Python 3.11, numpy, scipy, matplotlib, pytest | the `icepole` package, its plots and its tests | `python3.11` on the machine, packages from PyPI into `.venv` |
-| Hdl21 and `sky130-hdl21` | netlist generators, in `.venv-hdl21` | PyPI, once the netlist step exists |
+| Hdl21 and `sky130-hdl21`, 7.0.0 of both | the second route of the netlist step, in `.venv-hdl21` | PyPI |
 | make, patch | the build and the fault patches | Debian packages |

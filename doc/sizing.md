@@ -73,7 +73,7 @@ The sizer runs the steps below once a pass, each driven by the worst corner of i
 2. The gate areas of pair, sinks and mirror from the offset row. The areas are split so that their sum, weighted by a cost, is least for the offset target. The mirror's cost starts at 1 and rises when the phase margin is short, because the mirror's gate capacitance at `gp1` forms a doublet near the unity-gain frequency.
 3. The leg current from the cascode gm (M6 and M10 together) over gm1. The ratio starts at the targets' value at the design corner, is raised whenever its least value over the corners falls below the floor, and is lowered toward the floor when the phase margin lies above its window. A rule that raised it for a short phase margin, choosing among three trial ratios by the stability model at the worst corner with Cc held, was tried and left out. The ratio rose every pass, and through the sinks' noise the tail and the supply rose with it, past the supply limit at `ff_hot`.
 4. Cc from the unity-gain row, aimed at its aim ratio times the limit at the worst corner. When the phase margin is short, the mirror cost is raised first (up to 16), then the pair is shortened (down to 1 um), then the output current is raised while the supply target leaves at least 2 % of it as room, and last the aim ratio is lowered in steps of 0.05 down to 1.1. The gain margin raises the output current.
-5. Every W and L from the tables at the design corner, at the gm/ID of its group in the targets, and the sinks and mirror from their areas.
+5. Every W and L from the tables at the design corner, at the gm/ID of its group in the targets, and the sinks and mirror from their areas. The pair is sized in whole units of its layout's pattern. Each row of its cell is ABBA or BAAB, so a device holds a multiple of 2 x rows fingers of the tables' 5 um, and of the even row counts the one that gives the most nearly square cell is taken (a finger is L + 0.29 um wide and a row 7.705 um high, with a dummy finger at each row end and a dummy row above and below). The netlist step copies the row count and never rounds.
 6. RB from the beta-multiplier equation on the tables at the design corner, for the reference current.
 7. The cascode gates, each a diode at its cascode's length (longer where the width would fall below 1 um), moved so that the least headroom above and below each cascode is equal over all corners. Where even that leaves less than the headroom target, the output device on that side is given a lower gm/ID, which raises `gn` or lowers `gp`. MS3 is widened until, at every corner, it can sink four times MS1's current with the start-up node at 0.1 V, so the node stays below 0.1 V and MS2, whose source sits on `vbn`, is held off.
 
@@ -105,7 +105,8 @@ A specification that cannot be read, a row with a min above its max or without a
 
 | Key | Contents |
 |---|---|
-| `devices` | kind, W, L, fingers and terminals of every device |
+| `devices` | kind, W, L, fingers, drain and source areas and perimeters (0.29 um of diffusion to a finger side, as the junction model counts them) and terminals of every device |
+| `pair` | the row count, finger width and dummies of the pair's cell |
 | `passives` | the MIM array (side, count per capacitor) and RB (width, length), with their typical values |
 | `choices`, `design` | the choices of the last pass and the design-corner figures they gave |
 | `passes` | the printed line of every pass, the reason the passes stopped and the pass the sizing keeps |
@@ -122,25 +123,25 @@ The committed sizing (`make size` on the locked specification, which settles aft
 | Row | Limit | Predicted worst | Corner | Margin |
 |---|---|---|---|---|
 | dc_gain | min 75 dB | 87.3 dB | ff_hot | 12.3 dB |
-| unity_gain_frequency | min 10 MHz | 10.97 MHz | ss_cold | 0.97 MHz |
+| unity_gain_frequency | min 10 MHz | 10.96 MHz | ss_cold | 0.96 MHz |
 | phase_margin | min 55 deg | 56.6 deg | ff_hot | 1.6 deg |
 | input_noise | max 25 nV/rtHz | 22.5 nV/rtHz | ss_hot | 2.5 nV/rtHz |
-| supply_current | max 600 uA | 543 uA | ff_hot | 57 uA |
+| supply_current | max 600 uA | 541 uA | ff_hot | 59 uA |
 | offset_sigma | max 1.5 mV | 1.18 mV | ss_cold | 0.32 mV |
 | slew_rate (stretch) | min 10 V/us | 5.5 V/us | ss_cold | -4.5 V/us |
 
-Three targets are short. The phase margin reaches 56.6 degrees at `ff_hot`, the unity-gain frequency is aimed at 1.1 times its limit instead of 1.3, and the supply at `ff_hot` is 543 uA against 540 uA. The unity-gain frequency spans 11.0 MHz at `ss_cold` to 21.0 MHz at `ff_hot`, and at `ff_hot` the stability model puts the mirror's doublet near 24 MHz, real poles near 55 and 83 MHz and a complex pair near 147 MHz, against a crossing at 21 MHz. The sinks carry the largest noise term (258 of 505 nV^2/Hz at `ss_hot`), because each carries the pair's and the leg's current at a gm/ID of 5.5 at `tt`. The slew stretch row is short because the pair runs at a gm/ID of 15 to 25, and SR / wun = 2 / (gm/ID). The trim stage, which is not built yet, will move Cc and the output stage by simulation.
+Three targets are short. The phase margin reaches 56.6 degrees at `ff_hot`, the unity-gain frequency is aimed at 1.1 times its limit instead of 1.3, and the supply at `ff_hot` is 540.7 uA against 540 uA. The unity-gain frequency spans 11.0 MHz at `ss_cold` to 21.0 MHz at `ff_hot`, and at `ff_hot` the stability model puts the mirror's doublet near 24 MHz, real poles near 55, 83 and 141 MHz and a complex pair near 146 MHz, against a crossing at 21 MHz. The sinks carry the largest noise term (257 of 505 nV^2/Hz at `ss_hot`), because each carries the pair's and the leg's current at a gm/ID of 5.5 at `tt`. The slew stretch row is short because the pair runs at a gm/ID of 15 to 25, and SR / wun = 2 / (gm/ID). The trim stage, which is not built yet, will move Cc and the output stage by simulation.
 
 | Quantity | tt | ff_hot |
 |---|---|---|
 | reference current | 5.33 uA | 8.83 uA |
-| tail | 37.7 uA | 63.9 uA |
-| each leg | 71.9 uA | 120 uA |
-| output quiescent | 104 uA | 174 uA |
+| tail | 37.6 uA | 63.9 uA |
+| each leg | 71.8 uA | 120 uA |
+| output quiescent | 103 uA | 171 uA |
 | start-up pull-up MS1 | 1.59 uA | 1.45 uA |
-| supply | 327 uA | 543 uA |
+| supply | 325 uA | 541 uA |
 
-The pair is 1290/1 um per device (258 fingers), the sinks 136.1/8 um, the mirror 71.4/3.31 um, MS3 31.23/1 um. Cc is 3.88 pF at the typical corner, Cc1 and Cc2 each an array of two 21.86 um MIM squares. RB is 7.89 um long, 11.7 kOhm at the typical corner. The least headroom is 74 mV (M6 at `sf_hot`).
+The pair is 1280/1 um per device, 256 fingers of 5 um in 8 rows of its ABBA over BAAB cell, the sinks 135.8/8 um, the mirror 71.4/3.31 um, MS3 31.23/1 um. Cc is 3.88 pF at the typical corner, Cc1 and Cc2 each an array of two 21.86 um MIM squares. RB is 7.89 um long, 11.7 kOhm at the typical corner. The least headroom is 74 mV (M3 at `fs_cold`). The operating point of this sizing simulated on the schematic is compared with these predictions in `doc/results.md`.
 
 ## Second simulation
 
