@@ -2,7 +2,7 @@
 
 ## Operating point of the schematic against the sizing
 
-The schematic of `opamp` that `icepole netlist` writes from the committed sizing was simulated in the unity-gain follower at `vcm` by the operating-point bench (`benches/oppoint.sp`) at the nine corners of the specification, and `icepole check oppoint` compared every node, device current and saturation margin with the sizer's prediction. The run is `signoff sim signoff/opamp.toml oppoint --schematic` followed by `icepole check oppoint`, on the commit that adds this file (COMMIT). Its full table is `build/check/oppoint.md`, which CI prints.
+The schematic of `opamp` that `icepole netlist` writes from the committed sizing was simulated in the unity-gain follower at `vcm` by the operating-point bench (`benches/oppoint.sp`) at the nine corners of the specification, and `icepole check oppoint` compared every node, device current and saturation margin with the sizer's prediction. The run is `signoff sim signoff/opamp.toml oppoint --schematic` followed by `icepole check oppoint`, at commit e58a0f3, where CI ran the same two commands on a clean clone and printed the same table. Its full table is `build/check/oppoint.md`, which CI prints.
 
 A simulated device current is the drain's terminal current, the channel's and the substrate current of impact ionization together, which is the current the plan asks the tables to hold. The present tables hold the channel current only (`@m[id]`), so the ss corners carry that difference too.
 
@@ -47,7 +47,7 @@ The repairs (unit fingers, the substrate current in the tables, the output leg s
 
 ## Central cells
 
-The last sign-off run at the same commit (`signoff run signoff/opamp.toml -v`) passed DRC, LVS and extraction of the three central cells at their sized sizes.
+The sign-off run of CI at the same commit (`signoff run signoff/opamp.toml -v`) passed DRC, LVS and extraction of the three central cells at their sized sizes.
 
 | Cell | Size | Area (um2) | Wiring (fF) |
 |---|---|---|---|
