@@ -6,16 +6,12 @@ from collections.abc import Mapping
 from numbers import Real
 from pathlib import Path
 
-from icepole.netlist import Cell, Device, Instance, NetlistError
+from icepole.netlist import MIM, MOS, MOS_KEYS, PREFIX, RESISTOR, Cell, Device, Instance, NetlistError
 
 FOLDER = Path("build/hdl21")
 VENV = Path(".venv-hdl21")
 SCRIPT = "generator.py"
-PREFIX = "sky130_fd_pr__"
-PFET = "pfet_g5v0d10v5"
-NFET = "nfet_g5v0d10v5"
-RESISTOR = "res_xhigh_po_1p41"
-MIM = "cap_mim_m3_1"
+PFET, NFET = MOS
 
 # kit device, parameter class and ports in netlist order, as sky130-hdl21 7.0.0 names them
 KIT = {
@@ -25,8 +21,8 @@ KIT = {
     MIM: ("MIM_M3", "Sky130MimParams", ("p", "n")),
 }
 GIVEN = {
-    PFET: ("w", "l", "nf", "ad", "as", "pd", "ps"),
-    NFET: ("w", "l", "nf", "ad", "as", "pd", "ps"),
+    PFET: MOS_KEYS,
+    NFET: MOS_KEYS,
     RESISTOR: ("l",),
     MIM: ("w", "l"),
 }
@@ -39,10 +35,11 @@ SQUARES = 0.14
 RESISTANCE = ("nrd", "nrs")
 
 # parameters a netlist may give each kind beside the required ones, with the kit subcircuit's value
-MOS = {"nf": 1.0, "sa": 0.0, "sb": 0.0, "sd": 0.0, "mult": 1.0, "m": 1.0}
+MOS_DEFAULTS = {"nf": 1.0, "sa": 0.0, "sb": 0.0, "sd": 0.0, "mult": 1.0, "m": 1.0}
 REQUIRED = {PFET: ("w", "l", "ad", "as", "pd", "ps"), NFET: ("w", "l", "ad", "as", "pd", "ps"),
             RESISTOR: ("l",), MIM: ("w", "l")}
-DEFAULTS = {PFET: MOS, NFET: MOS, RESISTOR: {"mult": 1.0, "m": 1.0}, MIM: {"mf": 1.0, "mult": 1.0, "m": 1.0}}
+DEFAULTS = {PFET: MOS_DEFAULTS, NFET: MOS_DEFAULTS, RESISTOR: {"mult": 1.0, "m": 1.0},
+            MIM: {"mf": 1.0, "mult": 1.0, "m": 1.0}}
 
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?", re.IGNORECASE)
@@ -202,11 +199,14 @@ def _listed(cells):
     return list(cells.values()) if isinstance(cells, Mapping) else list(cells)
 
 
-def module_source(cells):
-    ordered, top = _order(_listed(cells))
+def _source(ordered, top):
     ports_of = {cell.name: cell.ports for cell in ordered}
     blocks = ["\n".join(_cell(cell, ports_of)) for cell in ordered]
     return HEADER + "\n" + "\n\n".join(blocks) + "\n" + FOOTER.format(top=top, script=SCRIPT)
+
+
+def module_source(cells):
+    return _source(*_order(_listed(cells)))
 
 
 # run
@@ -225,8 +225,8 @@ def run(cells, folder=FOLDER, venv=VENV):
     if not python.exists():
         raise Hdl21Error(f"no interpreter {python}, make hdl21-venv builds it")
 
-    source = module_source(cells)
-    top = _order(cells)[1]
+    ordered, top = _order(cells)
+    source = _source(ordered, top)
     folder.mkdir(parents=True, exist_ok=True)
     script, output = folder / SCRIPT, folder / f"{top}.spice"
     script.write_text(source)

@@ -111,7 +111,6 @@ def _renamed(device, names):
 def cells(sizing):
     devices = _section(sizing, "devices")
     passives = _section(sizing, "passives")
-    layout = _section(sizing, "pair")
     mos = {name: _mos(name, entry if isinstance(entry, dict) else {}) for name, entry in devices.items()}
     missing = [name for name in BIAS + PAIR if name not in mos]
     if missing:
@@ -119,10 +118,6 @@ def cells(sizing):
 
     if mos["M1"].params != mos["M2"].params:
         raise NetlistError("sizing: M1 and M2 differ in size")
-    rows = _number("sizing pair", layout, "rows", whole=True)
-    if rows % 2 or mos["M1"].params["nf"] % (2 * rows):
-        raise NetlistError(f"sizing: pair of {mos['M1'].params['nf']} fingers is no whole number of "
-                           f"ABBA over BAAB units in {rows} rows")
 
     pair = []
     for name in PAIR:
@@ -170,13 +165,17 @@ def layout_params(netlist, sizing):
     pair = netlist["pair"].elements[0].params
     layout = _section(sizing, "pair")
     finger = _number("sizing pair", layout, "finger")
+    rows, dummy_fingers, dummy_rows = (_number("sizing pair", layout, key, whole=True)
+                                       for key in ("rows", "dummy_fingers", "dummy_rows"))
+    if rows % 2 or pair["nf"] % (2 * rows):
+        raise NetlistError(f"sizing: pair of {pair['nf']} fingers is no whole number of ABBA over BAAB units "
+                           f"in {rows} rows")
     if abs(pair["w"] - finger * pair["nf"]) > 1e-6 * pair["w"]:
         raise NetlistError(f"sizing: pair of {number(pair['w'])} um is not {pair['nf']} fingers of {number(finger)} um")
     unit = netlist["ccomp"].elements[0].params
     return {
-        "pair": [("w", pair["w"]), ("l", pair["l"]), ("finger", finger),
-                 ("rows", _number("sizing pair", layout, "rows", whole=True))]
-                + [(key, _number("sizing pair", layout, key, whole=True)) for key in ("dummy_fingers", "dummy_rows")],
+        "pair": [("w", pair["w"]), ("l", pair["l"]), ("finger", finger), ("rows", rows),
+                 ("dummy_fingers", dummy_fingers), ("dummy_rows", dummy_rows)],
         "ccomp": [("w", unit["w"]), ("l", unit["l"]), ("count", len(netlist["ccomp"].elements) // 2)],
         "rbias": [("w", RESISTOR_WIDTH), ("l", netlist["rbias"].elements[0].params["l"]), ("dummies", RB_DUMMIES)],
     }
@@ -215,21 +214,16 @@ def tcl(values, sizing_path):
     return "\n".join(lines) + "\n"
 
 
+# every file is made before the first is written, so a sizing that fails leaves the old set whole
 def write(sizing_path, cells_folder, params_folder):
     sizing = read(sizing_path)
     netlist = cells(sizing)
-    written = []
-    for name, cell in netlist.items():
-        path = Path(cells_folder) / f"{name}.spice"
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(spice(cell, sizing_path))
-        written.append(path)
-    for name, values in layout_params(netlist, sizing).items():
-        path = Path(params_folder) / f"{name}.tcl"
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(tcl(values, sizing_path))
-        written.append(path)
-    return netlist, written
+    texts = {Path(cells_folder) / f"{name}.spice": spice(cell, sizing_path) for name, cell in netlist.items()}
+    texts.update({Path(params_folder) / f"{name}.tcl": tcl(values, sizing_path)
+                  for name, values in layout_params(netlist, sizing).items()})
+    for path, text in texts.items():
+        files.write_whole(path, text)
+    return netlist, list(texts)
 
 
 def main(args):
