@@ -13,7 +13,7 @@ SPEC := signoff/opamp.limits.toml
 TARGETS := specs/opamp.targets.toml
 SIZING := design/opamp.sizing.json
 SIZE_REPORT := build/size/report.md
-NETLISTS := $(addprefix cells/,opamp.spice bias.spice $(CELLS:=.spice)) $(CELLS:%=layout/params/%.tcl)
+NETLISTS := $(addprefix cells/,opamp.spice bias.spice $(CELLS:=.spice)) $(CELLS:%=layout/params/%.tcl) benches/bias.copies.spice
 
 .PHONY: all venv hdl21-venv tables size netlist layout check-guard check-report check-mim test signoff
 .DELETE_ON_ERROR:

@@ -240,7 +240,7 @@ def prediction(gain_margin=12.5):
                               gain_margin=gain_margin)
     return SimpleNamespace(analysis=SimpleNamespace(margins=margins),
                            noise={1e5: (21.5e-9, {}), 1e3: (64.25e-9, {})},
-                           op=SimpleNamespace(supply=412.5e-6, currents={"iref": 5.25e-6}),
+                           op=SimpleNamespace(supply=412.5e-6, currents={"iref": 4.875e-6, "mirror_left": 5.25e-6}),
                            offset=1.125e-3, slew=8.75e6)
 
 

@@ -37,6 +37,7 @@ def main(argv=None):
     netlist.add_argument("--sizing", default="design/opamp.sizing.json")
     netlist.add_argument("--cells", default="cells")
     netlist.add_argument("--params", default="layout/params")
+    netlist.add_argument("--copies", default="benches/bias.copies.spice", help="the bias bench's copies of MB1 and MS2")
     netlist.add_argument("--hdl21", default="build/hdl21", help="folder of the Hdl21 generator and its netlist")
     netlist.add_argument("--hdl21-venv", default=".venv-hdl21")
 
@@ -47,6 +48,14 @@ def main(argv=None):
     oppoint.add_argument("--run", default="build/signoff/opamp.sim.oppoint/spec/oppoint",
                          help="folder of the bench's run folders, one a corner")
     oppoint.add_argument("--out", default="build/check/oppoint.md", help="report; the list goes beside it as .json")
+    bias = checks.add_parser("bias", help="reference current at every corner against the sizing, and at tt against "
+                                          "MB1's probe")
+    bias.add_argument("--sizing", default="design/opamp.sizing.json")
+    bias.add_argument("--values", default="build/signoff/opamp.sim.bias/spec/values.csv",
+                      help="values.csv of the bias bench's run")
+    bias.add_argument("--run", default="build/signoff/opamp.sim.oppoint/spec/oppoint",
+                      help="folder of the operating-point bench's run folders, one a corner")
+    bias.add_argument("--out", default="build/check/bias.md", help="report; the list goes beside it as .json")
 
     args = parser.parse_args(argv)
     if args.command == "check-guard":
@@ -67,6 +76,9 @@ def main(argv=None):
     if args.command == "netlist":
         from icepole import netlist
         return netlist.main(args)
+    if args.command == "check" and args.check == "bias":
+        from icepole import reference
+        return reference.main(args)
     if args.command == "check":
         from icepole import check
         return check.main(args)

@@ -208,6 +208,20 @@ def spice(cell, sizing_path):
     return "\n".join(lines) + "\n"
 
 
+# the bias bench's copies of the diode leg's unit and of the start-up injector, at their sized sizes
+COPIES = (("MB1", "mb1_copy"), ("MS2", "ms2_copy"))
+
+
+def copies(netlist, sizing_path):
+    devices = {element.name: element for element in netlist["bias"].elements if isinstance(element, Device)}
+    lines = [f"* {GENERATED.format(sizing=sizing_path)}",
+             "* copies of MB1 and MS2 for benches/bias.sp, at their sized sizes"]
+    for name, copy in COPIES:
+        device = Device(name="M", kind=devices[name].kind, nets=("d", "g", "s", "b"), params=devices[name].params)
+        lines += ["", f".subckt {copy} d g s b", spice_line(device), ".ends"]
+    return "\n".join(lines) + "\n"
+
+
 def tcl(values, sizing_path):
     lines = [f"# {GENERATED.format(sizing=sizing_path)}"]
     lines += [f"{key} {number(value)}" for key, value in values]
@@ -215,12 +229,13 @@ def tcl(values, sizing_path):
 
 
 # every file is made before the first is written, so a sizing that fails leaves the old set whole
-def write(sizing_path, cells_folder, params_folder):
+def write(sizing_path, cells_folder, params_folder, copies_path):
     sizing = read(sizing_path)
     netlist = cells(sizing)
     texts = {Path(cells_folder) / f"{name}.spice": spice(cell, sizing_path) for name, cell in netlist.items()}
     texts.update({Path(params_folder) / f"{name}.tcl": tcl(values, sizing_path)
                   for name, values in layout_params(netlist, sizing).items()})
+    texts[Path(copies_path)] = copies(netlist, sizing_path)
     for path, text in texts.items():
         files.write_whole(path, text)
     return netlist, list(texts)
@@ -228,7 +243,7 @@ def write(sizing_path, cells_folder, params_folder):
 
 def main(args):
     try:
-        netlist, written = write(args.sizing, args.cells, args.params)
+        netlist, written = write(args.sizing, args.cells, args.params, args.copies)
     except NetlistError as error:
         print(f"netlist: {error}", file=sys.stderr)
         return 1

@@ -427,7 +427,7 @@ def relation(row, prediction):
     if bench == "slew" and measure in SLEW:
         return prediction.slew / 1e6
     if bench == "bias" and measure == "iref_ua":
-        return prediction.op.currents["iref"] * 1e6
+        return prediction.op.currents["mirror_left"] * 1e6
     return None
 
 

@@ -1,0 +1,268 @@
+import csv
+import math
+import re
+import shutil
+import subprocess
+import tomllib
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy.optimize import brentq
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "benches"
+CONFIG = CASES / "benches.toml"
+CORNER = "tt"
+BOLTZMANN = 1.380649e-23
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+# conditions that the decks set
+SWEEP = (1.0, 10e9)
+STEP = 0.01
+RAMP = 1e-9
+BAND = 1e-3
+RUN_NS = 4000.0
+LOOP = ("gain_db", "ugf_mhz", "pm_deg", "gm_db")
+COUNTS = ("crossings", "phase_crossings")
+
+
+# model cells and their element values
+
+def number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?", text.lower())
+    if not match:
+        raise ValueError(f"{text!r} is not a SPICE number")
+    return float(match[1]) * SUFFIXES.get(match[2], 1.0)
+
+
+def elements(model):
+    values = {}
+    for line in (CASES / f"{model}.spice").read_text().splitlines():
+        words = line.split()
+        if words and words[0][0].lower() in "rclegiv":
+            values[words[0].lower()] = number(words[-1])
+    return values
+
+
+def corner():
+    [entry] = [entry for entry in tomllib.loads(CONFIG.read_text())["corner"] if entry["name"] == CORNER]
+    return entry
+
+
+def simulate(folder, model, *benches):
+    if shutil.which("signoff") is None:
+        pytest.fail("signoff is not installed", pytrace=False)
+    out = folder / "-".join((model, *benches))
+    run = subprocess.run(["signoff", "sim", str(CONFIG.relative_to(ROOT)), *benches, "--corner", CORNER, "-j", "2",
+                          "-D", f"model={model}", "--out", str(out)], cwd=ROOT, capture_output=True, text=True)
+    with open(out / "spec" / "values.csv", newline="") as stream:
+        values = {row["row"]: float(row["value"]) for row in csv.DictReader(stream) if row["where"] == CORNER}
+    return run, values, out
+
+
+def simulated(folder, model, *benches):
+    run, values, _ = simulate(folder, model, *benches)
+    assert run.returncode == 0, run.stdout + run.stderr
+    return values
+
+
+# loop gains of the model cells
+
+def first_stage(e, s):
+    return e["g1"] * e["r1"] / (1 + s * e["r1"] * e["c1"])
+
+
+def pole_pair(r, l, c, s):
+    return 1 / (s * s * l * c + s * r * c + 1)
+
+
+def three_pole(e, s):
+    return first_stage(e, s) * e["e2"] * pole_pair(e["r2"], e["l2"], e["c2"], s) * e["eout"]
+
+
+def two_pole(e, s):
+    return first_stage(e, s) * e["e2"] / (1 + s * e["r2"] * e["c2"]) * e["eout"]
+
+
+def output_resistance(e, s):
+    load = corner()["params"]["cload"]
+    return first_stage(e, s) * e["e2"] * pole_pair(e["r2"], e["l2"], e["c2"], s) * e["e3"] / (1 + s * e["rout"] * load)
+
+
+def crossings(e, s):
+    series = e["r3"] + s * e["l3"] + 1 / (s * e["c3"])
+    second = e["g2"] * e["r2"] * series / (e["r2"] + series)
+    return first_stage(e, s) * second * e["e3"] * pole_pair(e["r4"], e["l4"], e["c4"], s) * e["eout"]
+
+
+def phase_crossings(e, s):
+    band = s * e["r5"] * e["c5"] / (s * s * e["l5"] * e["c5"] + s * e["r5"] * e["c5"] + 1)
+    return three_pole(e, s) + e["ex"] * band * e["es"]
+
+
+LOOPS = {
+    "three_pole": three_pole,
+    "two_pole": two_pole,
+    "output_resistance": output_resistance,
+    "crossings_first": crossings,
+    "crossings_last": crossings,
+    "phase_crossings_first": phase_crossings,
+    "phase_crossings_last": phase_crossings,
+}
+
+
+def hand_loop(model):
+    values = elements(model)
+
+    def gain(frequency):
+        return LOOPS[model](values, 2j * math.pi * frequency)
+
+    def decibels(frequency):
+        return 20 * math.log10(abs(gain(frequency)))
+
+    frequencies = np.geomspace(*SWEEP, 400001)
+    loop = gain(frequencies)
+    magnitude = 20 * np.log10(np.abs(loop))
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+
+    # the phase near a grid point, without a wrap between
+    def phase_near(frequency, k):
+        return phase[k] + math.degrees(np.angle(gain(frequency) / loop[k]))
+
+    unity, margins = [], []
+    for k in np.flatnonzero(np.diff(magnitude >= 0)):
+        frequency = brentq(decibels, frequencies[k], frequencies[k + 1], xtol=1e-6, rtol=1e-12)
+        unity.append(frequency)
+        margins.append(180 + phase_near(frequency, k))
+
+    attenuations = []
+    for k in np.flatnonzero(np.diff(phase >= -180)):
+        frequency = brentq(lambda f: phase_near(f, k) + 180, frequencies[k], frequencies[k + 1], xtol=1e-6, rtol=1e-12)
+        attenuations.append(-decibels(frequency))
+
+    figures = {"gain_db": decibels(SWEEP[0]), "crossings": len(margins), "phase_crossings": len(attenuations),
+               "gm_db": min(attenuations) if attenuations else -decibels(SWEEP[1])}
+    if margins:
+        figures.update(ugf_mhz=unity[0] / 1e6, pm_deg=min(margins))
+    return figures, margins, attenuations
+
+
+# the models are what their cases need
+
+def test_the_three_pole_model_is_near_the_amplifier():
+    figures, _, _ = hand_loop("three_pole")
+    assert figures["gain_db"] == pytest.approx(90, abs=1)
+    assert figures["ugf_mhz"] == pytest.approx(15, abs=1)
+    assert figures["pm_deg"] == pytest.approx(60, abs=3)
+    assert figures["gm_db"] == pytest.approx(12, abs=1)
+    assert (figures["crossings"], figures["phase_crossings"]) == (1, 1)
+
+
+def test_the_two_pole_phase_never_reaches_180_degrees():
+    figures, _, attenuations = hand_loop("two_pole")
+    assert attenuations == []
+    assert figures["gm_db"] > 100
+
+
+def test_the_output_resistance_costs_phase():
+    assert hand_loop("output_resistance")[0]["pm_deg"] < hand_loop("three_pole")[0]["pm_deg"] - 2
+
+
+def apart(values, least):
+    return all(abs(value - values[least]) > 0.02 * abs(values[least]) for i, value in enumerate(values) if i != least)
+
+
+@pytest.mark.parametrize("model, which, least", [
+    ("crossings_first", 1, 0),
+    ("crossings_last", 1, 2),
+    ("phase_crossings_first", 2, 0),
+    ("phase_crossings_last", 2, 2),
+])
+def test_the_least_margin_is_where_the_model_puts_it(model, which, least):
+    found = hand_loop(model)[which]
+    assert len(found) == 3
+    assert int(np.argmin(found)) == least
+    assert apart(found, least)
+
+
+# loop bench
+
+@pytest.mark.parametrize("model", list(LOOPS))
+def test_the_loop_bench_reads_the_model(model, tmp_path):
+    figures, _, _ = hand_loop(model)
+    values = simulated(tmp_path, model, "loop")
+    for name in LOOP:
+        assert values[name] == pytest.approx(figures[name], rel=0.02), name
+    for name in COUNTS:
+        assert values[name] == figures[name], name
+
+
+def test_a_loop_gain_below_0_db_fails_the_loop_bench(tmp_path):
+    run, values, out = simulate(tmp_path, "below_unity", "loop")
+    assert abs(first_stage(elements("below_unity"), 0)) < 1
+    assert run.returncode == 1
+    assert "loop tt: ngspice: exit code 1" in run.stdout
+    assert "the loop gain never crosses 0 dB" in (out / "spec" / "loop" / CORNER / "run.log").read_text()
+    assert values == {}
+
+
+@pytest.mark.parametrize("model", ["missing", "garbled"])
+def test_a_missing_or_garbled_model_fails_the_run(model, tmp_path):
+    run, values, _ = simulate(tmp_path, model, "loop")
+    assert run.returncode != 0
+    assert values == {}
+
+
+# noise, supply and settling of one model
+
+@pytest.fixture(scope="module")
+def one_pole(tmp_path_factory):
+    return simulated(tmp_path_factory.mktemp("benches"), "one_pole", "noise", "supply", "settle")
+
+
+@pytest.mark.parametrize("name, frequency", [("vn_1k_nv", 1e3), ("vn_10k_nv", 1e4), ("vn_100k_nv", 1e5)])
+def test_the_noise_bench_reads_the_input_resistors(one_pole, name, frequency):
+    e = elements("one_pole")
+    kelvin = corner()["temp"] + 273.15
+    shaped = e["rq"] / (1 + (2 * math.pi * frequency * e["rq"] * e["cq"]) ** 2)
+    density = math.sqrt(4 * BOLTZMANN * kelvin * (e["rn"] + shaped + 1 / (e["g1"] ** 2 * e["r1"])))
+    assert one_pole[name] == pytest.approx(density * 1e9, rel=0.02)
+
+
+def test_the_supply_bench_reads_the_current_from_vdd(one_pole):
+    assert one_pole["idd_ua"] == pytest.approx(elements("one_pole")["idd"] * 1e6, rel=0.02)
+
+
+# a ramp of RAMP into one pole leaves tau / RAMP (exp(RAMP / tau) - 1) exp(-t / tau) of the step, and the
+# loop's finite gain leaves 1 - g of it for good
+def settling_ns(model):
+    e = elements(model)
+    gain = e["g1"] * e["r1"]
+    tau = e["r1"] * e["c1"] / (1 + gain)
+    closed = gain / (1 + gain)
+    return tau * math.log(closed * tau / RAMP * math.expm1(RAMP / tau) / (BAND - (1 - closed))) * 1e9
+
+
+def test_the_settle_bench_reads_one_pole(one_pole):
+    assert one_pole["settle_ns"] == pytest.approx(settling_ns("one_pole"), rel=0.02)
+
+
+def test_the_settle_bench_reads_a_late_settling_before_the_last_tenth(tmp_path):
+    assert settling_ns("late_inside") < 0.9 * RUN_NS < settling_ns("late_past")
+    assert simulated(tmp_path, "late_inside", "settle")["settle_ns"] == pytest.approx(settling_ns("late_inside"),
+                                                                                      rel=0.02)
+
+
+@pytest.mark.parametrize("model", ["late_past", "ringing"])
+def test_the_settle_bench_prints_the_end_of_the_run_when_never_settled(model, tmp_path):
+    assert simulated(tmp_path, model, "settle")["settle_ns"] == pytest.approx(RUN_NS, rel=1e-9)
+
+
+# bias bench
+
+def test_the_bias_bench_reads_the_copies(tmp_path):
+    e = elements("bias")
+    values = simulated(tmp_path, "three_pole", "bias")
+    assert values["iref_ua"] == pytest.approx((e["i0"] + e["i1"]) * 1e6, rel=0.02)
+    assert values["leak_ua"] == pytest.approx(e["i1"] * 1e6, rel=0.02)

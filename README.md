@@ -2,7 +2,7 @@
 
 Icepole turns an op-amp specification into a sized, simulated and laid-out amplifier on the SKY130 PDK. Its first block, `opamp`, is a 3.3 V PMOS-input folded-cascode amplifier with a class-AB output stage and indirect compensation, drawn only with the thick-oxide devices `nfet_g5v0d10v5` and `pfet_g5v0d10v5`, the resistor `res_xhigh_po` and the MIM capacitor `cap_mim_m3_1`. The tool characterises the devices into gm/ID tables, sizes the amplifier, writes its netlists, runs ngspice testbenches over corners and mismatch, lays the block out in Magic and delivers its views.
 
-Today the device and passive tables are built from the PDK's models (`doc/characterisation.md`), the hand relations, the stability model of the follower loop and the worst-corner reporter are in place (`doc/relations.md`), and the sizer sizes `opamp` to the specification with predictions of every row at the nine corners (`doc/sizing.md`, committed as `design/opamp.sizing.json`). The netlist step writes the schematic of `opamp` and of its cells from that sizing, the central cells are drawn at the sized sizes and signed off on their own, and the operating point of the schematic is compared with the sizer's at every corner (`doc/results.md`). The benches that hold the rows, the layout of the whole block and the views follow, and `signoff/pending` lists each of them.
+Today the device and passive tables are built from the PDK's models (`doc/characterisation.md`), the hand relations, the stability model of the follower loop and the worst-corner reporter are in place (`doc/relations.md`), and the sizer sizes `opamp` to the specification with predictions of every row at the nine corners (`doc/sizing.md`, committed as `design/opamp.sizing.json`). The netlist step writes the schematic of `opamp` and of its cells from that sizing, the central cells are drawn at the sized sizes and signed off on their own, the operating point of the schematic is compared with the sizer's at every corner, and the bias, loop, noise, supply and settle benches hold their rows on the schematic at the nine corners (`doc/results.md`). The remaining benches, the layout of the whole block and the views follow, and `signoff/pending` lists each of them.
 
 ## Commands
 
@@ -13,7 +13,7 @@ On a fresh machine:
 | `make` | builds the venvs, the device tables, the sizing, the netlists and the layouts from source and runs sign-off |
 | `make test` | builds the venv and the device tables and runs the tests |
 
-Other targets are `make tables` (device and passive tables with their plots into `build/tables/`), `make size` (the sizing of `opamp` to `signoff/opamp.limits.toml` into `design/opamp.sizing.json`, with its report in `build/size/report.md`; it reruns only when the specification, the targets, the tables or the sizer changed), `make layout` (GDS of every cell into `build/gds/`), `make check-guard` (the guard-ring check on those GDS files), `make check-report` (the tests of the worst-corner reporter, which its planted fault must fail), `make signoff` and `make check-mim` (the MIM parasitics of the tables against the extraction of `ccomp` in the last sign-off run). `.ci/run` is the CI job. It installs what it needs, builds the tables, runs the tests, rebuilds the sizing and the netlists and fails if they differ from the committed ones, builds every layout from source, runs the guard-ring check, `signoff run signoff/opamp.toml` and `make check-mim`, runs the operating-point bench and `icepole check oppoint` and prints its table, checks that a second `make` finds nothing to do, and prints `signoff/pending` and the time of each step.
+Other targets are `make tables` (device and passive tables with their plots into `build/tables/`), `make size` (the sizing of `opamp` to `signoff/opamp.limits.toml` into `design/opamp.sizing.json`, with its report in `build/size/report.md`; it reruns only when the specification, the targets, the tables or the sizer changed), `make layout` (GDS of every cell into `build/gds/`), `make check-guard` (the guard-ring check on those GDS files), `make check-report` (the tests of the worst-corner reporter, which its planted fault must fail), `make signoff` and `make check-mim` (the MIM parasitics of the tables against the extraction of `ccomp` in the last sign-off run). `.ci/run` is the CI job. It installs what it needs, builds the tables, runs the tests, rebuilds the sizing and the netlists and fails if they differ from the committed ones, builds every layout from source, runs the guard-ring check, `signoff run signoff/opamp.toml` and `make check-mim`, runs the operating-point bench and `icepole check oppoint` and the bias bench and `icepole check bias` and prints their tables, checks that a second `make` finds nothing to do, and prints `signoff/pending` and the time of each step.
 
 The package has one command line, `icepole`, in `.venv/bin/`.
 
@@ -23,8 +23,9 @@ The package has one command line, `icepole`, in `.venv/bin/`.
 | `icepole lookup KIND --corner C --temp T --l L --vgs V --vds V --vsb V` | prints ID/W, gm/ID, gm/gds and fT at one point of the tables |
 | `icepole hand` | prints the worked example of the folded-cascode document through the hand relations, beside the document's figures |
 | `icepole size SPEC [--targets T] [--out F] [--report R]` | sizes `opamp` to a specification, prints a line a pass and the worst-corner table, and writes the sizing and its report |
-| `icepole netlist [--sizing F] [--hdl21-venv V]` | writes `cells/*.spice` and `layout/params/*.tcl` from the sizing, then the Hdl21 generator into `build/hdl21/` and runs it in its venv; when that route fails, the plain netlist stands and the reason is printed |
+| `icepole netlist [--sizing F] [--hdl21-venv V]` | writes `cells/*.spice`, `layout/params/*.tcl` and the bias bench's copies of MB1 and MS2 (`benches/bias.copies.spice`) from the sizing, then the Hdl21 generator into `build/hdl21/` and runs it in its venv; when that route fails, the plain netlist stands and the reason is printed |
 | `icepole check oppoint` | compares the operating point of the last `signoff sim signoff/opamp.toml oppoint --schematic` run with the sizing at every corner, into `build/check/oppoint.md` |
+| `icepole check bias` | compares the reference current of the last `signoff sim signoff/opamp.toml bias --schematic` run with MB1's current in the sizing at every corner within 5 %, and at `tt` with MB1's probe in the oppoint run within 1 %, into `build/check/bias.md` |
 | `icepole check-guard GDS...` | the guard-ring check |
 
 ## Sign-off
@@ -42,6 +43,20 @@ Sign-off is the `signoff` command, which the project needs but does not contain.
 | `rbias` | one `res_xhigh_po` | w = 1.41 um, l = 7.89 um, a tied-off dummy strip on each side, p+ ring | `a b vss` |
 
 `icepole netlist` writes every schematic in `cells/` and every parameter file in `layout/params/` from `design/opamp.sizing.json`, and each says so in its first line. The sizes in the table are those of the committed sizing. Every MOS device carries drain and source areas and perimeters from its W and fingers, 0.29 um of diffusion to a finger side as the sizer's junction model counts them. Each drawn cell takes its sizes from a Tcl dict in `layout/params/`, and `ICEPOLE_LAYOUT_PARAMS` can name another folder of such files. The layouts (`layout/*.tcl`) place the PDK's own Magic device generators and draw the rings, taps and wiring around them. `opamp` and `bias` have no layout yet.
+
+## Benches
+
+Each bench is a plain ngspice deck in `benches/` that instantiates a cell by name and prints `name = number`. It runs only under `signoff sim signoff/opamp.toml BENCH --schematic` and `signoff run`, which supply the models, corner, temperature, `vdd`, `cload` and `vcm`. A bench that a row holds measures only node voltages and the currents of its own sources.
+
+| Bench | Circuit | Figures | Rows |
+|---|---|---|---|
+| `loop` | follower at `vcm`, loop broken at `out` by Middlebrook's double injection, two AC runs from 1 Hz to 10 GHz | `gain_db`, `ugf_mhz` (first 0 dB crossing), `pm_deg` (the 0 dB crossing with the least margin), `gm_db` (the -180 degree crossing with the least margin, or the attenuation at 10 GHz where the phase never gets there); the run fails when the loop gain never crosses 0 dB | `dc_gain`, `unity_gain_frequency`, `phase_margin`, `gain_margin` |
+| `noise` | follower, `.noise` referred to the input source | `vn_1k_nv`, `vn_10k_nv`, `vn_100k_nv` | `input_noise` |
+| `supply` | follower at `vcm`, operating point | `idd_ua` | `supply_current` |
+| `settle` | follower, a 10 mV step in 1 ns, 4 us run | `settle_ns`, the last time outside 0.1 % of the step around the output before it moved by the step; the end of the run when the output is still outside in the last tenth of the run | `settle` |
+| `bias` | the cell `bias` alone, with copies of MB1 and MS2 held at the cell's node voltages by sources of the bench | `iref_ua`, `leak_ua` (the current MS2's copy puts into `vbn`) | `reference_current`, `startup_leak` (no limit) |
+| `oppoint` | follower at `vcm`, device probes | every device and node, into `oppoint.txt` | none |
+| `loop_held` | the loop bench with every bias line held to its rail by 10 nF, a diagnosis | as `loop` | none |
 
 ## Tools and packages
 
