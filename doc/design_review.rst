@@ -29,9 +29,10 @@ generator, and the operating-point bench, whose run at the nine corners
 and the netlists in steps of their own and fails when a rebuild changes a
 committed file. The trim stage that will end the sizer is not built.
 
-The operating point is the only simulation of the whole amplifier so far,
-and its comparison with the sizing is in ``doc/results.md``. No row of the
-specification is simulated yet, because the benches that hold the rows come
+The sixth step is half built. The bias, loop, noise, supply and settle
+benches hold their rows on the schematic at the nine corners, and the
+operating-point bench compares the operating point with the sizing, both in
+``doc/results.md``. The offset, slew, psrr, cmrr and startup benches come
 next. Figures of the sizing marked as predicted come from the tables and
 the models. Tests or runs that do not exist yet are marked as not yet run,
 with the step that will add them.
@@ -68,7 +69,7 @@ with the step that will add them.
    * - Benches
      - The bias, loop, supply, noise and settle benches, then the remaining
        benches, with every row held on the schematic at every corner.
-     - Not built
+     - The bias, loop, supply, noise and settle benches built
    * - Trim and hand check
      - The trim stage at the end of ``icepole size``, which moves Cc and the
        output stage by simulation, and the hand relations held against
@@ -332,13 +333,22 @@ committed sizing.
        held against the loop bench at ``tt``.
      - The model half runs in ``tests/test_stability.py``: loops with three
        0 dB crossings and two -180 degree crossings, given with the worst
-       crossing first and last, report the least phase and gain margin.
-       Predicted, not yet simulated: the cascode gm over gm1 is least at
-       ``ff_hot``, 3.343 against the floor of 3. The gain margin is least at
-       ``ff_hot``, 11.73 dB, and the loop crosses 0 dB once at each of the
-       nine corners (`Predictions of the sizing`_). The simulated half is
-       not yet run and comes with the benches, then with sign-off
-       of the whole block.
+       crossing first and last, report the least phase and gain margin. The
+       loop bench (``benches/loop.sp``, Middlebrook's double injection at
+       ``out``) takes the phase margin at the 0 dB crossing with the least
+       margin and the gain margin at the -180 degree crossing with the least
+       margin, and ``tests/test_benches.py`` holds both on model loops. Models
+       with three 0 dB crossings whose least phase margin is at the first
+       (14.6 degrees) or at the last (39.6 degrees), and with three -180 degree
+       crossings whose least gain margin is at the first (12.17 dB) or at the
+       last (10.45 dB), are reported at that crossing within 0.4 %. The cascode
+       gm over gm1 is predicted least at ``ff_hot``, 3.343 against the floor of
+       3. On the schematic, in the sign-off run at commit 4ffd9e6, the loop
+       crosses 0 dB once at each of the nine corners, as predicted, and the
+       gain margin is least at ``ff_hot``, 11.99 dB against 11.73 dB predicted
+       and the row's 10 dB. The phase crosses -180 degrees three times at
+       ``ff_hot`` and ``sf_hot``. The run on the extracted netlist comes with
+       the layout of the whole block.
    * - 2
      - The pole relation of the folded-cascode reference has no load term.
        At ``ff_hot`` it gave 187 MHz, where a model with the 5 pF load gave
@@ -349,13 +359,17 @@ committed sizing.
        three-node model of ``x2``, ``gn`` and ``out``, which includes CL.
      - Hand-relation test on the worked example. Three-node model held
        against the loop bench.
-     - The relation and its loaded form are printed by ``icepole hand``
-       beside the worked example (1.719 GHz and 656 MHz, against the
-       document's 1.35 GHz), and ``tests/test_stability.py`` finds the
-       model's pair with the 5 pF load between the two (943 MHz). The
-       stability model now covers ``x2``, ``y2``, ``gp``, ``gn``, ``gp1`` and
-       ``out``. The comparison with the loop bench is not yet run and comes
-       with the benches.
+     - The relation and its loaded form are printed by ``icepole hand`` beside
+       the worked example (1.719 GHz and 656 MHz, against the document's
+       1.35 GHz), and ``tests/test_stability.py`` finds the model's pair with
+       the 5 pF load between the two (943 MHz). The stability model now covers
+       ``x2``, ``y2``, ``gp``, ``gn``, ``gp1`` and ``out``. On the schematic,
+       in the sign-off run at commit 4ffd9e6, the loop bench reads phase
+       margins 1.6 to 7.6 degrees under the model. With every bias line held to
+       its rail by 10 nF (``benches/loop_held.sp``, a diagnosis that holds no
+       row) the model's phase margin holds within 1.5 degrees and its
+       unity-gain frequency within 4.1 % at every corner (``doc/results.md``),
+       so the loaded model stands and the rest of the difference is finding 29.
    * - 3
      - The plan sized only the input pair. With sinks of 30/2 and mirror
        devices of 38/2 the input noise reached 45 nV/rtHz against 25, and the
@@ -368,22 +382,23 @@ committed sizing.
        offset.
      - Noise bench at ``ss_hot`` and at every corner. Offset Monte Carlo of
        40 samples at every corner.
-     - The relations with every term run in ``tests/test_hand.py``: the
-       input noise and the offset sigma of pair, sinks and mirror each match
-       a hand calculation written out in the test within 0.01 %, so a
-       factor of 2 or a missing term fails. Predicted, not yet simulated:
-       the sizer gives each sink 1087 um2 (W = 135.8 um, L = 8 um) and each
-       mirror source 236 um2 (W = 71.4 um, L = 3.31 um), at a gm/ID of
-       5.45 and 4.18 at ``tt``. The input noise is worst at ``ss_hot``,
-       22.47 nV/rtHz against 25, with terms of 76.07 (pair thermal), 3.197
-       (pair flicker), 257.4 (sink thermal), 71.99 (sink flicker), 59.90
-       (mirror thermal) and 36.50 nV2/Hz (mirror flicker). The offset sigma
-       is worst at ``ss_cold``, 1.177 mV against 1.5, with terms of 0.2915
-       (pair), 0.2443 (sinks) and 0.8491 mV2 (mirror). The pair runs past the
-       tables' noise points, so its noise is taken at the nearest one (gm/ID
-       11.7 for 15 at ``ss_hot``), as the sizing notes. The simulated half
-       is not yet run and comes with the benches, then with
-       sign-off of the whole block.
+     - The relations with every term run in ``tests/test_hand.py``: the input
+       noise and the offset sigma of pair, sinks and mirror each match a hand
+       calculation written out in the test within 0.01 %, so a factor of 2 or a
+       missing term fails. Predicted, not yet simulated: the sizer gives each
+       sink 1087 um2 (W = 135.8 um, L = 8 um) and each mirror source 236 um2
+       (W = 71.4 um, L = 3.31 um), at a gm/ID of 5.45 and 4.18 at ``tt``. The
+       input noise is worst at ``ss_hot``, 22.47 nV/rtHz against 25, with terms
+       of 76.07 (pair thermal), 3.197 (pair flicker), 257.4 (sink thermal),
+       71.99 (sink flicker), 59.90 (mirror thermal) and 36.50 nV2/Hz (mirror
+       flicker). The offset sigma is worst at ``ss_cold``, 1.177 mV against
+       1.5, with terms of 0.2915 (pair), 0.2443 (sinks) and 0.8491 mV2
+       (mirror). The pair runs past the tables' noise points, so its noise is
+       taken at the nearest one (gm/ID 11.7 for 15 at ``ss_hot``), as the
+       sizing notes. In the sign-off run at commit 4ffd9e6 the noise bench
+       reads 20.61 nV/rtHz at ``ss_hot``, its worst, and 5.6 to 9.0 % under the
+       prediction at every corner. The offset bench comes with the remaining
+       benches.
    * - 4
      - At L = 4 um and 640 um2 the input pair reaches a gm/ID of only 11 to
        12. A gm/ID of 18 would need W of about 1440 um (5.4 pF on the input),
@@ -421,16 +436,17 @@ committed sizing.
        and the supply bench at ``ff_hot``.
      - Supply bench at ``ff_hot``. Hand prediction of IREF held against
        ngspice within a factor of 1.15.
-     - Predicted: the supply current is 325.1 uA at ``tt`` and 540.7 uA
-       at ``ff_hot``, 1.66 times as much. The operating-point bench on the
+     - Predicted: the supply current is 325.1 uA at ``tt`` and 540.7 uA at
+       ``ff_hot``, 1.66 times as much. The operating-point bench on the
        schematic gave 313.0 and 518.2 uA (``doc/results.md``), and MB1, the
        reference current, 5.696 and 9.447 uA against 5.721 and 9.429 uA
-       predicted. The prediction is under
-       the limit of 600 uA but 0.7 uA over the target of 540 uA (90 % of
-       the limit). IREF is 1.66 times its ``tt`` value at ``ff_hot`` and
-       0.657 times at ``ss_cold``. The supply bench, the bias bench and the
-       IREF check are not yet run and come with the benches, then with the
-       hand check.
+       predicted. The prediction is under the limit of 600 uA but 0.7 uA over
+       the target of 540 uA (90 % of the limit). IREF is 1.66 times its ``tt``
+       value at ``ff_hot`` and 0.657 times at ``ss_cold``. In the sign-off run
+       at commit 4ffd9e6 the supply bench reads the same 313.0 and 518.2 uA,
+       and the bias bench's reference current, held against the sizing by
+       ``icepole check bias``, is 5.696 and 9.447 uA. The hand check of IREF
+       comes later.
    * - 6
      - When a row was unmet, the sizer stopped and wrote nothing. No netlist
        or layout was built, and sign-off failed instead of staying open with
@@ -507,7 +523,11 @@ committed sizing.
        times the unity-gain limit. A fault that is still not caught is listed
        in ``signoff/pending`` as a miss and is never forced.
      - Every fault patch in ``tests/faults/`` under ``signoff run``.
-     - Not yet run. Comes with sign-off of the whole block.
+     - The resistor fault is planted against the ``unity_gain_frequency`` row
+       and caught in the sign-off run at commit 4ffd9e6, at 5.36 MHz at
+       ``ss_cold``, where the clean design's least frequency is 10.71 MHz. Cc
+       halved waits for the hand check, because the clean design misses the
+       phase margin at ``ff_hot``.
    * - 11
      - At 5 s of model loading per ngspice run, sign-off and the fault runs
        were costed past 60 minutes on two cores.
@@ -530,8 +550,10 @@ committed sizing.
      - The sizer takes the worst corner from the tables, not from the text of
        the plan.
      - Loop bench at every corner.
-     - Not yet run. Comes with the benches, then with sign-off of
-       the whole block.
+     - On the schematic, in the sign-off run at commit 4ffd9e6, the unity-gain
+       frequency is least at ``ss_cold``, 10.71 MHz, and 12.13 MHz at
+       ``ss_hot``, as the sizing predicts (10.96 and 12.12 MHz). The run on the
+       extracted netlist comes with the layout of the whole block.
 
 The pole relation of finding 2 is equation (1b) in section III of
 *Folded-cascode op-amp with class-AB output, indirect and Miller compensation
@@ -585,8 +607,13 @@ corner.
        never settles.
      - Settle bench at every corner on the extracted netlist, with the
        ``settle`` row.
-     - Not built yet. The row is in the configuration and listed in
-       ``signoff/pending``. Runs come with sign-off of the whole block.
+     - The settle bench runs at every corner on the schematic. In the sign-off
+       run at commit 4ffd9e6 it settles in 53.7 to 181.5 ns, slowest at
+       ``ss_cold``, against 1000 ns. Its tests (``tests/test_benches.py``) hold
+       a one-pole follower to its hand settling time, 74.05 against 74.06 ns,
+       and see the end of the run, 4000 ns, printed for an undamped L-C model
+       that rings and for one that settles only in the last tenth of the run.
+       Runs on the extracted netlist come with the layout of the whole block.
 
 Cases from the review of verification through the sign-off command
 ===================================================================
@@ -652,10 +679,15 @@ those of the first review.
        its own ``signoff sim --corner tt``.
      - Reference-current check, passing on the design and failing with RB
        doubled. A candidate with a voided corner is ranked as failed.
-     - Not yet run. The rows without a limit come with the benches, the
-       reference-current check with the hand check and the ranking with the
-       trim stage. The sizer already predicts a ``bias.iref_ua`` row where a
-       specification holds one.
+     - The rows ``reference_current`` (``bias.iref_ua``) and ``startup_leak``
+       (``bias.leak_ua``) have no limit and carry the bias bench's figures into
+       ``values.csv``, which ``icepole check bias`` reads; in the sign-off run
+       at commit 4ffd9e6 both list nine values. The check fails on a missing
+       corner or a garbled file (``tests/test_reference.py``). The second
+       resistor fault waits for the hand check, because the clean design misses
+       the reference current at ``ss_cold`` and ``ss_hot``, and the ranking
+       comes with the trim stage. The sizer predicts a ``bias.iref_ua`` row,
+       where a specification holds one, from MB1's current.
    * - 15
      - At the top level the n+ ring of the input pair sits on the tail node,
        an internal net without a label. A guard-ring check that asks every
@@ -719,11 +751,13 @@ plan.
        the predictions at every corner decide.
      - Stability model held against the loop bench at every corner. Supply
        bench at ``ff_hot``.
-     - Predicted, not yet simulated: the cascode gm is 3.343 gm1 at
-       ``ff_hot``, its least, where the phase margin is 56.59 degrees, above
-       the limit of 55 degrees and under the target of 60 to 65. The supply
-       current is 325.1 uA at ``tt`` and 540.7 uA at ``ff_hot``. The loop
-       and supply benches are not yet run and come with the benches.
+     - The cascode gm is 3.343 gm1 at ``ff_hot``, its least, where the phase
+       margin is predicted at 56.59 degrees. On the schematic, in the sign-off
+       run at commit 4ffd9e6, the loop bench reads 48.99 degrees there, so the
+       row is missed, and 55.41 at ``sf_hot``. With the bias lines held it
+       reads 55.39 at ``ff_hot`` (finding 29). The supply bench reads 313.0 uA
+       at ``tt`` and 518.2 uA at ``ff_hot``, against 325.1 and 540.7 uA
+       predicted. The phase margin is listed in ``signoff/pending``.
    * - 18
      - The gate capacitance of the mirror sources at ``gp1`` makes a
        pole-zero doublet near the unity-gain frequency. Making M7 8 um long
@@ -739,15 +773,18 @@ plan.
        corner.
      - ``tests/test_stability.py`` finds the doublet of the mirror's gate
        capacitance in the model. Predicted, not yet simulated: each mirror
-       source is W = 71.4 um and L = 3.31 um, for an area of 236 um2. The
-       sizer divides the mirror's share of the offset area by the square
-       root of a cost that doubles on every pass short of the phase-margin
-       target, up to 16, and the sizing ends at 16. The mirror's offset term
-       is still the largest at ``ss_cold`` (0.8491 mV2). At ``tt`` the
-       lowest poles of the model past the dominant one lie at 22.84, 45.86
-       and 78.39 MHz, against a unity-gain frequency of 15.07 MHz. The
-       sizing holds no zeros, so it does not show the doublet itself. The
-       loop and offset benches are not yet run and come with the benches.
+       source is W = 71.4 um and L = 3.31 um, for an area of 236 um2. The sizer
+       divides the mirror's share of the offset area by the square root of a
+       cost that doubles on every pass short of the phase-margin target, up to
+       16, and the sizing ends at 16. The mirror's offset term is still the
+       largest at ``ss_cold`` (0.8491 mV2). At ``tt`` the lowest poles of the
+       model past the dominant one lie at 22.84, 45.86 and 78.39 MHz, against a
+       unity-gain frequency of 15.07 MHz. The sizing holds no zeros, so it does
+       not show the doublet itself. On the schematic, in the sign-off run at
+       commit 4ffd9e6, the loop crosses 0 dB once at every corner, the
+       unity-gain frequency is least at ``ss_cold``, 10.71 MHz against 10.96
+       predicted, and the settle bench settles to 0.1 % in 53.7 to 181.5 ns,
+       slowest at ``ss_cold``. The offset bench is not yet built.
    * - 19
      - The offset sigma of 40 samples read 1.447 mV at ``ss_cold`` against
        a limit of 1.5 mV, 3.5 % under it, while the relative spread of a
@@ -772,14 +809,17 @@ plan.
      - The sizer checks the 22 devices that must stay saturated at every
        corner. Predicted: the tightest headroom is least at ``fs_cold``,
        0.07443 V on M3, and the tightest device of each corner is listed in
-       `Predictions of the sizing`_. At ``ff_hot`` M5 and M6 keep 0.09091
-       and 0.1010 V. The operating-point bench on the schematic keeps every
-       one of the 22 out of triode at every corner, but with less room than
-       predicted: M5 and M6 keep 0.0393 and 0.0392 V at ``ff_hot`` and
-       0.0108 and 0.0209 V at ``sf_hot`` (0.0745 predicted), and M7 and M8
-       30 to 42 mV at the cold corners (``doc/results.md``). The target of
-       50 mV is therefore missed on the schematic, which
-       ``icepole:hand_check:oppoint`` in ``signoff/pending`` carries.
+       `Predictions of the sizing`_. At ``ff_hot`` M5 and M6 keep 0.09091 and
+       0.1010 V. The operating-point bench on the schematic keeps every one of
+       the 22 out of triode at every corner, but with less room than predicted:
+       M5 and M6 keep 0.0393 and 0.0392 V at ``ff_hot`` and 0.0108 and 0.0209 V
+       at ``sf_hot`` (0.0745 predicted), and M7 and M8 30 to 42 mV at the cold
+       corners (``doc/results.md``). The target of 50 mV is therefore missed on
+       the schematic, which ``icepole:hand_check:oppoint`` in
+       ``signoff/pending`` carries. In the sign-off run at commit 4ffd9e6 the
+       loop bench reads a DC gain of 81.0 and 80.6 dB at ``ff_hot`` and
+       ``sf_hot``, against 87.3 and 87.4 dB predicted, above the limit of
+       75 dB.
    * - 21
      - The class-AB output current was 137.6 uA, against 120 to 126 uA from
        the replica ratio, because the output devices at L = 0.5 um see
@@ -788,15 +828,16 @@ plan.
      - The output current is taken from the tables at the VDS of the output
        devices.
      - Supply bench. Hand check of the supply current at ``tt``.
-     - Predicted: MOP carries 17.7 (``ss_hot``) to 18.3 (``ff_cold``)
-       times the current of its translinear stack, against 16.8 from the
-       widths of MOP and MOPR (21.64 and 1.29 um at the same length). The
-       sizing thus counts the output about 5 to 9 % above the replica
-       ratio. On the schematic the operating-point bench found MOP 11 to
-       25 % under the prediction at ``tt``, ``ff_cold``, ``ff_hot``,
-       ``sf_cold`` and ``sf_hot`` and 9 % over it at ``ss_hot``, through the
-       replicas' fingers (finding 30). The supply bench and the hand check
-       are not yet run.
+     - Predicted: MOP carries 17.7 (``ss_hot``) to 18.3 (``ff_cold``) times the
+       current of its translinear stack, against 16.8 from the widths of MOP
+       and MOPR (21.64 and 1.29 um at the same length). The sizing thus counts
+       the output about 5 to 9 % above the replica ratio. On the schematic the
+       operating-point bench found MOP 11 to 25 % under the prediction at
+       ``tt``, ``ff_cold``, ``ff_hot``, ``sf_cold`` and ``sf_hot`` and 9 % over
+       it at ``ss_hot``, through the replicas' fingers (finding 30). In the
+       sign-off run at commit 4ffd9e6 the supply bench reads 313.0 uA at ``tt``
+       against 325.1 uA predicted, and 9.6 and 11.0 % under the prediction at
+       ``ff_cold`` and ``sf_cold``. The hand check is not yet built.
    * - 22
      - The schematic had no drain or source areas, so no junction
        capacitance, which the layout will have.
@@ -826,23 +867,26 @@ plan.
      - Low
      - The start-up budget is 1.6 uA, and MS3 is sized for the worst leak.
      - Bias bench at every corner.
-     - Predicted, not yet simulated: MS1 (W = 0.42 um, L = 20 um, the
-       longest length that the PDK's models bin at that width) carries
-       1.15 uA (``ss_hot``) to 2.21 uA (``ff_cold``), and 1.59 uA at
-       ``tt``, in line with the 1.6 uA of the schematic. Its current comes
-       from the start-up table of the characterisation. The sizer widens
-       MS3 until it can sink at least 4 times the current of MS1 with the
-       start-up node at 0.1 V, the tables' least VDS, at every corner. MS3
-       is W = 31.23 um and L = 1 um, against 4/1 in the schematic, and the
-       ratio runs from 4.00 (``fs_cold``) to 18.1 (``sf_hot``), so the node
-       stays below 0.1 V and MS2 is held off. The leak of MS2, taken with
-       the node at 0.1 V, is an upper bound of at most 0.000963 nA
-       (``sf_hot``). The operating-point bench on the schematic gave MS1
-       within 0.09 % of its prediction at every corner and a leak of MS2 of
-       at most 1.2e-18 A (``sf_hot``), far under its bound of 5 % of MS1's
-       current, with the start-up node holding MS2's gate below its
-       threshold at every corner (``doc/results.md``). The bias bench is not
-       yet built.
+     - Predicted, not yet simulated: MS1 (W = 0.42 um, L = 20 um, the longest
+       length that the PDK's models bin at that width) carries 1.15 uA
+       (``ss_hot``) to 2.21 uA (``ff_cold``), and 1.59 uA at ``tt``, in line
+       with the 1.6 uA of the schematic. Its current comes from the start-up
+       table of the characterisation. The sizer widens MS3 until it can sink at
+       least 4 times the current of MS1 with the start-up node at 0.1 V, the
+       tables' least VDS, at every corner. MS3 is W = 31.23 um and L = 1 um,
+       against 4/1 in the schematic, and the ratio runs from 4.00 (``fs_cold``)
+       to 18.1 (``sf_hot``), so the node stays below 0.1 V and MS2 is held off.
+       The leak of MS2, taken with the node at 0.1 V, is an upper bound of at
+       most 0.000963 nA (``sf_hot``). The operating-point bench on the
+       schematic gave MS1 within 0.09 % of its prediction at every corner and a
+       leak of MS2 of at most 1.2e-18 A (``sf_hot``), far under its bound of 5
+       % of MS1's current, with the start-up node holding MS2's gate below its
+       threshold at every corner (``doc/results.md``). The bias bench reads
+       MS2's copy, its gate held at the start-up node and its terminals at
+       ``vbp`` and ``vbn``, at its source: in the sign-off run at commit
+       4ffd9e6 it puts -0.87 pA (``tt``) to -7.5 pA (``fs_hot``) into ``vbn``,
+       the leakage of its source junction, so MS2 injects nothing at any
+       corner.
 
 Cases from the review of the work items
 =======================================
@@ -878,12 +922,17 @@ plan.
        uses.
      - Bench tests on model amplifiers. The operating-point bench on a small
        transistor case. Sign-off on the extracted netlist.
-     - The operating-point bench, ``benches/oppoint.sp``, holds no row and
-       runs under ``signoff sim --schematic`` at the nine corners, where its
-       device probes are allowed. It writes every device and node to a file
-       of its run folder, which ``icepole check oppoint`` reads, and the run
-       of sign-off notes it as not run because no row uses it. The benches
-       that rows hold, their tests on model amplifiers and the run on the
+     - The operating-point bench, ``benches/oppoint.sp``, holds no row and runs
+       under ``signoff sim --schematic`` at the nine corners, where its device
+       probes are allowed. It writes every device and node to a file of its run
+       folder, which ``icepole check oppoint`` reads, and the run of sign-off
+       notes it as not run because no row uses it. The bias, loop, noise,
+       supply and settle benches measure only node voltages, inner nets by
+       their schematic names, and the currents of their own sources, and each
+       runs through ``signoff sim`` on model amplifiers in
+       ``tests/test_benches.py``. The bias bench reads MB1 and MS2 through
+       copies placed in the bench, sized by ``icepole netlist`` into
+       ``benches/bias.copies.spice``. The remaining benches and the run on the
        extracted netlist are not yet built.
    * - 25
      - The stability model needs the capacitance at ``x2`` and ``y2``
@@ -897,15 +946,16 @@ plan.
      - Second simulation of a device of another width. Extraction of
        ``ccomp``.
      - ``tests/test_characterise.py`` holds the drain capacitance of a device
-       held off at twice the table width, with 12 um2 and 80 um of drain,
-       to the sum of the table's edge, area and perimeter terms within 5 %
-       (0.05 % seen for the nfet, 0.03 % for the pfet). ``make check-mim``
-       runs in CI after sign-off and holds the model's MIM parasitics to the
-       extraction within a factor 1.25 (46.2 fF against 44.4 fF from
-       ``out`` to each bottom plate, 10.6 fF against 10.9 fF from each bottom
-       plate to the substrate). The stability model places both on ``x2``
-       and ``y2`` (``tests/test_stability.py``). The loop bench is not yet
-       run.
+       held off at twice the table width, with 12 um2 and 80 um of drain, to
+       the sum of the table's edge, area and perimeter terms within 5 % (0.05 %
+       seen for the nfet, 0.03 % for the pfet). ``make check-mim`` runs in CI
+       after sign-off and holds the model's MIM parasitics to the extraction
+       within a factor 1.25 (46.2 fF against 44.4 fF from ``out`` to each
+       bottom plate, 10.6 fF against 10.9 fF from each bottom plate to the
+       substrate). The stability model places both on ``x2`` and ``y2``
+       (``tests/test_stability.py``). The loop bench runs on the schematic
+       (``doc/results.md``), and the run on the extracted netlist is not yet
+       built.
    * - 26
      - The noise relation takes the flicker noise at the row's frequency
        with the tables' exponent, but the tables held only the coefficient
@@ -915,9 +965,11 @@ plan.
      - Noise relation against a hand calculation. Noise bench.
      - The exponent is stored for every noise point and checked against a
        second simulation at 10 Hz, 1 kHz and 100 kHz
-       (``tests/test_characterise.py``). ``tests/test_hand.py`` holds the
-       noise relation, which raises the flicker term to the table's
-       exponent, to a hand calculation. The noise bench is not yet run.
+       (``tests/test_characterise.py``). ``tests/test_hand.py`` holds the noise
+       relation, which raises the flicker term to the table's exponent, to a
+       hand calculation. In the sign-off run at commit 4ffd9e6 the noise bench
+       reads 14.75 to 20.61 nV/rtHz at 100 kHz and 54.0 to 74.8 nV/rtHz at
+       1 kHz over the nine corners.
    * - 27
      - The netlist step held the plain and Hdl21 writers, the regenerated
        cells, the bias cell and three benches with their model tests, far
@@ -978,10 +1030,18 @@ figures in the failing cases are that review's, on the sizing of that time.
        devices, sized by the sizer and placed beside its diode.
      - Stability model against the loop bench at every corner, within
        2 degrees.
-     - Not yet run. The stability model still grounds the bias lines and
-       the loop bench is not built. The operating-point bench shows the
-       line itself off its prediction: ``vbp2`` sits 24 to 89 mV from it at
-       every corner (``doc/results.md``).
+     - Confirmed on the schematic and not yet repaired. In the sign-off run at
+       commit 4ffd9e6 the loop bench reads 48.99 degrees at ``ff_hot`` and
+       55.41 at ``sf_hot``, against 56.59 and 62.70 predicted, so the
+       ``phase_margin`` row is missed on the schematic. The same bench with
+       every bias line held to its rail by 10 nF (``benches/loop_held.sp``)
+       reads 55.39 and 61.27 degrees, within 1.5 degrees of the prediction at
+       every corner, and with ``vbp2`` alone held, in a trial at the same
+       commit, 54.9 degrees at ``ff_hot``. The operating-point bench shows the
+       line itself off its prediction, ``vbp2`` 24 to 89 mV from it at every
+       corner. The stability model still grounds the bias lines and no bypass
+       capacitor is built. Listed in ``signoff/pending`` as
+       ``opamp:spec:phase_margin/schematic``.
    * - 30
      - The tables are swept at a 5 um finger, but the kit bins its models by
        finger width, and the sizer drew fingers of 0.56 to 8.2 um for the
@@ -1023,12 +1083,14 @@ figures in the failing cases are that review's, on the sizing of that time.
      - Second simulation of M10 at ``ss_cold``, terminal conductance within
        5 %. Loop bench against the stability model at ``ss_cold``, within
        3 dB.
-     - Not yet built. The tables still hold the channel current
-       (``@m[id]``). The operating-point bench writes the substrate current
-       of every device beside its channel current, and
-       ``tests/test_oppoint.py`` holds their sum on the devices of ``vdd``
-       to the bench's own supply source within 0.01 %, where the channel
-       currents alone miss it by more at ``ss_cold``.
+     - Not yet built. The tables still hold the channel current (``@m[id]``).
+       The operating-point bench writes the substrate current of every device
+       beside its channel current, and ``tests/test_oppoint.py`` holds their
+       sum on the devices of ``vdd`` to the bench's own supply source within
+       0.01 %, where the channel currents alone miss it by more at ``ss_cold``.
+       In the sign-off run at commit 4ffd9e6 the loop bench reads a DC gain of
+       83.07 dB at ``ss_cold``, 21.7 dB under the 104.8 dB predicted and above
+       the limit of 75 dB.
    * - 32
      - The MB1 current at ``ss_cold`` and ``ss_hot`` was 10 to 13 % above
        prediction, and the supply at ``ss_hot`` 415 against 376 uA. MB3 at a
@@ -1038,12 +1100,15 @@ figures in the failing cases are that review's, on the sizing of that time.
      - As finding 31. The bias bench holds the MB1 current to the sizing
        within 5 % at every corner.
      - Bias bench at every corner.
-     - The operating-point bench repeats it on the present sizing: MB1
-       4.145 against 3.777 uA at ``ss_cold`` (+9.7 %) and 7.453 against
-       6.581 uA at ``ss_hot`` (+13.2 %), MB3 carrying 0.256 uA of substrate
-       current beside 3.889 uA of channel current at ``ss_cold``, and the
-       supply 413.2 against 374.1 uA at ``ss_hot``. Every other corner is
-       within 2.1 %. The bias bench is not yet built.
+     - The operating-point bench repeats it on the present sizing: MB1 4.145
+       against 3.777 uA at ``ss_cold`` (+9.7 %) and 7.453 against 6.581 uA at
+       ``ss_hot`` (+13.2 %), MB3 carrying 0.256 uA of substrate current beside
+       3.889 uA of channel current at ``ss_cold``, and the supply 413.2 against
+       374.1 uA at ``ss_hot``. Every other corner is within 2.1 %. The bias
+       bench repeats it in the sign-off run at commit 4ffd9e6: 4.145 and
+       7.453 uA, +9.74 and +13.25 % from the sizing, beyond the 5 % of
+       ``icepole check bias``, and MB1 over MB2 is 1.139 simulated against
+       1.078 sized. Listed in ``signoff/pending``.
    * - 33
      - Noise was predicted 6 to 10 % high and the unity-gain frequency 3 to
        7 % high at every corner, and the offset sigma 7 to 10 % low, which
@@ -1052,8 +1117,10 @@ figures in the failing cases are that review's, on the sizing of that time.
      - The hand check's bounds (10 %, 5 %, 15 %) hold them, and the offset
        relation is compared with the 40-sample run at every corner.
      - Hand check at every corner.
-     - Not yet run. The noise, loop and offset benches and the hand check
-       come later.
+     - In the sign-off run at commit 4ffd9e6 the noise bench reads 5.6 to 9.0 %
+       under the prediction at every corner and the loop bench's unity-gain
+       frequency up to 6.5 % under it. The offset bench and the hand check come
+       later.
 
 Cases from the work items after the first sizing
 ================================================
@@ -1084,10 +1151,17 @@ decks run at ``tt``.
        naming the row's schematic item. Cc halved and the current fault
        come with the hand check, once their items pass on the clean design.
      - ``signoff run`` at the end of each item, with its faults passing.
-     - Not yet run. No fault of the design is planted yet, and
-       ``signoff/pending`` lists each. The operating-point run confirms
-       that MB1 misses 5 % at ``ss_cold`` and ``ss_hot`` on the clean
-       design.
+     - The noise and unity-gain faults are planted as
+       ``tests/faults/pair_quarter_noise.patch`` and
+       ``tests/faults/rbias_doubled_bandwidth.patch``, each naming its row's
+       schematic item. In the sign-off run at commit 4ffd9e6 the resistor fault
+       is caught, 5.36 MHz at ``ss_cold`` against 10 MHz, and the pair fault is
+       missed, 22.21 nV/rtHz at ``ss_hot`` against 25 (20.61 clean). The pair
+       runs near weak inversion, so its gm falls only 5.5 % at a quarter of its
+       width. The miss stays planted and is listed in ``signoff/pending``. Cc
+       halved and the current fault wait for the hand check, as the clean
+       design misses the phase margin at ``ff_hot`` (48.99 degrees) and the
+       reference current at ``ss_cold`` and ``ss_hot``.
    * - 35
      - The sizing's reference current was the current of MB2 (the leg
        through RB), while a copy on ``vbn`` mirrors MB1 (the diode leg). The
@@ -1100,10 +1174,15 @@ decks run at ``tt``.
        current. A second simulation probes MB1 on the schematic.
      - Bias bench at ``tt`` within 1 % of MB1's probe and within 5 % of the
        sizing.
-     - The sizing records MB1's current as ``currents.mirror_left`` and
-       per device, and the operating-point bench probes MB1 on the
-       schematic at every corner (5.696 against 5.721 uA at ``tt``). The
-       bias bench is not yet built.
+     - The sizing records MB1's current as ``currents.mirror_left`` and per
+       device, and the operating-point bench probes MB1 on the schematic at
+       every corner (5.696 against 5.721 uA at ``tt``). The bias bench reads
+       MB1's copy, its drain held at ``v(vbn)``, into a source of the bench. In
+       the sign-off run at commit 4ffd9e6 it reads 5.696 uA at ``tt``, -0.44 %
+       from the sizing and within 0.001 % of MB1's probe in the operating-point
+       run (``icepole check bias``). It is within 5 % of the sizing at seven
+       corners and beyond at ``ss_cold`` and ``ss_hot`` (finding 32). The
+       sizer's relation for a ``bias.iref_ua`` row now reads MB1's current too.
    * - 36
      - The hand check held the slew rate and offset sigma at ``tt``, but
        their benches came one item later, and a missing simulated value is
@@ -1145,7 +1224,14 @@ decks run at ``tt``.
        the attenuation at the top of the sweep, a lower bound, and a
        two-pole model tests that case.
      - Loop bench tests.
-     - Not yet built. It comes with the loop bench.
+     - The loop bench's tests (``tests/test_benches.py``) use a three-pole
+       model, a real pole and a complex pair at 42.5 MHz with a Q of 0.71,
+       whose gain margin worked out in the test is 12.069 dB, and the bench
+       reads 12.074 dB. A two-pole model, whose phase never reaches
+       -180 degrees, reads 108.14 dB, its attenuation at 10 GHz, as the hand
+       value does. A model whose loop gain never reaches 0 dB ends the run with
+       an error, so ``signoff sim`` returns 1 and the rows have no value. The
+       ``gain_margin`` row's text names the lower bound.
 
 Cases from the input pair at its sized size
 ===========================================

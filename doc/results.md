@@ -1,5 +1,76 @@
 # Results
 
+## Rows of the specification on the schematic
+
+The schematic of `opamp` that `icepole netlist` writes from the committed sizing was held to the rows of the loop, noise, supply and settle benches at the nine corners of the specification by `signoff run signoff/opamp.toml` at commit 4ffd9e6, run by CI on a clean clone with an empty HOME. The figures below are that run's `spec/values.csv`, and each stands beside the sizing's prediction at the same corner (the gain margin from the sizing's loop at each corner). `opamp` has no layout yet, so every row is held on the schematic only.
+
+| Row | Limit | Worst on the schematic | Corner | Predicted at the worst corner of the sizing | Status |
+|---|---|---|---|---|---|
+| `dc_gain` | at least 75 dB | 80.58 dB | `sf_hot` | 87.26 dB at `ff_hot` | met |
+| `unity_gain_frequency` | at least 10 MHz | 10.71 MHz | `ss_cold` | 10.96 MHz at `ss_cold` | met |
+| `phase_margin` | at least 55 deg | 48.99 deg | `ff_hot` | 56.59 deg at `ff_hot` | missed |
+| `gain_margin` | at least 10 dB | 11.99 dB | `ff_hot` | 11.73 dB at `ff_hot` | met |
+| `input_noise` | at most 25 nV/rtHz | 20.61 nV/rtHz | `ss_hot` | 22.47 nV/rtHz at `ss_hot` | met |
+| `supply_current` | at most 600 uA | 518.2 uA | `ff_hot` | 540.7 uA at `ff_hot` | met |
+| `settle` | at most 1000 ns | 181.5 ns | `ss_cold` | no prediction | met |
+
+| Corner | DC gain (dB) | Predicted | UGF (MHz) | Predicted | Phase margin (deg) | Predicted | Gain margin (dB) | Predicted |
+|---|---|---|---|---|---|---|---|---|
+| `tt` | 99.08 | 102.9 | 14.18 | 15.07 | 64.69 | 66.85 | 12.89 | 15.12 |
+| `ss_cold` | 83.07 | 104.8 | 10.71 | 10.96 | 70.3 | 72.13 | 14.03 | 16.89 |
+| `ss_hot` | 94.59 | 97.38 | 12.13 | 12.12 | 66.09 | 69.35 | 12.8 | 15.76 |
+| `ff_cold` | 99.16 | 104.7 | 18.15 | 19.19 | 61.27 | 62.86 | 14.11 | 14.22 |
+| `ff_hot` | 81 | 87.26 | 20.31 | 20.96 | 48.99 | 56.59 | 11.99 | 11.73 |
+| `sf_cold` | 100.5 | 104.6 | 13.22 | 14.14 | 66.16 | 68.05 | 14.39 | 15.61 |
+| `sf_hot` | 80.58 | 87.43 | 14.92 | 15.54 | 55.41 | 62.7 | 12.92 | 13.32 |
+| `fs_cold` | 98.48 | 103.9 | 13.82 | 14.54 | 66.45 | 68.11 | 13.57 | 15.64 |
+| `fs_hot` | 92.03 | 94.02 | 15.2 | 15.98 | 62.07 | 64.08 | 12.87 | 14.08 |
+
+| Corner | Noise at 100 kHz (nV/rtHz) | Predicted | Supply (uA) | Predicted | Settling (ns) | Reference current (uA) | Predicted |
+|---|---|---|---|---|---|---|---|
+| `tt` | 17.65 | 18.98 | 313 | 325.1 | 53.75 | 5.696 | 5.721 |
+| `ss_cold` | 18.12 | 19.73 | 224.6 | 210.7 | 181.5 | 4.145 | 3.777 |
+| `ss_hot` | 20.61 | 22.47 | 413.3 | 374.1 | 170.2 | 7.453 | 6.581 |
+| `ff_cold` | 14.75 | 16.2 | 275.1 | 304.2 | 66.81 | 5.266 | 5.321 |
+| `ff_hot` | 16.9 | 17.94 | 518.2 | 540.7 | 117.8 | 9.447 | 9.429 |
+| `sf_cold` | 16.88 | 18.42 | 222 | 249.5 | 65.41 | 4.31 | 4.399 |
+| `sf_hot` | 19.34 | 20.49 | 421.3 | 441.1 | 142.2 | 7.661 | 7.709 |
+| `fs_cold` | 16.17 | 17.64 | 252.6 | 250.4 | 70.83 | 4.454 | 4.45 |
+| `fs_hot` | 18.75 | 20 | 448.3 | 445.8 | 116.8 | 7.869 | 7.811 |
+
+The loop gain crosses 0 dB once at every corner. Its phase crosses -180 degrees three times at `ff_hot` and `sf_hot` and once elsewhere, and the bench reports the crossing with the least margin. The reference current is the bias bench's copy of MB1, held against MB1's current in the sizing by `icepole check bias` (`build/check/bias.md`, which CI prints). At `tt` it agrees with MB1's device probe in the operating-point run within 0.001 %. The copy of MS2 in the same bench, its gate at the start-up node, puts -0.87 pA (`tt`) to -7.5 pA (`fs_hot`) into `vbn`, the leakage of its source junction, so the injector is off at every corner.
+
+## Causes of the misses
+
+**Phase margin (design review, finding 29).** The stability model grounds the bias lines. The loop bench with every bias line held to its rail by 10 nF (`benches/loop_held.sp`, a diagnosis that holds no row, run by `signoff sim signoff/opamp.toml loop_held --schematic` at commit 4ffd9e6) brings the phase margin within 1.5 degrees of the prediction at every corner, and the unity-gain frequency within 4.1 %. With only `vbp2` held (a trial at the same commit, not kept) the margin at `ff_hot` was 54.9 degrees, so `vbp2`, held by MPB3 alone (1.02/2 um) and carrying the gates of M9 and M10, costs 5.9 of the 6.4 degrees that holding every line gives back. Holding the lines lowers the gain margin at `ff_hot` from 11.99 to 10.24 dB, 1.5 dB under the prediction, which a bypass capacitor must not repeat.
+
+| Corner | Phase margin, lines held (deg) | Bench (deg) | Predicted (deg) | UGF, lines held (MHz) | Predicted (MHz) | Gain margin, lines held (dB) | Predicted (dB) |
+|---|---|---|---|---|---|---|---|
+| `tt` | 66.86 | 64.69 | 66.85 | 14.71 | 15.07 | 14.46 | 15.12 |
+| `ss_cold` | 71.91 | 70.3 | 72.13 | 10.97 | 10.96 | 16.61 | 16.89 |
+| `ss_hot` | 69.19 | 66.09 | 69.35 | 12.57 | 12.12 | 14.88 | 15.76 |
+| `ff_cold` | 63.17 | 61.27 | 62.86 | 18.79 | 19.19 | 13.47 | 14.22 |
+| `ff_hot` | 55.39 | 48.99 | 56.59 | 21.06 | 20.96 | 10.24 | 11.73 |
+| `sf_cold` | 68.02 | 66.16 | 68.05 | 13.56 | 14.14 | 15.16 | 15.61 |
+| `sf_hot` | 61.27 | 55.41 | 62.7 | 15.22 | 15.54 | 11.6 | 13.32 |
+| `fs_cold` | 67.84 | 66.45 | 68.11 | 14.29 | 14.54 | 15.05 | 15.64 |
+| `fs_hot` | 64.95 | 62.07 | 64.08 | 15.93 | 15.98 | 13.51 | 14.08 |
+
+**DC gain (findings 30 and 31).** At `ss_cold` the gain is 83.1 dB against 104.8 predicted, the loss that finding 31 traces to the substrate current of impact ionization, which the tables leave out. This run does not separate that cause from the others. At `ff_hot` and `sf_hot` it is 81.0 and 80.6 dB against 87.3 and 87.4, where the operating-point run leaves M5 and M6 11 to 39 mV from triode (75 to 101 mV predicted) through the bias diodes' fingers.
+
+**Reference current (findings 31 and 32).** At `ss_cold` and `ss_hot` the bias bench reads 4.145 and 7.453 uA against 3.777 and 6.581 uA, +9.7 and +13.2 %, beyond the 5 % bound. MB3 adds 0.256 uA of substrate current to its channel's 3.889 uA at `ss_cold`, and MB1 receives both, so MB1 over MB2 is 1.139 simulated against 1.078 in the sizing. Every other corner is within 2.1 %.
+
+**Noise, unity-gain frequency and supply.** The noise is 5.6 to 9.0 % under the prediction at every corner and the unity-gain frequency up to 6.5 % under it (finding 33). The supply follows the operating-point run: high at the ss corners by the substrate current, and 9.6 and 11.0 % low at `ff_cold` and `sf_cold` through the output current (finding 30). The gain margin is 0.1 to 3.0 dB under the prediction at eight corners and 0.26 dB over it at `ff_hot`; the hand check holds it to 2 dB.
+
+## Faults
+
+| Fault | Patch | Row | Result |
+|---|---|---|---|
+| input pair at a quarter of its area | `tests/faults/pair_quarter_noise.patch` | `input_noise/schematic` | missed: 22.21 nV/rtHz at `ss_hot` against 25 (20.61 clean) |
+| beta-multiplier resistor doubled | `tests/faults/rbias_doubled_bandwidth.patch` | `unity_gain_frequency/schematic` | caught: 5.36 MHz at `ss_cold`, all nine corners under 10 MHz |
+
+The input pair runs near weak inversion (gm/ID 15 at `ss_hot`), so at a quarter of its width its gm falls only 5.5 % at `ss_hot` in the operating-point bench, and the sinks' thermal noise, which dominates, rises with it by 12 %. The fault stays planted and is listed in `signoff/pending` as a miss. Cc halved and the current half of the resistor fault wait for the hand check, because the clean design already misses the phase margin at `ff_hot` and the reference current at the ss corners.
+
 ## Operating point of the schematic against the sizing
 
 The schematic of `opamp` that `icepole netlist` writes from the committed sizing was simulated in the unity-gain follower at `vcm` by the operating-point bench (`benches/oppoint.sp`) at the nine corners of the specification, and `icepole check oppoint` compared every node, device current and saturation margin with the sizer's prediction. The run is `signoff sim signoff/opamp.toml oppoint --schematic` followed by `icepole check oppoint`, at commit e58a0f3, where CI ran the same two commands on a clean clone and printed the same table. Its full table is `build/check/oppoint.md`, which CI prints.
