@@ -13,29 +13,22 @@ let f = real(frequency)
 let vn = inoise_spectrum
 let n = length(f)
 * the sweep holds each decade exactly; the point is found by its frequency
-foreach target 1e3 1e4 1e5
+foreach label 1k 10k 100k
+  let target = $label
   let k = 0
   let found = -1
   while k < n
-    if abs(f[k] / $target - 1) < 1e-6
+    if abs(f[k] / target - 1) < 1e-6
       let found = k
     end
     let k = k + 1
   end
   if found < 0
-    echo "noise: no point at $target Hz"
+    echo "noise: no point at $label Hz"
     quit 1
   end
   let value = vn[found] * 1e9
-  if $target = 1e3
-    echo "vn_1k_nv = $&value"
-  end
-  if $target = 1e4
-    echo "vn_10k_nv = $&value"
-  end
-  if $target = 1e5
-    echo "vn_100k_nv = $&value"
-  end
+  echo "vn_{$label}_nv = $&value"
 end
 .endc
 .end

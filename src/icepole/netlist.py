@@ -201,11 +201,13 @@ def spice_line(element):
     return f"X{element.name} {nets} {PREFIX}{element.kind} {sizes}"
 
 
+def subckt(cell):
+    return [f".subckt {cell.name} {' '.join(cell.ports)}"] + [spice_line(element) for element in cell.elements] + \
+        [".ends"]
+
+
 def spice(cell, sizing_path):
-    lines = [f"* {GENERATED.format(sizing=sizing_path)}", "", f".subckt {cell.name} {' '.join(cell.ports)}"]
-    lines += [spice_line(element) for element in cell.elements]
-    lines += [".ends"]
-    return "\n".join(lines) + "\n"
+    return "\n".join([f"* {GENERATED.format(sizing=sizing_path)}", ""] + subckt(cell)) + "\n"
 
 
 # the bias bench's copies of the diode leg's unit and of the start-up injector, at their sized sizes
@@ -218,7 +220,7 @@ def copies(netlist, sizing_path):
              "* copies of MB1 and MS2 for benches/bias.sp, at their sized sizes"]
     for name, copy in COPIES:
         device = Device(name="M", kind=devices[name].kind, nets=("d", "g", "s", "b"), params=devices[name].params)
-        lines += ["", f".subckt {copy} d g s b", spice_line(device), ".ends"]
+        lines += [""] + subckt(Cell(copy, ("d", "g", "s", "b"), (device,)))
     return "\n".join(lines) + "\n"
 
 
