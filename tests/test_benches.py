@@ -23,8 +23,14 @@ STEP = 0.01
 RAMP = 1e-9
 BAND = 1e-3
 RUN_NS = 4000.0
+STEP_LOW, STEP_HIGH = 0.8, 1.5
+RIPPLE_HZ = 1e3
+SUPPLY_RAMP = 10e-6
+STARTUP_END = 50e-6
+STARTED_BAND = 0.1
 LOOP = ("gain_db", "ugf_mhz", "pm_deg", "gm_db")
 COUNTS = ("crossings", "phase_crossings")
+SLEW_MODELS = ("slew_rise", "slew_fall")
 
 
 # model cells and their element values
@@ -40,7 +46,9 @@ def elements(model):
     values = {}
     for line in (CASES / f"{model}.spice").read_text().splitlines():
         words = line.split()
-        if words and words[0][0].lower() in "rclegiv":
+        if words and words[0].lower() == ".param":
+            values.update((name.lower(), number(value)) for name, value in re.findall(r"(\w+)\s*=\s*(\S+)", line))
+        elif words and words[0][0].lower() in "rclegiv":
             values[words[0].lower()] = number(words[-1])
     return values
 
@@ -186,6 +194,32 @@ def test_the_least_margin_is_where_the_model_puts_it(model, which, least):
     assert apart(found, least)
 
 
+def test_the_offsets_are_of_each_sign():
+    assert elements("slew_rise")["vos"] > 0 > elements("slew_fall")["vos"]
+
+
+@pytest.mark.parametrize("model, slower, faster", [("slew_rise", "rise", "fall"), ("slew_fall", "fall", "rise")])
+def test_the_slew_models_are_limited_by_their_currents(model, slower, faster):
+    e = elements(model)
+    assert e[slower] < 0.9 * e[faster]
+
+    # the linear range is a hundredth of the edge's last fifth, and r1 takes a thousandth of the current at most
+    assert e[faster] / e["gm"] < 0.01 * 0.2 * (STEP_HIGH - STEP_LOW)
+    assert STEP_HIGH / e["r1"] < 1e-3 * e[slower]
+
+
+def test_the_supplies_reach_the_output_apart():
+    e = elements("rejection")
+    assert abs(math.log10(e["edd"] / e["ess"])) > 1
+
+
+def test_the_late_starts_fall_inside_the_run():
+    for model in ("startup_late", "startup_supply"):
+        assert 0 < start_us(model) < 0.9 * (STARTUP_END - SUPPLY_RAMP) * 1e6
+    assert elements("startup_early")["finish"] < SUPPLY_RAMP
+    assert start_us("startup_early") == 0
+
+
 # loop bench
 
 @pytest.mark.parametrize("model", list(LOOPS))
@@ -207,9 +241,10 @@ def test_a_loop_gain_below_0_db_fails_the_loop_bench(tmp_path):
     assert values == {}
 
 
+@pytest.mark.parametrize("bench", ["loop", "offset", "slew", "psrr", "cmrr", "startup"])
 @pytest.mark.parametrize("model", ["missing", "garbled"])
-def test_a_missing_or_garbled_model_fails_the_run(model, tmp_path):
-    run, values, _ = simulate(tmp_path, model, "loop")
+def test_a_missing_or_garbled_model_fails_the_run(model, bench, tmp_path):
+    run, values, _ = simulate(tmp_path, model, bench)
     assert run.returncode != 0
     assert values == {}
 
@@ -266,3 +301,95 @@ def test_the_bias_bench_reads_the_copies(tmp_path):
     values = simulated(tmp_path, "three_pole", "bias")
     assert values["iref_ua"] == pytest.approx((e["i0"] + e["i1"]) * 1e6, rel=0.02)
     assert values["leak_ua"] == pytest.approx(e["i1"] * 1e6, rel=0.02)
+
+
+# offset and slew of two models, one slower rising and one slower falling
+
+def offset_mv(model):
+    e = elements(model)
+    gain = e["gm"] * e["r1"]
+    vcm = corner()["params"]["vcm"]
+    return (gain / (1 + gain) * (vcm + e["vos"]) - vcm) * 1e3
+
+
+def slew_vus(model):
+    e = elements(model)
+    figures = {"slew_rise_vus": e["rise"] / e["c1"] / 1e6, "slew_fall_vus": e["fall"] / e["c1"] / 1e6}
+    return figures | {"slew_vus": min(figures.values())}
+
+
+@pytest.fixture(scope="module")
+def slewing(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("slew")
+    return {model: simulated(folder, model, "offset", "slew") for model in SLEW_MODELS}
+
+
+@pytest.mark.parametrize("model", SLEW_MODELS)
+def test_the_offset_bench_reads_the_source_in_series_with_the_input(slewing, model):
+    assert slewing[model]["vos_mv"] == pytest.approx(offset_mv(model), rel=0.02)
+
+
+@pytest.mark.parametrize("model", SLEW_MODELS)
+def test_the_slew_bench_reads_both_edges_and_the_slower(slewing, model):
+    for name, value in slew_vus(model).items():
+        assert slewing[model][name] == pytest.approx(value, rel=0.02), name
+
+
+# supply and common-mode rejection of one model
+
+def follower(e, frequency):
+    impedance = e["r1"] / (1 + 2j * math.pi * frequency * e["r1"] * e["c1"])
+    return impedance * (e["g1"] + e["gp"]) / (1 + impedance * (e["g1"] - e["gn"]))
+
+
+@pytest.fixture(scope="module")
+def rejection(tmp_path_factory):
+    return simulated(tmp_path_factory.mktemp("rejection"), "rejection", "psrr", "cmrr")
+
+
+@pytest.mark.parametrize("name, source", [("psrr_pos_1k_db", "edd"), ("psrr_neg_1k_db", "ess")])
+def test_the_psrr_bench_reads_each_supply(rejection, name, source):
+    e = elements("rejection")
+    assert rejection[name] == pytest.approx(-20 * math.log10(abs(e[source] * follower(e, RIPPLE_HZ))), rel=0.02)
+
+
+def test_the_cmrr_bench_reads_the_common_mode_gain(rejection):
+    e = elements("rejection")
+
+    # the pole and the servo divide both runs alike, so they leave the ratio
+    differential = e["g1"] + (e["gp"] - e["gn"]) / 2
+    common = e["gp"] + e["gn"]
+    assert rejection["cmrr_db"] == pytest.approx(20 * math.log10(abs(differential / common)), rel=0.02)
+
+
+# start-up from the supply ramp
+
+def start_us(model):
+    e = elements(model)
+    if "iref" in e:
+        # the amplifier's own current is late beside a live reference
+        fraction = ((1 - STARTED_BAND) * (e["live"] + e["iref"]) - e["iref"]) / e["live"]
+    else:
+        # the reference is late, and the supply current with idd beside it comes into the band first
+        fraction = 1 - STARTED_BAND
+    return max(0.0, e["begin"] + fraction * (e["finish"] - e["begin"]) - SUPPLY_RAMP) * 1e6
+
+
+@pytest.mark.parametrize("model", ["startup_late", "startup_supply"])
+def test_the_startup_bench_reads_a_late_start(model, tmp_path):
+    values = simulated(tmp_path, model, "startup")
+    assert values["start_us"] == pytest.approx(start_us(model), rel=0.02)
+    assert values["iref_ratio"] == pytest.approx(1, rel=0.02)
+
+
+def test_a_reference_live_before_the_end_of_the_ramp_starts_at_0(tmp_path):
+    values = simulated(tmp_path, "startup_early", "startup")
+    assert values["start_us"] == 0
+    assert values["iref_ratio"] == pytest.approx(1, rel=0.02)
+
+
+def test_a_reference_that_never_starts_prints_the_end_of_the_run(tmp_path):
+    e = elements("startup_dead")
+    values = simulated(tmp_path, "startup_dead", "startup")
+    assert values["start_us"] == pytest.approx((STARTUP_END - SUPPLY_RAMP) * 1e6, rel=1e-9)
+    assert values["iref_ratio"] == pytest.approx(e["dead"] / e["live"], rel=0.02)

@@ -60,6 +60,26 @@ deck = "benches/settle.sp"
 name = "bias"
 deck = "benches/bias.sp"
 
+[[bench]]
+name = "offset"
+deck = "benches/offset.sp"
+
+[[bench]]
+name = "slew"
+deck = "benches/slew.sp"
+
+[[bench]]
+name = "psrr"
+deck = "benches/psrr.sp"
+
+[[bench]]
+name = "cmrr"
+deck = "benches/cmrr.sp"
+
+[[bench]]
+name = "startup"
+deck = "benches/startup.sp"
+
 [[spec]]
 name = "gain_db"
 figure = "loop.gain_db"
@@ -136,4 +156,57 @@ name = "leak_ua"
 figure = "bias.leak_ua"
 cell = "bias"
 unit = "uA"
+stretch = true
+
+[[spec]]
+name = "vos_mv"
+figure = "offset.vos_mv"
+unit = "mV"
+stretch = true
+
+[[spec]]
+name = "slew_rise_vus"
+figure = "slew.slew_rise_vus"
+unit = "V/us"
+stretch = true
+
+[[spec]]
+name = "slew_fall_vus"
+figure = "slew.slew_fall_vus"
+unit = "V/us"
+stretch = true
+
+[[spec]]
+name = "slew_vus"
+figure = "slew.slew_vus"
+unit = "V/us"
+stretch = true
+
+[[spec]]
+name = "psrr_pos_1k_db"
+figure = "psrr.psrr_pos_1k_db"
+unit = "dB"
+stretch = true
+
+[[spec]]
+name = "psrr_neg_1k_db"
+figure = "psrr.psrr_neg_1k_db"
+unit = "dB"
+stretch = true
+
+[[spec]]
+name = "cmrr_db"
+figure = "cmrr.cmrr_db"
+unit = "dB"
+stretch = true
+
+[[spec]]
+name = "start_us"
+figure = "startup.start_us"
+unit = "us"
+stretch = true
+
+[[spec]]
+name = "iref_ratio"
+figure = "startup.iref_ratio"
 stretch = true

@@ -53,7 +53,12 @@ Each bench is a plain ngspice deck in `benches/` that instantiates a cell by nam
 | `loop` | follower at `vcm`, loop broken at `out` by Middlebrook's double injection, two AC runs from 1 Hz to 10 GHz | `gain_db`, `ugf_mhz` (first 0 dB crossing), `pm_deg` (the 0 dB crossing with the least margin), `gm_db` (the -180 degree crossing with the least margin, or the attenuation at 10 GHz where the phase never gets there); the run fails when the loop gain never crosses 0 dB | `dc_gain`, `unity_gain_frequency`, `phase_margin`, `gain_margin` |
 | `noise` | follower, `.noise` referred to the input source | `vn_1k_nv`, `vn_10k_nv`, `vn_100k_nv` | `input_noise` |
 | `supply` | follower at `vcm`, operating point | `idd_ua` | `supply_current` |
+| `offset` | follower at `vcm`, operating point, one mismatch sample a run (40 at each corner) | `vos_mv`, output minus input | `offset_sigma` |
+| `slew` | follower, input from 0.8 V to 1.5 V and back in 1 ns, 5 us run | `slew_rise_vus`, `slew_fall_vus`, 20 % to 80 % of each edge between the output's levels before the edges; `slew_vus`, the slower | `slew_rate`, `slew_rise`, `slew_fall` (no limit) |
 | `settle` | follower, a 10 mV step in 1 ns, 4 us run | `settle_ns`, the last time outside 0.1 % of the step around the output before it moved by the step; the end of the run when the output is still outside in the last tenth of the run | `settle` |
+| `psrr` | follower, 1 kHz ripple on `vdd`, then on `vss` | `psrr_pos_1k_db`, `psrr_neg_1k_db`, in dB below the ripple at `out` | `psrr_plus`, `psrr_minus` (no limit) |
+| `cmrr` | open loop, `inn` held at `out` by a 1 G and 1 F servo, AC at 1 Hz on both inputs, then on the difference | `cmrr_db`, differential over common-mode gain | `cmrr` |
+| `startup` | follower, `vdd` ramped from 0 to 3.3 V in 10 us, 50 us run, after an operating point at the full supply | `start_us`, from the end of the ramp until the voltage on the beta multiplier's resistor and the supply current stay within 10 % of the operating point, 0 when they already are, the end of the run (40) when still outside in its last tenth; `iref_ratio`, the resistor's voltage at the end over the operating point's | `startup`, `startup_current` |
 | `bias` | the cell `bias` alone, with copies of MB1 and MS2 held at the cell's node voltages by sources of the bench | `iref_ua`, `leak_ua` (the current MS2's copy puts into `vbn`) | `reference_current`, `startup_leak` (no limit) |
 | `oppoint` | follower at `vcm`, device probes | every device and node, into `oppoint.txt` | none |
 | `loop_held` | the loop bench with every bias line held to its rail by 10 nF, a diagnosis | as `loop` | none |
