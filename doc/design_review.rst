@@ -29,11 +29,10 @@ generator, and the operating-point bench, whose run at the nine corners
 and the netlists in steps of their own and fails when a rebuild changes a
 committed file. The trim stage that will end the sizer is not built.
 
-The sixth step is half built. The bias, loop, noise, supply and settle
-benches hold their rows on the schematic at the nine corners, and the
+The sixth step is built. Every bench holds its rows on the schematic at
+the nine corners, the offset row with 40 mismatch samples at each, and the
 operating-point bench compares the operating point with the sizing, both in
-``doc/results.md``. The offset, slew, psrr, cmrr and startup benches come
-next. Figures of the sizing marked as predicted come from the tables and
+``doc/results.md``. Figures of the sizing marked as predicted come from the tables and
 the models. Tests or runs that do not exist yet are marked as not yet run,
 with the step that will add them.
 
@@ -69,7 +68,7 @@ with the step that will add them.
    * - Benches
      - The bias, loop, supply, noise and settle benches, then the remaining
        benches, with every row held on the schematic at every corner.
-     - The bias, loop, supply, noise and settle benches built
+     - Built
    * - Trim and hand check
      - The trim stage at the end of ``icepole size``, which moves Cc and the
        output stage by simulation, and the hand relations held against
@@ -397,8 +396,16 @@ committed sizing.
        taken at the nearest one (gm/ID 11.7 for 15 at ``ss_hot``), as the
        sizing notes. In the sign-off run at commit 4ffd9e6 the noise bench
        reads 20.61 nV/rtHz at ``ss_hot``, its worst, and 5.6 to 9.0 % under the
-       prediction at every corner. The offset bench comes with the remaining
-       benches.
+       prediction at every corner. In the sign-off run at commit b6094a6 the
+       offset bench, 40 samples at each corner, reads 1.155 (``ff_hot``) to
+       1.529 mV (``ss_cold``), 25 to 31 % above the prediction, and misses the
+       limit at ``ss_cold``. In a trial at the same commit, not kept, each
+       device's threshold was moved by 1 mV in turn at the operating point,
+       and the sensitivities times the kit's mismatch of each device add up
+       to 1.350 mV there, of which the mirror holds 1.23, the sinks 0.35 and
+       the pair 0.23 mV2, against the sizer's 0.85, 0.24 and 0.29 mV2
+       (``doc/results.md``). Not met: listed
+       in ``signoff/pending`` as ``opamp:spec:offset_sigma/schematic``.
    * - 4
      - At L = 4 um and 640 um2 the input pair reaches a gm/ID of only 11 to
        12. A gm/ID of 18 would need W of about 1440 um (5.4 pF on the input),
@@ -474,8 +481,11 @@ committed sizing.
      - Predicted, not yet simulated: the common-mode ceiling at ``sf_cold``
        is 2.071 V, 0.571 V above the top of the step at 1.5 V. The sizer
        reports the ceiling at every corner and holds its least value above
-       the step top as one of its targets. The slew bench is not yet run and
-       comes with the benches.
+       the step top as one of its targets. In the sign-off run at commit
+       b6094a6 the slew bench at ``sf_cold`` reads 5.87 V/us on the rising edge
+       and 8.60 V/us on the falling one, against 7.17 predicted for both, and
+       the output reaches 1.5001 V at the top of the step, so the tail is
+       not starved.
    * - 8
      - Because SR / wun = Itail / gm1 = 2 / (gm/ID), a pair at gm/ID 18 and
        13 MHz cannot exceed 9.1 V/us on the slew stretch row.
@@ -489,7 +499,13 @@ committed sizing.
        reports the slew rate and the pair's gm/ID at every corner. It
        shortens the pair when the phase margin is short and never lengthens
        it for slew, so the stretch row yields to the binding phase-margin
-       row. The slew bench is not yet run and comes with the benches.
+       row. In the sign-off run at commit b6094a6 the slew bench reads
+       4.72 V/us at ``ss_cold`` on the rising edge, the slower at every corner,
+       against 5.50 predicted, and 6.56 V/us on the falling edge. The stretch
+       row is missed at six corners and listed in ``signoff/pending``. The
+       mean of the two edges is within 5 % of the prediction at every corner,
+       since the tail node follows the output and its capacitance takes tail
+       current on the rising edge and gives it back on the falling one.
    * - 9
      - The floating-source devices sit at a VSB of 1.1 to 1.3 V, beyond the
        planned table range of 1.0 V. An nfet driven fully on returns nan
@@ -591,9 +607,18 @@ corner.
        operating-point value (``startup.iref_ratio``).
      - Startup bench at every corner, with the ``startup`` and
        ``startup_current`` rows.
-     - Not built yet. The rule is in the description of the ``startup`` row
-       and the row is listed in ``signoff/pending``. Runs come with the
-       benches, then with sign-off of the whole block.
+     - Met on the schematic. In the sign-off run at commit b6094a6 the startup
+       bench gives 0 us and a ratio of 1.000 at every corner: the voltage on
+       the beta multiplier's resistor and the supply current are within 10 %
+       of the operating point at full supply by the end of the ramp. Its tests
+       (``tests/test_benches.py``) hold a model whose reference never starts
+       to the end of the run, 40 us, and a ratio of 0.1, and models that
+       start late to their hand start times. The fault that leaves the
+       start-up injector MS2 out of ``bias``
+       (``tests/faults/startup_removed.patch``) must fail the ``startup`` row;
+       without MS2 the reference stays near zero at ``tt`` and the cold
+       corners while the operating point at full supply is live. Runs on the
+       extracted netlist come with the layout of the whole block.
    * - 2
      - The local loop from ``out`` through Cc1, M6, ``gn`` and MON back to
        ``out`` is not cut by the probe at ``out``. It can oscillate while the
@@ -784,7 +809,10 @@ plan.
        commit 4ffd9e6, the loop crosses 0 dB once at every corner, the
        unity-gain frequency is least at ``ss_cold``, 10.71 MHz against 10.96
        predicted, and the settle bench settles to 0.1 % in 53.7 to 181.5 ns,
-       slowest at ``ss_cold``. The offset bench is not yet built.
+       slowest at ``ss_cold``. In a trial at commit b6094a6, not kept, that
+       moved each device's threshold in turn, the mirror holds 0.92 of the
+       1.40 mV2 of the offset at ``tt``, the largest share
+       (``doc/results.md``).
    * - 19
      - The offset sigma of 40 samples read 1.447 mV at ``ss_cold`` against
        a limit of 1.5 mV, 3.5 % under it, while the relative spread of a
@@ -795,8 +823,14 @@ plan.
      - Sizing report. Offset bench at every corner.
      - The sizing report lists the target. Predicted, not yet simulated:
        the offset sigma is worst at ``ss_cold``, 1.177 mV, against 0.8
-       times the limit, 1.2 mV, so the target is met. The offset bench is
-       not yet run and comes with the benches.
+       times the limit, 1.2 mV, so the target is met. Not met on the
+       schematic: in the sign-off run at commit b6094a6 the 40 samples read
+       1.529 mV at ``ss_cold`` against 1.5, 1.30 times the prediction. The same
+       bench with 300 samples (``signoff sim signoff/opamp.toml offset
+       --schematic --samples 300``) reads 1.396 mV there, so the 40 seeds of
+       the run read about 10 % high, within the spread that this finding
+       names, and the prediction is 16 % under that (finding 33). Listed in
+       ``signoff/pending``.
    * - 20
      - The sinks (gm/ID 5.4) and the mirror (4.3) had a VDSAT of 0.27 and
        0.38 V at ``tt`` and of 0.44 and 0.58 V at ``ff_hot``. A cascode-gate
@@ -886,7 +920,9 @@ plan.
        ``vbp`` and ``vbn``, at its source: in the sign-off run at commit
        4ffd9e6 it puts -0.87 pA (``tt``) to -7.5 pA (``fs_hot``) into ``vbn``,
        the leakage of its source junction, so MS2 injects nothing at any
-       corner.
+       corner. The run at commit b6094a6 gives the same figures, and the startup
+       bench finds the reference and the supply current within 10 % of their
+       operating point by the end of the ramp at every corner.
 
 Cases from the review of the work items
 =======================================
@@ -1119,8 +1155,10 @@ figures in the failing cases are that review's, on the sizing of that time.
      - Hand check at every corner.
      - In the sign-off run at commit 4ffd9e6 the noise bench reads 5.6 to 9.0 %
        under the prediction at every corner and the loop bench's unity-gain
-       frequency up to 6.5 % under it. The offset bench and the hand check come
-       later.
+       frequency up to 6.5 % under it. In the sign-off run at commit b6094a6
+       the offset sigma of 40 samples reads 25 to 31 % above the prediction,
+       beyond the 15 % bound, and with 300 samples at ``tt`` and ``ss_cold``
+       16 and 19 % above it. The hand check comes later.
 
 Cases from the work items after the first sizing
 ================================================
@@ -1152,7 +1190,7 @@ decks run at ``tt``.
        come with the hand check, once their items pass on the clean design.
      - ``signoff run`` at the end of each item, with its faults passing.
      - The noise and unity-gain faults are planted as
-       ``tests/faults/pair_quarter_noise.patch`` and
+       ``tests/faults/pair_quarter.patch`` and
        ``tests/faults/rbias_doubled_bandwidth.patch``, each naming its row's
        schematic item. In the sign-off run at commit 4ffd9e6 the resistor fault
        is caught, 5.36 MHz at ``ss_cold`` against 10 MHz, and the pair fault is
@@ -1161,7 +1199,13 @@ decks run at ``tt``.
        width. The miss stays planted and is listed in ``signoff/pending``. Cc
        halved and the current fault wait for the hand check, as the clean
        design misses the phase margin at ``ff_hot`` (48.99 degrees) and the
-       reference current at ``ss_cold`` and ``ss_hot``.
+       reference current at ``ss_cold`` and ``ss_hot``. The offset half of
+       the pair fault came with the offset bench and names
+       ``offset_sigma/schematic``. In the sign-off run at commit b6094a6 it
+       gives 1.500 to 1.862 mV, over the limit at all nine corners, but the
+       clean design misses the row at ``ss_cold`` (1.529 mV), so the sign-off
+       command judges that it catches nothing, and it is listed in
+       ``signoff/pending``.
    * - 35
      - The sizing's reference current was the current of MB2 (the leg
        through RB), while a copy on ``vbn`` mirrors MB1 (the diode leg). The

@@ -366,13 +366,18 @@ def test_the_cmrr_bench_reads_the_common_mode_gain(rejection):
 
 def start_us(model):
     e = elements(model)
+    window = STARTUP_END - SUPPLY_RAMP
+    settled = e.get("settled", e["live"])
     if "iref" in e:
         # the amplifier's own current is late beside a live reference
         fraction = ((1 - STARTED_BAND) * (e["live"] + e["iref"]) - e["iref"]) / e["live"]
+    elif abs(settled / e["live"] - 1) > STARTED_BAND:
+        return window * 1e6
     else:
         # the reference is late, and the supply current with idd beside it comes into the band first
-        fraction = 1 - STARTED_BAND
-    return max(0.0, e["begin"] + fraction * (e["finish"] - e["begin"]) - SUPPLY_RAMP) * 1e6
+        fraction = (1 - STARTED_BAND) * e["live"] / settled
+    start = max(0.0, e["begin"] + fraction * (e["finish"] - e["begin"]) - SUPPLY_RAMP)
+    return (window if start > 0.9 * window else start) * 1e6
 
 
 @pytest.mark.parametrize("model", ["startup_late", "startup_supply"])
@@ -393,3 +398,13 @@ def test_a_reference_that_never_starts_prints_the_end_of_the_run(tmp_path):
     values = simulated(tmp_path, "startup_dead", "startup")
     assert values["start_us"] == pytest.approx((STARTUP_END - SUPPLY_RAMP) * 1e6, rel=1e-9)
     assert values["iref_ratio"] == pytest.approx(e["dead"] / e["live"], rel=0.02)
+
+
+@pytest.mark.parametrize("model, settled", [("startup_band_inside", 0.905), ("startup_band_past", 0.895),
+                                            ("startup_tenth_inside", 1), ("startup_tenth_past", 1)])
+def test_the_startup_bench_holds_the_band_and_the_last_tenth(model, settled, tmp_path):
+    e = elements(model)
+    assert e.get("settled", e["live"]) / e["live"] == pytest.approx(settled)
+    values = simulated(tmp_path, model, "startup")
+    assert values["start_us"] == pytest.approx(start_us(model), rel=0.02)
+    assert values["iref_ratio"] == pytest.approx(settled, rel=0.002)
