@@ -15,7 +15,7 @@ SIZING := design/opamp.sizing.json
 SIZE_REPORT := build/size/report.md
 NETLISTS := $(addprefix cells/,opamp.spice bias.spice $(CELLS:=.spice)) $(CELLS:%=layout/params/%.tcl) benches/bias.copies.spice
 
-.PHONY: all venv hdl21-venv tables size netlist layout check-guard check-report check-mim test signoff
+.PHONY: all venv hdl21-venv tables size netlist layout check check-guard check-report check-mim test signoff
 .DELETE_ON_ERROR:
 
 all: tables size netlist layout signoff
@@ -62,6 +62,11 @@ build/gds/%.gds: layout/%.tcl layout/lib.tcl layout/params/%.tcl
 	cd build/layout/$* && GDS_OUT=$(CURDIR)/$@ $(MAGIC) $(CURDIR)/layout/$*.tcl </dev/null >magic.log 2>&1
 	@test -s $@ || { tail -n 20 build/layout/$*/magic.log; exit 1; }
 	@grep "^drc $*:" build/layout/$*/magic.log
+
+# every prediction of the sizing against its bench, and the causes of each disagreement
+check: venv tables netlist
+	$(VENV)/bin/icepole check
+	$(VENV)/bin/icepole check causes
 
 check-guard: venv layout
 	$(PY) -m icepole.checks.guard $(GDS)

@@ -73,7 +73,8 @@ with the step that will add them.
      - The trim stage at the end of ``icepole size``, which moves Cc and the
        output stage by simulation, and the hand relations held against
        ngspice.
-     - Not built
+     - Hand check built (``icepole check``, ``doc/check.md``), trim stage
+       not built
    * - Layout and sign-off of the whole block
      - Layout of ``opamp``, extraction, sign-off over the corners and the
        fault patches.
@@ -1077,7 +1078,15 @@ figures in the failing cases are that review's, on the sizing of that time.
        line itself off its prediction, ``vbp2`` 24 to 89 mV from it at every
        corner. The stability model still grounds the bias lines and no bypass
        capacitor is built. Listed in ``signoff/pending`` as
-       ``opamp:spec:phase_margin/schematic``.
+       ``opamp:spec:phase_margin/schematic``. The hand check
+       (``icepole check causes``, ``doc/check.md``) confirms the cause from
+       the model's side: the sizer's loop built from every device simulated
+       alone at its simulated bias, with every node of the block a node,
+       reproduces the loop bench within 0.11 degrees at every corner, and
+       taking the bias lines into it costs 6.35 of the 7.6 degrees missed at
+       ``ff_hot``; ``vbp2`` alone costs 4.3 to 5.5 degrees at every corner.
+       Listed as ``icepole:hand_check:phase_margin`` and
+       ``icepole:hand_check:gain_margin``.
    * - 30
      - The tables are swept at a 5 um finger, but the kit bins its models by
        finger width, and the sizer drew fingers of 0.56 to 8.2 um for the
@@ -1103,7 +1112,12 @@ figures in the failing cases are that review's, on the sizing of that time.
        the cold corners (74 to 92 mV predicted). The unit fingers and the
        tables at their width are not yet built, and the second simulation
        of every device is not yet run. Listed in ``signoff/pending`` as
-       ``icepole:hand_check:oppoint``.
+       ``icepole:hand_check:oppoint``. The hand check's second
+       simulation of every device alone at its simulated bias (``icepole
+       check causes``) shows the tables' current off at the same bias by 45,
+       39, 30, 21 and 17 % for MONR, MOPR, MFNR, MPB3 and MNB2, whose
+       fingers are 0.56 to 2.39 um, and under 5 % for every device of 4.9 to
+       5.5 um fingers (``doc/check.md``).
    * - 31
      - The DC gain at ``ss_cold`` was 83.0 dB against 104.8 predicted. At
        the ss corners ``pfet_g5v0d10v5`` carries a substrate current of
@@ -1126,7 +1140,11 @@ figures in the failing cases are that review's, on the sizing of that time.
        0.01 %, where the channel currents alone miss it by more at ``ss_cold``.
        In the sign-off run at commit 4ffd9e6 the loop bench reads a DC gain of
        83.07 dB at ``ss_cold``, 21.7 dB under the 104.8 dB predicted and above
-       the limit of 75 dB.
+       the limit of 75 dB. Confirmed by the hand check's own run
+       (``doc/check.md``): M10 alone at its ``ss_cold`` bias has a drain
+       terminal conductance of 4.220 uS against a ``gds`` of 3.592 uS, and
+       the loop with that slope from drain to body reads 83.02 dB against
+       the bench's 83.07. Listed as ``icepole:hand_check:dc_gain``.
    * - 32
      - The MB1 current at ``ss_cold`` and ``ss_hot`` was 10 to 13 % above
        prediction, and the supply at ``ss_hot`` 415 against 376 uA. MB3 at a
@@ -1144,7 +1162,12 @@ figures in the failing cases are that review's, on the sizing of that time.
        bench repeats it in the sign-off run at commit 4ffd9e6: 4.145 and
        7.453 uA, +9.74 and +13.25 % from the sizing, beyond the 5 % of
        ``icepole check bias``, and MB1 over MB2 is 1.139 simulated against
-       1.078 sized. Listed in ``signoff/pending``.
+       1.078 sized. Listed in ``signoff/pending``. The hand check
+       (``doc/check.md``) follows MB1's current through MB3, whose drain
+       feeds it: MB3's substrate current adds 0.256 uA at ``ss_cold`` and
+       0.487 uA at ``ss_hot``, its terminal conductance is 0.547 uS against a
+       ``gds`` of 0.246 uS, and the rest is the beta multiplier settling
+       higher. Listed as ``icepole:hand_check:reference_current``.
    * - 33
      - Noise was predicted 6 to 10 % high and the unity-gain frequency 3 to
        7 % high at every corner, and the offset sigma 7 to 10 % low, which
@@ -1158,7 +1181,13 @@ figures in the failing cases are that review's, on the sizing of that time.
        frequency up to 6.5 % under it. In the sign-off run at commit b6094a6
        the offset sigma of 40 samples reads 25 to 31 % above the prediction,
        beyond the 15 % bound, and with 300 samples at ``tt`` and ``ss_cold``
-       16 and 19 % above it. The hand check comes later.
+       16 and 19 % above it. The hand check comes later. The hand check
+       (``doc/check.md``) holds them at every corner: the noise stays within
+       10 %, the unity-gain frequency misses 5 % at ``tt``, ``ff_cold`` and
+       ``sf_cold`` (the pair's gate charge across the loop break and the bias
+       lines), and the offset sigma misses 15 % at every corner, whose
+       causes are the tables' mismatch coefficient, a 40-pair sample at each
+       length, and the spread of the 40 seeds.
 
 Cases from the work items after the first sizing
 ================================================
@@ -1329,3 +1358,72 @@ scratch copy of the project and signed off alone.
        (sign-off at this commit), and about 302 fF of it on ``x2`` in a
        trial run of the drawn sizes in a scratch copy. The stability model
        does not yet read extracted wiring.
+
+Causes found by the hand check
+==============================
+
+``icepole check causes`` takes every prediction of the sizing to its bench
+in steps of the model's inputs, from every device of the sizing simulated
+alone at the bias of the operating-point bench, with its whole charge matrix
+and its drain's terminal conductance. Besides findings 29 to 32 it found the
+causes below, each listed in ``doc/check.md`` with its figures. None is
+repaired here; the repairs are the next step.
+
+.. list-table:: Causes found by the hand check
+   :header-rows: 1
+   :widths: 4 30 8 26 16 16
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - C1
+     - The tables' VDS points are 0.3 and 0.5 V, and between them ``gds``
+       falls by about 12 times at the saturation edge. M7 and M8 sit at
+       0.43 V, 54 mV above VDSAT at ``tt``, and M3 and M4 at 0.44 V, so the
+       tables' ``gds`` is 34 and 25 % low at the same bias, which costs
+       0.9 to 3.5 dB of the predicted DC gain at every corner.
+     - High
+     - VDS points between 0.3 and 0.5 V in the tables, or more room above
+       VDSAT in the sizing.
+     - ``icepole check causes``, the conductances step and the devices at
+       the same bias.
+     - Found, not repaired. Listed as ``icepole:hand_check:dc_gain``.
+   * - C2
+     - The tables' mismatch coefficient is one 40-pair sample at each
+       length, 19.32 mV um for the pfet at 1 um and 15.00 at 3.31 um, 10.08
+       for the nfet at 8 um, while 400 pairs a length give 15.6 to
+       18.6 (17.01 in all) and 11.2 to 11.8 (11.52 in all): the kit's
+       threshold mismatch depends on W L alone. The offset sigma is
+       predicted 5 to 9 % low by this alone.
+     - Medium
+     - One coefficient a kind from many pairs.
+     - ``icepole check causes``, the pooled mismatch runs at ten seeds.
+     - Found, not repaired. Listed as ``icepole:hand_check:offset_sigma``.
+   * - C3
+     - The stability model adds the MIM bottom plate and the wiring between
+       the plates, which the schematic lacks, so its prediction of the
+       schematic is 4 to 5 % low in unity-gain frequency and 1.0 to
+       1.7 degrees low in phase margin.
+     - Low
+     - The prediction of the schematic without the layout's parasitics,
+       and the prediction after extraction with them.
+     - ``icepole check causes``, the passives step.
+     - Found, not repaired.
+   * - C4
+     - The tables' drain capacitance already holds part of the drain
+       junction, which the model adds again from the areas (M2's drain to
+       body 309 fF against 212 fF from ngspice at ``tt``), and the model
+       takes the devices' capacitances as one between each pair of
+       terminals where ngspice's charge matrix is not reciprocal. Together
+       with the model's loop break at the gate of M1, these move the
+       unity-gain frequency by about 1 MHz and the phase margin by up to
+       2.3 degrees.
+     - Medium
+     - The tables' capacitances without the junction, and the model's
+       capacitances and break held to a second simulation of a device.
+     - ``icepole check causes``, the capacitances and charges steps.
+     - Found, not repaired. Listed as
+       ``icepole:hand_check:unity_gain_frequency``.

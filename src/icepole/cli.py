@@ -41,8 +41,19 @@ def main(argv=None):
     netlist.add_argument("--hdl21", default="build/hdl21", help="folder of the Hdl21 generator and its netlist")
     netlist.add_argument("--hdl21-venv", default=".venv-hdl21")
 
-    compare = commands.add_parser("check", help="simulated figures of opamp against its sizing")
-    checks = compare.add_subparsers(dest="check", required=True)
+    compare = commands.add_parser("check", help="every prediction of the sizing against the benches at every corner; "
+                                                "with a name, one comparison alone")
+    compare.add_argument("--sizing", default="design/opamp.sizing.json")
+    compare.add_argument("--tables", default="build/tables")
+    compare.add_argument("--build", default="build/signoff", help="folder of the sign-off command's bench runs")
+    compare.add_argument("--root", default=".", help="the project's root, where signoff sim runs")
+    compare.add_argument("--no-run", dest="run", action="store_false",
+                         help="read the last runs of the benches instead of running them")
+    compare.add_argument("--pending", default="signoff/pending",
+                         help="pending list that must hold every disagreement and no other row of the hand check; "
+                              "empty to skip")
+    compare.add_argument("--out", default="build/check/check.md", help="report; the list goes beside it as .json")
+    checks = compare.add_subparsers(dest="check")
     oppoint = checks.add_parser("oppoint", help="operating point at every corner against the sizing's predictions")
     oppoint.add_argument("--sizing", default="design/opamp.sizing.json")
     oppoint.add_argument("--run", default="build/signoff/opamp.sim.oppoint/spec/oppoint",
@@ -56,6 +67,14 @@ def main(argv=None):
     bias.add_argument("--run", default="build/signoff/opamp.sim.oppoint/spec/oppoint",
                       help="folder of the operating-point bench's run folders, one a corner")
     bias.add_argument("--out", default="build/check/bias.md", help="report; the list goes beside it as .json")
+
+    causes = checks.add_parser("causes", help="each prediction taken to its bench in steps of the model's inputs, "
+                                              "after icepole check has run the benches")
+    causes.add_argument("--sizing", default="design/opamp.sizing.json")
+    causes.add_argument("--tables", default="build/tables")
+    causes.add_argument("--build", default="build/signoff", help="folder of the sign-off command's bench runs")
+    causes.add_argument("--jobs", type=int, default=None, help="ngspice processes at once (default: one a core)")
+    causes.add_argument("--out", default="build/check/causes.md", help="report; the figures go beside it as .json")
 
     args = parser.parse_args(argv)
     if args.command == "check-guard":
@@ -79,9 +98,15 @@ def main(argv=None):
     if args.command == "check" and args.check == "bias":
         from icepole import reference
         return reference.main(args)
-    if args.command == "check":
+    if args.command == "check" and args.check == "causes":
+        from icepole import causes
+        return causes.main(args)
+    if args.command == "check" and args.check == "oppoint":
         from icepole import check
         return check.main(args)
+    if args.command == "check":
+        from icepole import handcheck
+        return handcheck.main(args)
     return 2
 
 

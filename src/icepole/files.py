@@ -1,5 +1,8 @@
+import csv
 import json
 from pathlib import Path
+
+VALUES = ["row", "where", "value", "unit", "netlist"]
 
 
 def read_object(path, error, what="sizing"):
@@ -22,3 +25,31 @@ def write_whole(path, text):
     temporary = path.with_name(path.name + ".partial")
     temporary.write_text(text)
     temporary.replace(path)
+
+
+def _fields(line):
+    try:
+        return next(csv.reader([line]), [])
+    except csv.Error:
+        return []
+
+
+def read_values(path, error):
+    """(place, fields) of each line of a values.csv that the sign-off command leaves, after its header"""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except FileNotFoundError:
+        raise error(f"{path}: no such values file") from None
+    except (OSError, UnicodeDecodeError) as problem:
+        raise error(f"{path}: unreadable ({problem})") from None
+    if not lines or _fields(lines[0]) != VALUES:
+        raise error(f"{path}: the first line is not {','.join(VALUES)}")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        at = f"{path} line {number}"
+        fields = _fields(line)
+        if len(fields) != len(VALUES):
+            raise error(f"{at}: unparsed line {line!r}")
+        rows.append((at, fields))
+    return rows

@@ -1,4 +1,3 @@
-import csv
 import json
 import sys
 from dataclasses import asdict, dataclass
@@ -7,7 +6,7 @@ from pathlib import Path
 from icepole import check, files
 from icepole.check import CheckError
 
-COLUMNS = ["row", "where", "value", "unit", "netlist"]
+COLUMNS = files.VALUES
 ROW = "reference_current"
 UNIT = "uA"
 DEVICE = "MB1"
@@ -39,31 +38,11 @@ class Item:
 
 # bench figures
 
-def _fields(line):
-    try:
-        return next(csv.reader([line]), [])
-    except csv.Error:
-        return []
-
-
 def read_values(path, corners):
     """the reference current of each corner in amperes, from the bias bench's values.csv"""
     path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except FileNotFoundError:
-        raise CheckError(f"{path}: no such values file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise CheckError(f"{path}: unreadable ({error})") from None
-    if not lines or _fields(lines[0]) != COLUMNS:
-        raise CheckError(f"{path}: the first line is not {','.join(COLUMNS)}")
-
     found = {}
-    for number, line in enumerate(lines[1:], 2):
-        at = f"{path} line {number}"
-        fields = _fields(line)
-        if len(fields) != len(COLUMNS):
-            raise CheckError(f"{at}: unparsed line {line!r}")
+    for at, fields in files.read_values(path, CheckError):
         row, where, value, unit, netlist = fields
         if row != ROW:
             continue

@@ -94,6 +94,13 @@ class Network:
                 if row is not None and column is not None:
                     self._capacitances.append((row, column, sign * polarity * c))
 
+    # a charge derivative dQ(a)/dV(b) of a device, which need not equal dQ(b)/dV(a)
+    def transcapacitance(self, a, b, c, where="transcapacitance"):
+        c = _value(where, c, signed=True)
+        row, column = self.node(a), self.node(b)
+        if row is not None and column is not None:
+            self._capacitances.append((row, column, c))
+
     def mos(self, name, d, g, s, b, gm, gds, gmb=0.0, cgs=0.0, cgd=0.0, cgb=0.0, cdb=0.0, csb=0.0):
         self.vccs(d, s, g, s, _value(f"{name} gm", gm), f"{name} gm")
         self.vccs(d, s, b, s, _value(f"{name} gmb", gmb), f"{name} gmb")
@@ -104,15 +111,21 @@ class Network:
 
     # the unit source's current is the last unknown, its row and column scaled to the largest conductance
     # so that the pencil stays balanced for the eigenvalue solver
-    def system(self, driven):
-        index = self.index(driven)
-        size = len(self.nodes) + 1
+    def matrices(self, extra=0):
+        """nodal conductance and capacitance matrices, with room for extra unknowns after the nodes"""
+        size = len(self.nodes) + extra
         G = np.zeros((size, size))
         C = np.zeros((size, size))
         for row, column, value in self._conductances:
             G[row, column] += value
         for row, column, value in self._capacitances:
             C[row, column] += value
+        return G, C
+
+    def system(self, driven):
+        index = self.index(driven)
+        size = len(self.nodes) + 1
+        G, C = self.matrices(1)
 
         scale = np.max(np.abs(G)) if np.any(G) else 1.0
         G[index, -1] = scale

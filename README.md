@@ -2,7 +2,7 @@
 
 Icepole turns an op-amp specification into a sized, simulated and laid-out amplifier on the SKY130 PDK. Its first block, `opamp`, is a 3.3 V PMOS-input folded-cascode amplifier with a class-AB output stage and indirect compensation, drawn only with the thick-oxide devices `nfet_g5v0d10v5` and `pfet_g5v0d10v5`, the resistor `res_xhigh_po` and the MIM capacitor `cap_mim_m3_1`. The tool characterises the devices into gm/ID tables, sizes the amplifier, writes its netlists, runs ngspice testbenches over corners and mismatch, lays the block out in Magic and delivers its views.
 
-Today the device and passive tables are built from the PDK's models (`doc/characterisation.md`), the hand relations, the stability model of the follower loop and the worst-corner reporter are in place (`doc/relations.md`), and the sizer sizes `opamp` to the specification with predictions of every row at the nine corners (`doc/sizing.md`, committed as `design/opamp.sizing.json`). The netlist step writes the schematic of `opamp` and of its cells from that sizing, the central cells are drawn at the sized sizes and signed off on their own, the operating point of the schematic is compared with the sizer's at every corner, and the bias, loop, noise, supply and settle benches hold their rows on the schematic at the nine corners (`doc/results.md`). The remaining benches, the layout of the whole block and the views follow, and `signoff/pending` lists each of them.
+Today the device and passive tables are built from the PDK's models (`doc/characterisation.md`), the hand relations, the stability model of the follower loop and the worst-corner reporter are in place (`doc/relations.md`), and the sizer sizes `opamp` to the specification with predictions of every row at the nine corners (`doc/sizing.md`, committed as `design/opamp.sizing.json`). The netlist step writes the schematic of `opamp` and of its cells from that sizing, the central cells are drawn at the sized sizes and signed off on their own, the operating point of the schematic is compared with the sizer's at every corner, every bench holds its rows on the schematic at the nine corners (`doc/results.md`), and the hand check holds every prediction of the sizing against the benches at every corner and traces each disagreement to its cause (`doc/check.md`). The repairs of the model, the layout of the whole block and the views follow, and `signoff/pending` lists each of them.
 
 ## Commands
 
@@ -13,7 +13,7 @@ On a fresh machine:
 | `make` | builds the venvs, the device tables, the sizing, the netlists and the layouts from source and runs sign-off |
 | `make test` | builds the venv and the device tables and runs the tests |
 
-Other targets are `make tables` (device and passive tables with their plots into `build/tables/`), `make size` (the sizing of `opamp` to `signoff/opamp.limits.toml` into `design/opamp.sizing.json`, with its report in `build/size/report.md`; it reruns only when the specification, the targets, the tables or the sizer changed), `make layout` (GDS of every cell into `build/gds/`), `make check-guard` (the guard-ring check on those GDS files), `make check-report` (the tests of the worst-corner reporter, which its planted fault must fail), `make signoff` and `make check-mim` (the MIM parasitics of the tables against the extraction of `ccomp` in the last sign-off run). `.ci/run` is the CI job. It installs what it needs, builds the tables, runs the tests, rebuilds the sizing and the netlists and fails if they differ from the committed ones, builds every layout from source, runs the guard-ring check, `signoff run signoff/opamp.toml` and `make check-mim`, runs the operating-point bench and `icepole check oppoint` and the bias bench and `icepole check bias` and prints their tables, checks that a second `make` finds nothing to do, and prints `signoff/pending` and the time of each step.
+Other targets are `make tables` (device and passive tables with their plots into `build/tables/`), `make size` (the sizing of `opamp` to `signoff/opamp.limits.toml` into `design/opamp.sizing.json`, with its report in `build/size/report.md`; it reruns only when the specification, the targets, the tables or the sizer changed), `make layout` (GDS of every cell into `build/gds/`), `make check-guard` (the guard-ring check on those GDS files), `make check-report` (the tests of the worst-corner reporter, which its planted fault must fail), `make signoff` and `make check-mim` (the MIM parasitics of the tables against the extraction of `ccomp` in the last sign-off run) and `make check` (the hand check and its causes, below). `.ci/run` is the CI job. It installs what it needs, builds the tables, runs the tests, rebuilds the sizing and the netlists and fails if they differ from the committed ones, builds every layout from source, runs the guard-ring check, `signoff run signoff/opamp.toml` and `make check-mim`, runs `icepole check` and `icepole check causes` and prints their tables, checks that a second `make` finds nothing to do, and prints `signoff/pending` and the time of each step.
 
 The package has one command line, `icepole`, in `.venv/bin/`.
 
@@ -24,6 +24,8 @@ The package has one command line, `icepole`, in `.venv/bin/`.
 | `icepole hand` | prints the worked example of the folded-cascode document through the hand relations, beside the document's figures |
 | `icepole size SPEC [--targets T] [--out F] [--report R]` | sizes `opamp` to a specification, prints a line a pass and the worst-corner table, and writes the sizing and its report |
 | `icepole netlist [--sizing F] [--hdl21-venv V]` | writes `cells/*.spice`, `layout/params/*.tcl` and the bias bench's copies of MB1 and MS2 (`benches/bias.copies.spice`) from the sizing, then the Hdl21 generator into `build/hdl21/` and runs it in its venv; when that route fails, the plain netlist stands and the reason is printed |
+| `icepole check [--no-run]` | runs the oppoint, bias, loop, noise, supply, offset and slew benches through `signoff sim signoff/opamp.toml BENCH --schematic` and holds every prediction of the sizing against them at every corner, and the hand relations at `tt`, into `build/check/check.md`, with `oppoint.md` and `bias.md` beside it; exits 1 on an error, or when a disagreement and the rows `icepole:hand_check:*` of `signoff/pending` do not match |
+| `icepole check causes [--jobs N]` | takes each prediction to its bench in steps of the model's inputs, from every device simulated alone at its simulated bias and the characterisation's mismatch runs at ten seeds, into `build/check/causes.md` |
 | `icepole check oppoint` | compares the operating point of the last `signoff sim signoff/opamp.toml oppoint --schematic` run with the sizing at every corner, into `build/check/oppoint.md` |
 | `icepole check bias` | compares the reference current of the last `signoff sim signoff/opamp.toml bias --schematic` run with MB1's current in the sizing at every corner within 5 %, and at `tt` with MB1's probe in the oppoint run within 1 %, into `build/check/bias.md` |
 | `icepole check-guard GDS...` | the guard-ring check |

@@ -77,6 +77,8 @@ The loop gain crosses 0 dB once at every corner. Its phase crosses -180 degrees 
 
 ## Causes of the misses
 
+The hand check (`doc/check.md`) later took each of these figures from the prediction to the bench one input of the model at a time, and confirmed or replaced the causes below with runs of its own.
+
 **Phase margin (design review, finding 29).** The stability model grounds the bias lines. The loop bench with every bias line held to its rail by 10 nF (`benches/loop_held.sp`, a diagnosis that holds no row, run by `signoff sim signoff/opamp.toml loop_held --schematic` at commit 4ffd9e6) brings the phase margin within 1.5 degrees of the prediction at every corner, and the unity-gain frequency within 4.1 %. With only `vbp2` held (a trial at the same commit, not kept) the margin at `ff_hot` was 54.9 degrees, so `vbp2`, held by MPB3 alone (1.02/2 um) and carrying the gates of M9 and M10, costs 5.9 of the 6.4 degrees that holding every line gives back. Holding the lines lowers the gain margin at `ff_hot` from 11.99 to 10.24 dB, 1.5 dB under the prediction, which a bypass capacitor must not repeat.
 
 | Corner | Phase margin, lines held (deg) | Bench (deg) | Predicted (deg) | UGF, lines held (MHz) | Predicted (MHz) | Gain margin, lines held (dB) | Predicted (dB) |
