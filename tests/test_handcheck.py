@@ -2,6 +2,7 @@ import argparse
 import csv
 import json
 import math
+import os
 
 import pytest
 
@@ -416,3 +417,33 @@ def test_the_command_fails_in_one_line_on_a_bad_values_file(tmp_path, capsys, fi
     error = capsys.readouterr().err
     assert error.startswith("check: ") and message in error and error.count("\n") == 1
     assert not (tmp_path / "check").exists()
+
+
+# the sign-off command's status
+
+STAND_IN = """#!/bin/sh
+printf '%s\\n' "$LINES"
+exit $STATUS
+"""
+
+
+@pytest.mark.parametrize("status, lines, fails", [
+    (0, "row dc_gain, met on the schematic: 99 dB", False),
+    (1, "row phase_margin, missed on the schematic: 48.99 deg (at least 55) at ff_hot", False),
+    (1, "loop ff_hot: ngspice stopped; see run.log", True),
+    (1, "row phase_margin, met on the schematic: 64 deg", True),
+    (2, "row phase_margin, missed on the schematic: 48.99 deg", True),
+])
+def test_a_missed_row_is_the_only_failure_the_run_may_end_with(tmp_path, monkeypatch, status, lines, fails):
+    (tmp_path / "bin").mkdir()
+    command = tmp_path / "bin" / "signoff"
+    command.write_text(STAND_IN)
+    command.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tmp_path / 'bin'}:{os.environ['PATH']}")
+    monkeypatch.setenv("STATUS", str(status))
+    monkeypatch.setenv("LINES", lines)
+    if fails:
+        with pytest.raises(CheckError, match=f"failed with status {status}"):
+            handcheck.simulate("loop", tmp_path, tmp_path / "loop.log")
+    else:
+        handcheck.simulate("loop", tmp_path, tmp_path / "loop.log")

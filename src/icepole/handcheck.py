@@ -1,5 +1,6 @@
 import json
 import math
+import re
 import subprocess
 import sys
 from dataclasses import asdict, dataclass
@@ -16,6 +17,7 @@ DESIGN_CORNER = "tt"
 OFFSET_SAMPLES = 40
 NOISE_AT = "100000"
 PENDING_KEY = "icepole:hand_check"
+MISSED = re.compile(r"^row \w+, missed ", re.MULTILINE)
 
 # benches in the order they run; the bias comparison reads the oppoint run's tt folder
 BENCHES = ("oppoint", "bias", "loop", "noise", "supply", "offset", "slew")
@@ -200,9 +202,14 @@ def simulate(bench, root, log):
             run = subprocess.run(command, cwd=root, stdout=stream, stderr=subprocess.STDOUT)
     except FileNotFoundError:
         raise CheckError("signoff is not installed") from None
-    if run.returncode != 0:
-        tail = Path(log).read_text(errors="replace").splitlines()[-5:]
-        raise CheckError(f"{' '.join(command)} failed with status {run.returncode}: " + " | ".join(tail))
+    text = Path(log).read_text(errors="replace")
+
+    # the command also exits 1 for a row that misses its limit, which the check reads like any other figure;
+    # a run that failed leaves its corner out of values.csv, and reading it then fails
+    if run.returncode == 0 or (run.returncode == 1 and MISSED.search(text)):
+        return
+    tail = text.splitlines()[-5:]
+    raise CheckError(f"{' '.join(command)} failed with status {run.returncode}: " + " | ".join(tail))
 
 
 def simulated(build, corners):
