@@ -1,6 +1,6 @@
 # Hand check
 
-The hand check holds every prediction of the sizing against the benches on the schematic of `opamp` at the nine corners, and then takes each prediction to its bench in steps, so that a disagreement is traced to the input of the model that causes it. The figures below come from `icepole check` and `icepole check causes` run on the committed sizing at commit COMMIT, and CI repeats both runs.
+The hand check holds every prediction of the sizing against the benches on the schematic of `opamp` at the nine corners, and then takes each prediction to its bench in steps, so that a disagreement is traced to the input of the model that causes it. The figures below come from `icepole check` and `icepole check causes` run on the committed sizing at commit 38eec2a, and CI repeats both runs with the same figures.
 
 ## The check
 
