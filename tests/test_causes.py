@@ -21,13 +21,6 @@ NO_PASSIVES = dict.fromkeys(stability.PASSIVES, 0.0)
 
 
 @pytest.fixture(scope="module")
-def sizing():
-    if not SIZING.is_file():
-        pytest.fail(f"{SIZING}: no sizing; icepole size writes it, or ICEPOLE_SIZING names another", pytrace=False)
-    return check.read_sizing(SIZING)
-
-
-@pytest.fixture(scope="module")
 def model(sizing):
     return Model(sizing, TABLES)
 

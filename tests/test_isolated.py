@@ -143,13 +143,6 @@ def schematic():
 
 
 @pytest.fixture(scope="module")
-def sizing():
-    if not SIZING.is_file():
-        pytest.fail(f"{SIZING}: no sizing; icepole size writes it, or ICEPOLE_SIZING names another", pytrace=False)
-    return check.read_sizing(SIZING)
-
-
-@pytest.fixture(scope="module")
 def synthetic_deck(sizing):
     sizes = {name: isolated.size_of(sizing, name) for name in circuit.DEVICES}
     return isolated.deck(isolated.biases(nodes_of()), sizes, "ss", -40.0, "models.lib")

@@ -49,14 +49,17 @@ STEP_TEXT = {
 }
 SCHEMATIC_LACKS = ("cc1_bottom", "cc2_bottom", "cc1_coupling", "cc2_coupling")
 # figure, unit, attribute of the stability model's margins, key of the sizing's loop record
-LOOP = (("dc_gain", "dB", "dc_gain_db", "dc_gain_db"), ("unity_gain_frequency", "MHz", "unity_gain_frequency", "ugf_mhz"),
-        ("phase_margin", "deg", "phase_margin", "pm_deg"), ("gain_margin", "dB", "gain_margin", "gm_db"))
+LOOP = (("dc_gain", "dB", "dc_gain_db", "dc_gain_db"),
+        ("unity_gain_frequency", "MHz", "unity_gain_frequency", "ugf_mhz"),
+        ("phase_margin", "deg", "phase_margin", "pm_deg"),
+        ("gain_margin", "dB", "gain_margin", "gm_db"))
 RESIDUAL = "an element the model lacks"
 
 # the loop is broken at the gate of M1, as in the stability model
 BREAK = stability.DRIVE
 PIN, LOAD = "out", "load"
 WHOLE_GROUNDS = ("0", "vdd", "vss", "inp")
+WHOLE = {name: terminals[1:] for name, terminals in circuit.DEVICES.items()}
 
 
 def _figure(margins, key):
@@ -150,15 +153,19 @@ class Chain:
         return max(toward, key=lambda step: abs(toward[step]))
 
 
-def loop_steps(model, corner, run, figures):
-    """the loop's figures at each step from the sizer's model to the whole network of simulated devices"""
+def schematic_passives(model, corner):
+    """the loop's passives without what the schematic lacks, and the beta multiplier's resistance"""
     env = model.environment(corner)
-    passives = model.passives_of(corner)
-    schematic = dict(passives, **{key: 0.0 for key in SCHEMATIC_LACKS})
+    schematic = dict(model.passives_of(corner), **{key: 0.0 for key in SCHEMATIC_LACKS})
     try:
-        rb = model.passives.resistance(env.res, env.temp, model.sizes.rb.width, model.sizes.rb.length)
+        return schematic, model.passives.resistance(env.res, env.temp, model.sizes.rb.width, model.sizes.rb.length)
     except PassiveError as error:
         raise CauseError(f"{corner}: {error}") from None
+
+
+def loop_steps(model, corner, run, figures):
+    """the loop's figures at each step from the sizer's model to the whole network of simulated devices"""
+    schematic, rb = schematic_passives(model, corner)
 
     sized = model.small_signal(model.operating_point(corner))
     at_bias = model.small_signal(model.at_nodes(corner, run.nodes))
@@ -166,7 +173,6 @@ def loop_steps(model, corner, run, figures):
     conductances = {name: dict(values, gm=alone[name]["gm"], gds=alone[name]["gds"], gmb=alone[name]["gmb"])
                     for name, values in at_bias.items()}
     follower = dict(stability.FOLLOWER)
-    whole = {name: terminals[1:] for name, terminals in circuit.DEVICES.items()}
 
     margins = {
         "sized": model.margins(corner, sized),
@@ -177,7 +183,7 @@ def loop_steps(model, corner, run, figures):
         "charges": network_margins(charge_network(figures, follower, stability.GROUNDS, schematic), corner),
         "impact ionization": network_margins(charge_network(figures, follower, stability.GROUNDS, schematic,
                                                             substrate=True), corner),
-        "bias lines": network_margins(charge_network(figures, whole, WHOLE_GROUNDS, schematic, rb, substrate=True),
+        "bias lines": network_margins(charge_network(figures, WHOLE, WHOLE_GROUNDS, schematic, rb, substrate=True),
                                       corner),
     }
     return {key: {step: _figure(value, attribute) for step, value in margins.items()}
@@ -191,17 +197,11 @@ HELD = LINES + ("rb", "pa", "nb", "st")
 
 def line_margins(model, corner, figures):
     """the phase margin of the whole network with every line held, with one line at a time a node, and with all"""
-    env = model.environment(corner)
-    schematic = dict(model.passives_of(corner), **{key: 0.0 for key in SCHEMATIC_LACKS})
-    try:
-        rb = model.passives.resistance(env.res, env.temp, model.sizes.rb.width, model.sizes.rb.length)
-    except PassiveError as error:
-        raise CauseError(f"{corner}: {error}") from None
-    whole = {name: terminals[1:] for name, terminals in circuit.DEVICES.items()}
+    schematic, rb = schematic_passives(model, corner)
 
     def margin(free):
         grounds = WHOLE_GROUNDS + tuple(node for node in HELD if node not in free)
-        network = charge_network(figures, whole, grounds, schematic, rb, substrate=True)
+        network = charge_network(figures, WHOLE, grounds, schematic, rb, substrate=True)
         return network_margins(network, corner).phase_margin
 
     found = {"held": margin(())}
@@ -256,8 +256,8 @@ def reproduced(sizing, corner, values):
         value = values[key]["sized"]
         scale = abs(recorded) if key == "unity_gain_frequency" else 1.0
         if abs(value - recorded) > REPRODUCED[key] * scale:
-            raise CauseError(f"{corner}: the tables give a sized {key} of {value:.4g} {unit}, the sizing {recorded:.4g}; "
-                             "the tables are not those that the sizing was made with")
+            raise CauseError(f"{corner}: the tables give a sized {key} of {value:.4g} {unit}, the sizing "
+                             f"{recorded:.4g}; the tables are not those that the sizing was made with")
 
 
 # offset: the relation with one coefficient a kind, then with the simulated gm
@@ -392,11 +392,6 @@ def analyse(sizing, tables_folder, build, out_folder, jobs):
 
 # report
 
-def _table(header, rows):
-    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
-    return lines + ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
-
-
 def _shown(value):
     return f"{value:.4g}"
 
@@ -441,14 +436,14 @@ def report_lines(analysis, sizing_path, build):
                 rows.append((chain.corner, *(_shown(chain.values[step]) for step in steps), _shown(chain.bench),
                              chain.cause(), "beyond" if item.beyond else ""))
             text += [f"### {name} ({mine[0].unit})", ""]
-            text += _table(("corner", *steps, "bench", "cause", ""), rows) + [""]
+            text += check._table(("corner", *steps, "bench", "cause", ""), rows) + [""]
 
     text += ["## Bias lines one at a time", "",
              "Phase margin in degrees of the last loop step's network with every bias line and inner node of the "
              "bias cell held to ground, with one line at a time a node, and with all of them nodes, beside the "
              "bench.", ""]
     bench = {chain.corner: chain.bench for chain in analysis.chains if chain.figure == "phase_margin"}
-    text += _table(("corner", "held", *LINES, "free", "bench"),
+    text += check._table(("corner", "held", *LINES, "free", "bench"),
                    [(corner, *(f"{values[key]:.2f}" for key in ("held",) + LINES + ("free",)), f"{bench[corner]:.2f}")
                     for corner, values in analysis.lines.items()]) + [""]
     text += ["## Devices at the same bias", "",
@@ -459,7 +454,7 @@ def report_lines(analysis, sizing_path, build):
     for name, entry in same_bias(analysis):
         rows.append((name, _shown(analysis.widths[name]),
                      *(f"{entry[figure][1] * 100:+.1f} % ({entry[figure][0]})" for figure, _, _ in SAME_BIAS)))
-    text += _table(("device", "finger um", "current", "gm", "gds"), rows) + [""]
+    text += check._table(("device", "finger um", "current", "gm", "gds"), rows) + [""]
     text += ["## Mismatch coefficient", "",
              "Threshold mismatch of a pair times the square root of W L, in mV um, from the characterisation's pair "
              "runs at each seed; the tables keep the first seed's.", ""]
@@ -467,7 +462,7 @@ def report_lines(analysis, sizing_path, build):
     rows = [(kind, analysis.pooled[kind]["pairs"], *(f"{analysis.pooled[kind]['lengths'][length] * 1e3:.2f}"
                                                    for length in lengths),
              f"{analysis.pooled[kind]['avt'] * 1e3:.2f}") for kind in analysis.pooled]
-    text += _table(("kind", "pairs a length", *(f"L {length:g}" for length in lengths), "all"), rows) + [""]
+    text += check._table(("kind", "pairs a length", *(f"L {length:g}" for length in lengths), "all"), rows) + [""]
     return text
 
 

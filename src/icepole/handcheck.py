@@ -291,7 +291,6 @@ class Result:
     oppoint: tuple
     bias: list
     netlists: dict
-    corners: list
 
 
 def run_check(sizing, build, node_capacitance):
@@ -317,7 +316,7 @@ def run_check(sizing, build, node_capacitance):
     oppoint = check.check(sizing, bench_folder(build, "oppoint") / "oppoint")
     bias, netlists = reference.check_bias(sizing, bench_folder(build, "bias") / "values.csv",
                                    bench_folder(build, "oppoint") / "oppoint", corners)
-    return Result(items, relations, terms, oppoint, bias, netlists, corners)
+    return Result(items, relations, terms, oppoint, bias, netlists)
 
 
 # disagreements and the pending list
@@ -341,7 +340,8 @@ def disagreements(result):
                                   f"({_difference(item)}, bound {_bound(item)})")
     for item in result.bias:
         if item.against == reference.PROBE and item.beyond:
-            found[PROBE] = (f"bias bench {item.simulated * 1e6:.4g} uA against MB1's probe {item.compared * 1e6:.4g} uA "
+            found[PROBE] = (f"bias bench {item.simulated * 1e6:.4g} uA against MB1's probe "
+                            f"{item.compared * 1e6:.4g} uA "
                             f"at {item.corner} ({item.difference * 100:+.2f} %, bound {item.bound * 100:g} %)")
     oppoint_items = result.oppoint[0]
     beyond = [item for item in oppoint_items if item.beyond]
@@ -379,11 +379,6 @@ def pending_problems(found, listed):
 
 
 # report
-
-def _table(header, rows):
-    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
-    return lines + ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
-
 
 def _figure(value, unit):
     if not math.isfinite(value):
@@ -429,23 +424,24 @@ def report_lines(result, sizing_path, build):
         rows.append((name, _bound(top), sum(item.beyond for item in mine), top.corner,
                      _figure(top.predicted, top.unit), _figure(top.simulated, top.unit), _difference(top)))
     text += ["## Summary", ""]
-    text += _table(("figure", "bound", "corners beyond", "worst corner", "predicted", "simulated", "difference"),
+    text += check._table(("figure", "bound", "corners beyond", "worst corner", "predicted", "simulated", "difference"),
                    rows) + [""]
     counted = check.counts(result.oppoint[0])
     total = {rule: sum(1 for item in result.oppoint[0] if item.rule == rule) for rule in check.RULES}
     text += ["The operating point of the netlist step (`icepole check oppoint`, written beside this file as "
              "`oppoint.md`):", ""]
-    text += _table(("rule", "beyond", "of"), [(rule, counted[rule], total[rule]) for rule in check.RULES]) + [""]
+    text += check._table(("rule", "beyond", "of"), [(rule, counted[rule], total[rule]) for rule in check.RULES]) + [""]
     if found:
         text += ["Disagreements, each a row of `signoff/pending`:", ""]
-        text += _table(("item", "disagreement"), [(f"{PENDING_KEY}:{name}", line) for name, line in found.items()])
+        text += check._table(("item", "disagreement"),
+                             [(f"{PENDING_KEY}:{name}", line) for name, line in found.items()])
         text += [""]
 
     text += [f"## Relations at {DESIGN_CORNER}", "",
              f"The relations of the folded-cascode document, section III, evaluated from the sizing's device figures "
              f"at {DESIGN_CORNER}, against the same runs. C1 is the capacitance of x2 and y2 besides Cc, from the "
              "sizer's small-signal model.", ""]
-    text += _table(("figure", "relation", "hand", "simulated", "difference", "bound", ""),
+    text += check._table(("figure", "relation", "hand", "simulated", "difference", "bound", ""),
                    [(item.figure[:-len(RELATION_SUFFIX)], RELATIONS[item.figure[:-len(RELATION_SUFFIX)]],
                      _figure(item.predicted, item.unit), _figure(item.simulated, item.unit), _difference(item),
                      _bound(item), _mark(item)) for item in result.relations]) + [""]
@@ -460,7 +456,7 @@ def report_lines(result, sizing_path, build):
     for name in FIGURE_NAMES:
         mine = [item for item in result.items if item.figure == name]
         text += [f"### {name}", ""]
-        text += _table(("corner", "predicted", "simulated", "difference", "bound", ""),
+        text += check._table(("corner", "predicted", "simulated", "difference", "bound", ""),
                        [(item.corner, _figure(item.predicted, item.unit), _figure(item.simulated, item.unit),
                          _difference(item), _bound(item), _mark(item)) for item in mine]) + [""]
     return text
@@ -495,8 +491,8 @@ def main(args):
     try:
         sizing = check.read_sizing(args.sizing)
         if args.run:
+            out.parent.mkdir(parents=True, exist_ok=True)
             for bench in BENCHES:
-                out.parent.mkdir(parents=True, exist_ok=True)
                 print(f"check: signoff sim {bench}", flush=True)
                 simulate(bench, root, out.parent / f"{bench}.log")
         capacitance = x2_y2_capacitance(sizing, args.tables)
@@ -515,8 +511,8 @@ def main(args):
                       json.dumps(check.record(oppoint_items, summaries, runs, args.sizing, oppoint_run), indent=1)
                       + "\n")
     bias_values = bench_folder(build, "bias") / "values.csv"
-    files.write_whole(out.with_name("bias.md"),
-                      "\n".join(reference.report_lines(result.bias, result.netlists, args.sizing, bias_values, oppoint_run)))
+    bias_report = reference.report_lines(result.bias, result.netlists, args.sizing, bias_values, oppoint_run)
+    files.write_whole(out.with_name("bias.md"), "\n".join(bias_report))
     files.write_whole(out, "\n".join(report_lines(result, args.sizing, build)) + "\n")
     files.write_whole(out.with_suffix(".json"), json.dumps(record(result, args.sizing, build), indent=1) + "\n")
 
