@@ -43,7 +43,8 @@ $(TABLES): src/icepole/characterise.py src/icepole/schema.py src/icepole/raw.py 
 # the sizing is committed, so make rebuilds it only when one of its sources changed
 size: $(SIZING)
 
-$(SIZING): $(SPEC) $(TARGETS) $(TABLES) src/icepole/size.py src/icepole/circuit.py src/icepole/stability.py \
+$(SIZING): $(SPEC) $(TARGETS) $(TABLES) src/icepole/size.py src/icepole/targets.py src/icepole/design.py src/icepole/predict.py \
+		src/icepole/record.py src/icepole/sizing_report.py src/icepole/circuit.py src/icepole/stability.py \
 		src/icepole/hand.py src/icepole/spec.py src/icepole/tables.py src/icepole/schema.py src/icepole/files.py
 	$(PY) -m icepole.cli size $(SPEC) --targets $(TARGETS) --out $(SIZING) --report $(SIZE_REPORT)
 

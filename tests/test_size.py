@@ -15,10 +15,10 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from icepole import circuit, cli, size, spec
+from icepole import circuit, cli, design, predict, record, size, spec
 from icepole.circuit import NFET, PFET, Resistor, Size
 from icepole.passives import Passives
-from icepole.size import SizeError
+from icepole.targets import SizeError
 from icepole.tables import Tables
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -259,7 +259,7 @@ def prediction(gain_margin=12.5):
     ("bias.iref_ua", None, 5.25),
 ])
 def test_relation_in_the_row_unit(figure, statistic, value):
-    assert size.relation(row(figure, statistic), prediction()) == pytest.approx(value, rel=1e-12)
+    assert predict.relation(row(figure, statistic), prediction()) == pytest.approx(value, rel=1e-12)
 
 
 @pytest.mark.parametrize("figure, statistic", [
@@ -272,12 +272,12 @@ def test_relation_in_the_row_unit(figure, statistic, value):
     ("noise.vn_100x_nv", None),
 ])
 def test_relation_unknown_figure_is_none(figure, statistic):
-    assert size.relation(row(figure, statistic), prediction()) is None
+    assert predict.relation(row(figure, statistic), prediction()) is None
 
 
 @pytest.mark.parametrize("gain_margin", [math.inf, -math.inf, math.nan])
 def test_relation_gain_margin_not_finite_is_none(gain_margin):
-    assert size.relation(row("loop.gm_db"), prediction(gain_margin)) is None
+    assert predict.relation(row("loop.gm_db"), prediction(gain_margin)) is None
 
 
 @pytest.mark.parametrize("measure, frequency", [
@@ -285,7 +285,7 @@ def test_relation_gain_margin_not_finite_is_none(gain_margin):
     ("vn_100x_nv", None), ("vn_100k", None), ("vn_k_nv", None), ("noise_100k_nv", None),
 ])
 def test_noise_frequency(measure, frequency):
-    assert size.noise_frequency(measure) == frequency
+    assert predict.noise_frequency(measure) == frequency
 
 
 # the committed sizing
@@ -339,9 +339,9 @@ def test_committed_supply_is_the_sum_of_the_supply_devices():
 def test_rounded_keeps_four_figures_through_nesting():
     given = {"a": [123456.789, {"b": 9.876543e-12, "c": (0.000123456, 7)}], "d": "text", "e": None, "f": True,
              "g": 42, "h": np.float32(2.7182817), "i": -1.000049}
-    assert size.rounded(given) == {"a": [123500.0, {"b": 9.877e-12, "c": [0.0001235, 7]}], "d": "text",
+    assert record.rounded(given) == {"a": [123500.0, {"b": 9.877e-12, "c": [0.0001235, 7]}], "d": "text",
                                    "e": None, "f": True, "g": 42, "h": 2.718, "i": -1.0}
-    result = size.rounded(given)
+    result = record.rounded(given)
     assert type(result["g"]) is int and type(result["f"]) is bool and type(result["a"][0]) is float
 
 
@@ -349,10 +349,10 @@ def test_rounded_keeps_four_figures_through_nesting():
                                    np.float32("nan")])
 def test_rounded_refuses_a_figure_that_is_not_finite(value):
     with pytest.raises(SizeError, match="not a finite number"):
-        size.rounded(value)
+        record.rounded(value)
 
 
-BASE = size.Choices(iref=5e-6, tail=30e-6, cascode_ratio=4.0, output=80e-6, cc=3e-12, pair_l=2.0,
+BASE = design.Choices(iref=5e-6, tail=30e-6, cascode_ratio=4.0, output=80e-6, cc=3e-12, pair_l=2.0,
                     pair_area=600.0, sink_area=400.0, mirror_area=250.0, output_p_gm_id=8.0, output_n_gm_id=8.0,
                     vbn2=1.2, vbp2=2.1)
 
@@ -469,19 +469,19 @@ def test_beta_multiplier_at_tt_27(synthetic):
 
 @pytest.mark.parametrize("area, length", [(1290.0, 1.0), (600.0, 2.0), (40.0, 1.0), (3000.0, 0.5), (9.0, 1.0)])
 def test_pair_fingers_are_whole_pattern_units(area, length):
-    count, rows = size.pair_fingers(area, length, 5.0)
+    count, rows = design.pair_fingers(area, length, 5.0)
     assert rows % 2 == 0 and count % (2 * rows) == 0 and count > 0
 
 
 def aspect(count, rows, length, finger=5.0):
-    width = (2 * count // rows + 2 * size.PAIR_DUMMY_FINGERS) * (length + circuit.DIFFUSION)
-    return width / ((rows + 2 * size.PAIR_DUMMY_ROWS) * (finger + size.PAIR_ROW_GAP))
+    width = (2 * count // rows + 2 * design.PAIR_DUMMY_FINGERS) * (length + circuit.DIFFUSION)
+    return width / ((rows + 2 * design.PAIR_DUMMY_ROWS) * (finger + design.PAIR_ROW_GAP))
 
 
 # 1290 um2 at 1 um: 8 rows give 66 fingers of 1.29 um (85.1 um) over 10 rows of 7.705 um (77.1 um);
 # 6 rows round to 264 fingers, 116.1 um over 61.6 um, and 10 rows to 260, 69.7 um over 92.5 um
 def test_pair_rows_hand_value():
-    assert size.pair_fingers(1290.0, 1.0, 5.0) == (256, 8)
+    assert design.pair_fingers(1290.0, 1.0, 5.0) == (256, 8)
     assert aspect(256, 8, 1.0) == pytest.approx(85.14 / 77.05, rel=1e-3)
     assert aspect(264, 6, 1.0) == pytest.approx(116.1 / 61.64, rel=1e-3)
     assert aspect(260, 10, 1.0) == pytest.approx(69.66 / 92.46, rel=1e-3)
@@ -489,9 +489,9 @@ def test_pair_rows_hand_value():
 
 def test_pair_rows_are_the_nearest_to_square():
     for area, length in ((1290.0, 1.0), (600.0, 2.0), (3000.0, 0.5)):
-        count, rows = size.pair_fingers(area, length, 5.0)
+        count, rows = design.pair_fingers(area, length, 5.0)
         chosen = abs(math.log(aspect(count, rows, length)))
-        for other in size.PAIR_ROWS:
+        for other in design.PAIR_ROWS:
             units = 2 * other
             fingers = max(1, round(area / (length * 5.0) / units)) * units
             assert chosen <= abs(math.log(aspect(fingers, other, length))) + 1e-12
