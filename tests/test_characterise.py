@@ -22,6 +22,7 @@ NOISE_GM_ID = 10.0
 JUNCTION_VR = 1.0
 OMEGA = 2 * math.pi * 1e6
 KT = characterise.BOLTZMANN * 300.15
+TERMINAL = dict(kind="pfet_g5v0d10v5", corner="ss", temp=-40, l=2.0, vgs=1.6, vds=1.0)
 
 
 @pytest.fixture(scope="module")
@@ -36,13 +37,18 @@ def printed(stdout):
     return values
 
 
+# four fingers of the unit, twice the tables' device
+def wide(kind):
+    return 4 * characterise.UNIT[kind]
+
+
 @pytest.fixture(scope="module", params=KINDS)
 def second(request, tables, tmp_path_factory):
     kind = request.param
     sign = schema.KINDS[kind]
     noise_vgs = tables.vgs_at(kind, "tt", 27, NOISE_L, NOISE_GM_ID, 1.65, 0.0)
     deck = (CASES / "second.sp").read_text().format(
-        kind=kind, models=characterise.models(),
+        kind=kind, models=characterise.models(), wide=f"{wide(kind):g}", width=f"{characterise.width(kind):g}",
         vga=sign * SMALL["vgs"], vda=sign * SMALL["vds"], vba=-sign * SMALL["vsb"],
         vgb=sign * noise_vgs, vdb=sign * 1.65, vdj=sign * JUNCTION_VR,
         vgd=sign * BETWEEN["vgs"], vdd=sign * BETWEEN["vds"], vbd=-sign * BETWEEN["vsb"],
@@ -57,7 +63,7 @@ def test_small_signal_point_matches_a_second_simulation(second, tables):
     kind, values = second
     sign = schema.KINDS[kind]
     table = tables.point(kind, "tt", 27, **SMALL)
-    width = 20.0
+    width = wide(kind)
     current = -sign * values["i(vda)"][0]
     gm = -values["real(i(vda))"][0]
     gds = -values["real(i(vda))"][1]
@@ -87,7 +93,7 @@ def test_lookup_between_grid_values_of_vsb_matches_a_second_simulation(second, t
     table = tables.point(kind, "tt", 27, **BETWEEN)
     current = -sign * values["i(vdd)"][0]
     gm = values[f"@m.xd.msky130_fd_pr__{kind}[gm]"][0]
-    assert current / 20.0 == pytest.approx(table["id_w"], rel=0.02)
+    assert current / wide(kind) == pytest.approx(table["id_w"], rel=0.02)
     assert gm / current == pytest.approx(table["gm_id"], rel=0.02)
 
 
@@ -107,7 +113,7 @@ def test_noise_point_matches_a_second_simulation(second, tables):
     gm = values[f"@m.xb.msky130_fd_pr__{kind}[gm]"][0]
     assert gm / current == pytest.approx(NOISE_GM_ID, rel=0.02)
     fit = tables.noise(kind, "tt", 27, NOISE_L, gm / current)
-    area = 20.0 * NOISE_L
+    area = wide(kind) * NOISE_L
     spectrum = values["inoise_spectrum[0]"] + values["inoise_spectrum[20]"] + values["inoise_spectrum[40]"]
     for frequency, density in zip((10.0, 1e3, 1e5), spectrum):
         flicker = fit["flicker_k"] / (area * characterise.FLICKER_AT) * (characterise.FLICKER_AT / frequency) ** fit["flicker_af"]
@@ -128,11 +134,32 @@ def test_junction_capacitance_matches_a_second_simulation(second, tables):
 def test_drain_capacitance_of_another_width_adds_up_from_the_tables(second, tables):
     kind, values = second
     area, perimeter = tables.junction(kind, "tt", 27, JUNCTION_VR)
-    edge = tables.point(kind, "tt", 27, l=1.0, vgs=0.0, vds=JUNCTION_VR, vsb=0.0)["cdd_w"] * 20.0
-    predicted = edge + area * 12.0 + perimeter * (80.0 - 20.0)
+    edge = tables.point(kind, "tt", 27, l=1.0, vgs=0.0, vds=JUNCTION_VR, vsb=0.0)["cdd_w"] * wide(kind)
+    predicted = edge + area * 12.0 + perimeter * (80.0 - wide(kind))
     measured = -values["imag(i(vj4))"][0] / OMEGA
     assert measured == pytest.approx(predicted, rel=0.05)
     assert min(edge, area * 12.0, perimeter * 60.0) > 0.1 * predicted
+
+
+# a pfet cascode at the ss corners carries isub, whose slope the terminal gds holds; the tables take it over a
+# forward step of 1 mV, the deck over a central step of 2 mV
+def test_terminal_gds_with_isub_matches_a_difference_of_the_drain_current(tables, tmp_path):
+    kind, corner, temp = TERMINAL["kind"], TERMINAL["corner"], TERMINAL["temp"]
+    sign, length, vds = schema.KINDS[kind], TERMINAL["l"], TERMINAL["vds"]
+    deck = (CASES / "terminal.sp").read_text().format(
+        kind=kind, corner=corner, temp=temp, models=characterise.models(), wide=f"{wide(kind):g}",
+        length=f"{length:g}", vg=sign * TERMINAL["vgs"], vd=sign * vds, low=f"{sign * (vds - 0.001):g}",
+        high=f"{sign * (vds + 0.001):g}", step=f"{sign * 0.001:g}", span=0.002)
+    folder = characterise.run_ngspice(tmp_path / "terminal", deck)
+    values = {name: value[0] for name, value in printed((folder / "ngspice.log").read_text()).items()}
+    table = tables.point(kind, corner, temp, length, TERMINAL["vgs"], vds)
+    gds = table["gm_id"] * table["id_w"] / table["gm_gds"]
+    assert values["points"] == 3
+    assert values["current"] / wide(kind) == pytest.approx(table["id_w"], rel=0.002)
+    assert values["isub"] / values["current"] == pytest.approx(table["isub_id"], rel=0.02)
+    assert values["slope"] / wide(kind) == pytest.approx(gds, rel=0.02)
+    assert 1 - values["gds"] / values["slope"] == pytest.approx(table["gsub_gds"], rel=0.05)
+    assert table["gsub_gds"] > 0.05
 
 
 # slope of ln(ID) over vgs from the stored currents, against the stored gm/ID
@@ -165,16 +192,15 @@ def second_draw(request, tmp_path_factory):
     return kind, characterise.mismatch(folder, kind, characterise.models(), seed=characterise.MISMATCH_SEED + 1)
 
 
+# a pooled sigma of 1400 pairs spreads by about 2 %, one length's of 100 pairs by about 7 %
 def test_mismatch_matches_a_second_draw_and_the_kit(second_draw, tables):
     kind, draw = second_draw
-    first = np.array([tables.mismatch(kind, length) for length in characterise.LENGTHS])
-    second = draw["avt"]
+    first = [tables.mismatch(kind, length) for length in characterise.LENGTHS]
     assert draw["pairs"] == characterise.MISMATCH_PAIRS
-    assert np.all(first / second < 1.7) and np.all(second / first < 1.7)
-    pooled_first = math.sqrt(np.mean(first ** 2))
-    pooled_second = math.sqrt(np.mean(second ** 2))
-    assert pooled_first == pytest.approx(pooled_second, rel=0.15)
-    assert pooled_first == pytest.approx(kit_avt(kind), rel=0.15)
+    assert first == [first[0]] * len(first)
+    assert first[0] == pytest.approx(float(draw["pooled_avt"]), rel=0.08)
+    assert first[0] == pytest.approx(kit_avt(kind), rel=0.08)
+    assert np.all(np.abs(draw["avt"] / first[0] - 1) < 0.25)
 
 
 # the kit shifts vth0 by sw_vth0 of the corner times geometry factors of its subcircuit; a pmos shift is
@@ -192,4 +218,22 @@ def kit_shift(kind, corner, length, width):
 def test_corner_threshold_shift_matches_the_kit(kind, corner, tables):
     where = dict(l=2.0, vgs=1.0, vds=1.0, vsb=0.0)
     shift = tables.point(kind, corner, 27, **where)["vth"] - tables.point(kind, "tt", 27, **where)["vth"]
-    assert shift == pytest.approx(kit_shift(kind, corner, 2.0, characterise.WIDTH), abs=0.003)
+    assert shift == pytest.approx(kit_shift(kind, corner, 2.0, characterise.width(kind)), abs=0.003)
+
+
+# the finger widths and the longest length of the kit's bins, from the .model cards of each subcircuit
+def kit_bins(kind):
+    text = (characterise.models().parent / "continuous" / "models_fet.spice").read_text()
+    start = text.index(f".subckt  sky130_fd_pr__{kind} ")
+    body = text[start:text.index(f".ends sky130_fd_pr__{kind}", start)]
+    bounds = {name: {float(value) * 1e6 for value in re.findall(rf"\b{name} = ([-+\d.eE]+)", body)}
+              for name in ("wmin", "wmax", "lmax")}
+    return sorted(round(value, 6) for value in bounds["wmin"] | bounds["wmax"]), max(bounds["lmax"])
+
+
+@pytest.mark.parametrize("kind", KINDS)
+def test_units_and_lengths_sit_inside_the_kit_bins(kind, tables):
+    edges, longest = kit_bins(kind)
+    assert tuple(edges) == characterise.BIN_EDGES[kind]
+    assert characterise.LENGTHS[-1] <= longest
+    assert tables.finger(kind) == characterise.UNIT[kind]

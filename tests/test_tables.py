@@ -30,6 +30,8 @@ def test_point_between_grid_points_is_the_hand_value(tables):
     assert values["id_w"] == pytest.approx(1e-4 * 0.5 ** 2 * (1 + 0.0875) * 1.5, rel=1e-6)
     assert values["gm_id"] == pytest.approx(4.0, rel=1e-6)
     assert values["gm_gds"] == pytest.approx(27.5, rel=1e-6)
+    assert values["isub_id"] == pytest.approx(0.00875, rel=1e-6)
+    assert values["gsub_gds"] == pytest.approx(0.0875, rel=1e-6)
 
     values = tables.point(NFET, "tt", 27, BETWEEN, 1.25, 0.875, vsb=0.375)
     assert values["vth"] == pytest.approx(0.575, rel=1e-6)
@@ -77,7 +79,58 @@ def test_noise_junction_and_mismatch_are_the_hand_values(tables):
     noise = tables.noise(NFET, "tt", 27, BETWEEN, 6.0)
     assert noise == pytest.approx({"gamma": 0.6 + 0.3 + 0.3, "flicker_k": 1e-9 * 1.6 * 1.5, "flicker_af": 0.9})
     assert tables.junction(PFET, "ss", -40, 1.25) == pytest.approx((1e-15 * 0.875, 1e-16 * 0.9375))
-    assert tables.mismatch(NFET, BETWEEN) == pytest.approx(0.013)
+    assert tables.mismatch(NFET, BETWEEN) == pytest.approx(157.5 ** 0.5 * 1e-3)
+    assert [tables.mismatch(PFET, length) for length in (0.5, 3.0, 8.0)] == pytest.approx([157.5 ** 0.5 * 1e-3] * 3)
+
+
+def test_finger_is_the_unit_of_each_kind(tables):
+    assert (tables.finger(NFET), tables.finger(PFET)) == (4.0, 5.0)
+
+
+def test_a_unit_finger_that_differs_between_corners_is_refused(tmp_path):
+    cases.write(tmp_path)
+    arrays = cases.table(PFET, "ss", 125)
+    arrays["width"] = np.array(8.0)
+    cases.save(tmp_path, PFET, "ss_125C.npz", arrays)
+    tables = Tables(tmp_path)
+    assert tables.finger(NFET) == 4.0
+    with pytest.raises(TableError, match=f"{PFET}: the tables disagree on the unit finger, 4 um at ss 125 C, "
+                                         f"5 um at tt -40 C"):
+        tables.finger(PFET)
+
+
+@pytest.mark.parametrize("edit, message", [
+    pytest.param(lambda arrays: arrays.pop("fingers"), "ff_27C.npz: no array fingers", id="no fingers"),
+    pytest.param(lambda arrays: arrays.update(width=np.array(np.nan)), "ff_27C.npz: width holds 1 values that are "
+                 "not finite", id="nan"),
+    pytest.param(lambda arrays: arrays.update(fingers=np.array(2.5)), "width 8 um in 2.5 fingers is not a device",
+                 id="half a finger"),
+    pytest.param(lambda arrays: arrays.update(kind=np.array(PFET)), f"ff_27C.npz: holds {PFET}, not {NFET}",
+                 id="other kind"),
+])
+def test_a_spoiled_unit_finger_is_refused(tmp_path, edit, message):
+    cases.write(tmp_path)
+    arrays = cases.table(NFET, "ff", 27)
+    edit(arrays)
+    cases.save(tmp_path, NFET, "ff_27C.npz", arrays)
+    with pytest.raises(TableError, match=message):
+        Tables(tmp_path).finger(NFET)
+
+
+@pytest.mark.parametrize("edit, message", [
+    pytest.param(lambda arrays: arrays.pop("pooled_avt"), "mismatch.npz: no array pooled_avt", id="no pooled"),
+    pytest.param(lambda arrays: arrays.update(pooled_avt=np.array(np.nan)),
+                 "mismatch.npz: pooled_avt holds 1 values that are not finite", id="nan"),
+    pytest.param(lambda arrays: arrays.update(pooled_avt=np.array(0.0)), "pooled_avt 0 V um is not positive",
+                 id="zero"),
+])
+def test_a_spoiled_mismatch_file_is_refused(tmp_path, edit, message):
+    cases.write(tmp_path)
+    arrays = cases.mismatch(NFET)
+    edit(arrays)
+    cases.save(tmp_path, NFET, "mismatch.npz", arrays)
+    with pytest.raises(TableError, match=message):
+        Tables(tmp_path).mismatch(NFET, 1.0)
 
 
 def test_tables_load_lazily_and_once(tmp_path):
@@ -135,6 +188,9 @@ SPOILED = [
                  id="no start-up device"),
     pytest.param(rewrite(lambda arrays: arrays.update(startup_id=arrays["startup_id"][:, :, :-1])),
                  r"tt_27C.npz: startup_id has shape \(3, 3, 33\), not \(3, 3, 34\)", id="short start-up"),
+    pytest.param(rewrite(lambda arrays: arrays.pop("gsub_gds")), "tt_27C.npz: no array gsub_gds", id="no isub slope"),
+    pytest.param(rewrite(lambda arrays: arrays.update(fingers=np.array(0))), "width 8 um in 0 fingers is not a device",
+                 id="no fingers"),
 ]
 
 

@@ -15,12 +15,22 @@ from icepole.schema import KINDS, QUANTITIES, table_name
 
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 TEMPERATURES = (-40, 27, 125)
-LENGTHS = (0.5, 0.6, 0.8, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0)
-WIDTH = 10.0
-FINGERS = 2
+LENGTHS = (0.5, 0.6, 0.8, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0, 10.0, 12.0, 15.0, 20.0)
 VGS = tuple(round(step * 0.01, 2) for step in range(331))
-VDS = (0.1, 0.2, 0.3, 0.5, 0.8, 1.2, 1.65, 2.5, 3.3)
-VSB = (0.0, 0.3, 0.6, 0.9, 1.2, 1.5)
+VDS = (0.1, 0.2, 0.3, 0.4, 0.5, 0.65, 0.8, 1.0, 1.2, 1.65, 2.5, 3.3)
+VSB = (0.0, 0.2, 0.4, 0.6, 0.8, 1.0, 1.2, 1.5)
+
+# the kit's models bin by finger width (w/nf) at these edges in um, so every sweep device is drawn in
+# fingers of one unit a kind, inside a bin and away from its edges
+BIN_EDGES = {
+    "nfet_g5v0d10v5": (0.42, 0.75, 1.0, 3.0, 5.0, 7.0, 15.0, 20.0, 1010.0),
+    "pfet_g5v0d10v5": (0.42, 0.75, 1.0, 3.0, 7.0, 15.0, 20.0, 1010.0),
+}
+UNIT = {"nfet_g5v0d10v5": 4.0, "pfet_g5v0d10v5": 5.0}
+FINGERS = 2
+
+# isub has no derivative among the model's outputs, so its slope in vds is a forward difference over this step
+SUBSTRATE_STEP = 0.001
 
 # noise bias as gm/id times the thermal voltage, so every temperature reaches it
 NOISE_GM_ID_UT = (0.40, 0.32, 0.24, 0.16, 0.10)
@@ -41,16 +51,18 @@ JUNCTION_VR = tuple(round(step * 0.1, 1) for step in range(34))
 STARTUP_W = 0.42
 STARTUP_L = 20.0
 
-MISMATCH_PAIRS = 40
+MISMATCH_PAIRS = 100
 MISMATCH_SEED = 1
 MISMATCH_CORNER = "tt"
 MISMATCH_TEMP = 27
 MISMATCH_BIAS = 1.65
+SAVE_CHUNK = 500
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
-PARAMETERS = ("id", "gm", "gds", "gmbs", "vth", "vdsat", "cgg", "cgd", "cdd", "css",
-              "cgso", "cgdo", "cgbo", "capbd", "capbs")
+PARAMETERS = ("id", "gm", "gds", "gmbs", "vth", "vdsat", "cgg", "cgd", "cgs", "cdg", "cdd", "cds", "csg", "csd",
+              "css", "cgso", "cgdo", "cgbo", "capbd", "capbs")
+SUBSTRATE = "isub"
 
 
 class CharacteriseError(Exception):
@@ -63,6 +75,10 @@ def models():
     if not path.is_file():
         raise CharacteriseError(f"no model library at {path}")
     return path
+
+
+def width(kind):
+    return FINGERS * UNIT[kind]
 
 
 def device(kind, index):
@@ -83,7 +99,11 @@ def _signed(values, sign):
 
 def _save(kind):
     return ("save v(g) " + " ".join(f"{device(kind, index)}[{name}]" for index in range(len(LENGTHS))
-                                    for name in PARAMETERS) + f" {startup_device(kind)}[id]")
+                                    for name in PARAMETERS + (SUBSTRATE,)) + f" {startup_device(kind)}[id]")
+
+
+def _save_substrate(kind):
+    return "save " + " ".join(f"{device(kind, index)}[{SUBSTRATE}]" for index in range(len(LENGTHS)))
 
 
 def _header(kind, corner, temp, library, title, section=None):
@@ -101,7 +121,7 @@ def sweep_deck(kind, corner, temp, library):
     for index, length in enumerate(LENGTHS):
         lines += [
             f"vs{index} 0 s{index} 0",
-            f"xl{index} d g s{index} b sky130_fd_pr__{kind} w={WIDTH:g} l={length:g} nf={FINGERS}",
+            f"xl{index} d g s{index} b sky130_fd_pr__{kind} w={width(kind):g} l={length:g} nf={FINGERS}",
             f"h{index} n{index} 0 vs{index} 1",
         ]
     lines.append(f"xs d g 0 b sky130_fd_pr__{kind} w={STARTUP_W:g} l={STARTUP_L:g} nf=1")
@@ -109,7 +129,7 @@ def sweep_deck(kind, corner, temp, library):
     shapes = [(JUNCTION_AREAS[0], JUNCTION_PERIMETERS[0]), (JUNCTION_AREAS[1], JUNCTION_PERIMETERS[0]),
               (JUNCTION_AREAS[0], JUNCTION_PERIMETERS[1])]
     for index, (area, perimeter) in enumerate(shapes):
-        lines.append(f"xj{index} dj 0 0 0 sky130_fd_pr__{kind} w={WIDTH:g} l={JUNCTION_L:g} nf={FINGERS} "
+        lines.append(f"xj{index} dj 0 0 0 sky130_fd_pr__{kind} w={width(kind):g} l={JUNCTION_L:g} nf={FINGERS} "
                      f"ad={area:g} as=0 pd={perimeter:g} ps=0")
 
     lines += [".control", "set filetype=binary", "set appendwrite", _save(kind)]
@@ -122,6 +142,21 @@ def sweep_deck(kind, corner, temp, library):
         "alter vd dc = $vdrain",
         f"dc vg 0 {sign * VGS[-1]:g} {sign * 0.01:g}",
         "write dc.raw",
+        "destroy all",
+        "end",
+        "end",
+    ]
+
+    # the same sweeps a step further in vds, isub alone
+    lines += [
+        "delete all",
+        _save_substrate(kind),
+        f"foreach vbulk {_signed(VSB, -sign)}",
+        "alter vb dc = $vbulk",
+        f"foreach vdrain {_signed([round(value + SUBSTRATE_STEP, 6) for value in VDS], sign)}",
+        "alter vd dc = $vdrain",
+        f"dc vg 0 {sign * VGS[-1]:g} {sign * 0.01:g}",
+        "write isub.raw",
         "destroy all",
         "end",
         "end",
@@ -180,9 +215,14 @@ def mismatch_deck(kind, library, seed, pairs=MISMATCH_PAIRS):
         for pair in range(pairs):
             for side in "ab":
                 name = f"x{side}{index}_{pair}"
-                lines.append(f"{name} d g 0 0 sky130_fd_pr__{kind} w={WIDTH:g} l={length:g} nf={FINGERS}")
+                lines.append(f"{name} d g 0 0 sky130_fd_pr__{kind} w={width(kind):g} l={length:g} nf={FINGERS}")
                 names.append(f"@m.{name}.msky130_fd_pr__{kind}[vth]")
-    lines += [".control", "set filetype=binary", "save " + " ".join(names), "op", "write mismatch.raw", ".endc", ".end"]
+
+    # ngspice drops a save of much over a thousand vectors with no more than a note, so the names go in several
+    # saves, which add up
+    lines += [".control", "set filetype=binary"]
+    lines += ["save " + " ".join(names[start:start + SAVE_CHUNK]) for start in range(0, len(names), SAVE_CHUNK)]
+    lines += ["op", "write mismatch.raw", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -229,28 +269,51 @@ def noise_targets(temp):
     return [ratio / thermal_voltage(temp) for ratio in NOISE_GM_ID_UT]
 
 
-def _quantities(values):
-    current = values["id"]
-    if not np.all(current > 0):
-        raise CharacteriseError(f"drain current not positive at {np.count_nonzero(current <= 0)} points")
+# the drain's terminal current is the channel's id and isub, which leaves through the body; ngspice gives both,
+# and gds, positive for either kind
+def _quantities(values, stepped, kind):
+    if not np.all(values["id"] > 0):
+        raise CharacteriseError(f"drain current not positive at {np.count_nonzero(values['id'] <= 0)} points")
+    isub = values[SUBSTRATE]
+    gsub = (stepped - isub) / SUBSTRATE_STEP
+    for name, value in (("isub", isub), ("isub slope", gsub)):
+        if not np.all(value >= 0):
+            raise CharacteriseError(f"{name} negative at {np.count_nonzero(value < 0)} points, "
+                                    f"down to {np.min(value):.3g}")
+    current = values["id"] + isub
+    gds = values["gds"] + gsub
     cgg = values["cgg"] + values["cgso"] + values["cgdo"] + values["cgbo"]
+    total = width(kind)
     return {
-        "id_w": current / WIDTH,
+        "id_w": current / total,
         "gm_id": values["gm"] / current,
-        "gm_gds": values["gm"] / values["gds"],
+        "gm_gds": values["gm"] / gds,
         "ft": values["gm"] / (2 * np.pi * cgg),
-        "cgg_w": cgg / WIDTH,
-        "cgd_w": (-values["cgd"] + values["cgdo"]) / WIDTH,
-        "cdd_w": (values["cdd"] + values["cgdo"] + values["capbd"]) / WIDTH,
-        "css_w": (values["css"] + values["cgso"] + values["capbs"]) / WIDTH,
+        "cgg_w": cgg / total,
+        "cgd_w": (-values["cgd"] + values["cgdo"]) / total,
+        "cgs_w": (-values["cgs"] + values["cgso"]) / total,
+        "cdg_w": (-values["cdg"] + values["cgdo"]) / total,
+        "cdd_w": (values["cdd"] + values["cgdo"]) / total,
+        "cds_w": -values["cds"] / total,
+        "csg_w": (-values["csg"] + values["cgso"]) / total,
+        "csd_w": -values["csd"] / total,
+        "css_w": (values["css"] + values["cgso"]) / total,
         "vth": np.abs(values["vth"]),
         "vdsat": np.abs(values["vdsat"]),
         "gmb_id": values["gmbs"] / current,
+        "isub_id": isub / current,
+        "gsub_gds": gsub / gds,
     }
 
 
-def _parameters(plot, kind, index):
-    return {name: np.real(plot[f"{device(kind, index)}[{name}]"]) for name in PARAMETERS}
+def _parameters(plot, kind, index, names=PARAMETERS):
+    return {name: np.real(plot[f"{device(kind, index)}[{name}]"]) for name in names}
+
+
+def _on_grid(folder, plot, name, number):
+    sweep = np.abs(plot["v(v-sweep)"])
+    if len(sweep) != len(VGS) or not np.allclose(sweep, VGS, atol=1e-6):
+        raise CharacteriseError(f"{folder}: {name} plot {number} sweeps {len(sweep)} points, not the vgs grid")
 
 
 def convert_sweep(folder, kind, corner, temp):
@@ -260,14 +323,15 @@ def convert_sweep(folder, kind, corner, temp):
     startup = np.empty(shape[1:])
 
     plots = _plots(folder / "dc.raw", "DC transfer characteristic", len(VSB) * len(VDS))
-    for number, plot in enumerate(plots):
+    stepped = _plots(folder / "isub.raw", "DC transfer characteristic", len(VSB) * len(VDS))
+    for number, (plot, step) in enumerate(zip(plots, stepped)):
         bulk, drain = divmod(number, len(VDS))
-        sweep = np.abs(plot["v(v-sweep)"])
-        if len(sweep) != len(VGS) or not np.allclose(sweep, VGS, atol=1e-6):
-            raise CharacteriseError(f"{folder}: dc plot {number} sweeps {len(sweep)} points, not the vgs grid")
+        _on_grid(folder, plot, "dc", number)
+        _on_grid(folder, step, "isub", number)
         for index, length in enumerate(LENGTHS):
+            values = _parameters(plot, kind, index, PARAMETERS + (SUBSTRATE,))
             try:
-                quantities = _quantities(_parameters(plot, kind, index))
+                quantities = _quantities(values, _parameters(step, kind, index, (SUBSTRATE,))[SUBSTRATE], kind)
             except CharacteriseError as error:
                 raise CharacteriseError(f"{folder}: l={length:g}, vds={VDS[drain]:g}, vsb={VSB[bulk]:g}: {error}")
             for name, value in quantities.items():
@@ -290,7 +354,7 @@ def convert_sweep(folder, kind, corner, temp):
         l=np.array(LENGTHS), vgs=np.array(VGS), vds=np.array(VDS), vsb=np.array(VSB),
         junction_vr=np.array(JUNCTION_VR), cj_area=cj_area, cj_perimeter=cj_perimeter,
         kind=np.array(kind), corner=np.array(corner), temp=np.array(float(temp)),
-        width=np.array(WIDTH), fingers=np.array(FINGERS),
+        width=np.array(width(kind)), fingers=np.array(FINGERS),
         startup_id=startup, startup_w=np.array(STARTUP_W), startup_l=np.array(STARTUP_L),
     )
     for name, value in tables.items():
@@ -337,9 +401,9 @@ def convert_noise(folder, kind, temp):
         band = (frequency >= FLICKER_FIT[0] * 0.999) & (frequency <= FLICKER_FIT[1] * 1.001)
         slope = np.polyfit(np.log(frequency[band]), np.log(flicker[band]), 1)[0]
         white = _density(frequency, total, WHITE_AT) - _density(frequency, flicker, WHITE_AT)
-        area = WIDTH * LENGTHS[index]
+        area = width(kind) * LENGTHS[index]
         result["noise_vgs"][index, target_index] = abs(float(np.real(point["v(g)"][0])))
-        result["noise_id_w"][index, target_index] = values["id"] / WIDTH
+        result["noise_id_w"][index, target_index] = values["id"] / width(kind)
         result["noise_gm_id"][index, target_index] = gm_id
         result["noise_vdsat"][index, target_index] = abs(values["vdsat"])
         result["gamma"][index, target_index] = white / (4 * BOLTZMANN * kelvin * gm)
@@ -361,10 +425,14 @@ def mismatch(folder, kind, library, seed=MISMATCH_SEED, pairs=MISMATCH_PAIRS):
             for pair in range(pairs)])
         sigma.append(float(np.std(difference, ddof=1)))
     sigma = np.array(sigma)
+    avt = sigma * np.sqrt(width(kind) * np.array(LENGTHS))
+
+    # the kit's mismatch goes with w l alone, so the lengths pool into one coefficient
     return {
-        "l": np.array(LENGTHS), "sigma_dvth": sigma, "avt": sigma * np.sqrt(WIDTH * np.array(LENGTHS)),
+        "l": np.array(LENGTHS), "sigma_dvth": sigma, "avt": avt, "pooled_avt": np.array(np.sqrt(np.mean(avt ** 2))),
         "pairs": np.array(pairs), "seed": np.array(seed), "kind": np.array(kind),
-        "corner": np.array(MISMATCH_CORNER), "temp": np.array(float(MISMATCH_TEMP)), "width": np.array(WIDTH),
+        "corner": np.array(MISMATCH_CORNER), "temp": np.array(float(MISMATCH_TEMP)),
+        "width": np.array(width(kind)), "fingers": np.array(FINGERS),
     }
 
 

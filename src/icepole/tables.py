@@ -16,7 +16,8 @@ AXES = ("l", "vds", "vsb", "vgs")
 NOISE = ("noise_gm_id", "noise_id_w", "noise_vgs", "noise_vdsat", "gamma", "flicker_k", "flicker_af")
 JUNCTION = ("cj_area", "cj_perimeter")
 SCALARS = ("kind", "corner", "temp", "width", "fingers", "noise_vds", "startup_w", "startup_l")
-MISMATCH = ("l", "sigma_dvth", "avt", "pairs", "seed")
+MISMATCH = ("l", "sigma_dvth", "avt", "pooled_avt", "pairs", "seed")
+SIZE = ("kind", "width", "fingers")
 UNITS = {"l": "um", "vgs": "V", "vds": "V", "vsb": "V", "vr": "V"}
 MANIFEST_KEYS = ("kinds", "corners", "temperatures", "lengths")
 
@@ -25,14 +26,15 @@ class TableError(Exception):
     pass
 
 
-def read_arrays(path, names, error=TableError):
+def read_arrays(path, names, error=TableError, every=True):
+    """the arrays of an npz file, all of them or only those named, each checked to be finite"""
     if not path.is_file():
         raise error(f"{path}: no such table file")
     try:
         with np.load(path) as stored:
             if not isinstance(stored, np.lib.npyio.NpzFile):
                 raise ValueError("not an npz archive")
-            arrays = {name: stored[name] for name in stored.files}
+            arrays = {name: stored[name] for name in stored.files if every or name in names}
     except (zipfile.BadZipFile, zlib.error, EOFError, ValueError, OSError, KeyError) as reason:
         raise error(f"{path}: unreadable ({reason})") from None
 
@@ -76,6 +78,15 @@ def _axis(path, arrays, name):
 def _lengths(path, lengths, expected):
     if len(lengths) != len(expected) or not np.allclose(lengths, expected, rtol=1e-9, atol=0):
         raise TableError(f"{path}: lengths {_listed(lengths)} um do not match the manifest, {_listed(expected)} um")
+
+
+def _finger(path, arrays):
+    for name in ("width", "fingers"):
+        _shape(path, arrays, name, ())
+    width, fingers = float(arrays["width"]), float(arrays["fingers"])
+    if not width > 0 or not fingers >= 1 or fingers != int(fingers):
+        raise TableError(f"{path}: width {width:g} um in {fingers:g} fingers is not a device")
+    return width / fingers
 
 
 def _listed(values):
@@ -148,6 +159,7 @@ class _Table:
 
         for name in SCALARS:
             _shape(path, arrays, name, ())
+        self.finger = _finger(path, arrays)
 
         # start-up device, one size, over vds, vsb and vgs
         _shape(path, arrays, "startup_id", shape[1:])
@@ -159,7 +171,7 @@ class _Table:
         stack = np.stack([arrays[name] for name in QUANTITIES] + [usable], axis=-1)[::-1]
         inverse = 1 / self.axes["l"][::-1]
         grid = (inverse, self.axes["vds"], self.axes["vsb"])
-        self.stack = np.ascontiguousarray(stack, dtype=float)
+        self.stack = np.ascontiguousarray(stack, dtype=np.float32)
         self.grid = [list(map(float, axis)) for axis in grid + (self.axes["vgs"],)]
         self.inverse = inverse
 
@@ -168,7 +180,7 @@ class _Table:
     def interpolate(self, point):
         """every quantity at (1/l, vds, vsb, vgs), or over the vgs axis at (1/l, vds, vsb)"""
         lows, fractions = zip(*(_bracket(self.grid[axis], value) for axis, value in enumerate(point)))
-        block = self.stack[tuple(slice(low, low + 2) for low in lows)].copy()
+        block = self.stack[tuple(slice(low, low + 2) for low in lows)].astype(float)
         block[..., CURRENT] = np.log(np.maximum(block[..., CURRENT], TINY))
         for axis in reversed(range(len(point))):
             if axis == AXES.index("vds"):
@@ -192,6 +204,7 @@ class Tables:
         self.root = Path(root)
         self._tables = {}
         self._mismatch = {}
+        self._finger = {}
 
         path, manifest = read_manifest(self.root)
         for key in MANIFEST_KEYS:
@@ -242,6 +255,26 @@ class Tables:
         if held != (kind, corner, float(temp)):
             raise TableError(f"{path}: holds {arrays['kind']} {arrays['corner']} {arrays['temp']} C, not {label}")
         return table
+
+    def finger(self, kind):
+        """unit finger width in um of a kind's tables, the same at every corner and temperature"""
+        self._kind(kind)
+        if kind not in self._finger:
+            found = {}
+            for corner in self.corners:
+                for temp in self.temperatures:
+                    path = self.root / kind / table_name(corner, temp)
+                    arrays = read_arrays(path, SIZE, every=False)
+                    if str(arrays["kind"]) != kind:
+                        raise TableError(f"{path}: holds {arrays['kind']}, not {kind}")
+                    found[f"{corner} {float(temp):g} C"] = _finger(path, arrays)
+            units = sorted(set(found.values()))
+            if len(units) > 1:
+                listed = ", ".join(f"{unit:g} um at {next(key for key, value in found.items() if value == unit)}"
+                                   for unit in units)
+                raise TableError(f"{kind}: the tables disagree on the unit finger, {listed}")
+            self._finger[kind] = units[0]
+        return self._finger[kind]
 
     # lookups
     def point(self, kind, corner, temp, l, vgs, vds, vsb=0.0):
@@ -344,6 +377,7 @@ class Tables:
         return tuple(float(np.interp(vr, table.junction_vr, table.junction[name])) for name in JUNCTION)
 
     def mismatch(self, kind, l):
+        """avt in V um, pooled over the lengths, so the same at every length of the tables"""
         self._kind(kind)
         if kind not in self._mismatch:
             path = self.root / kind / "mismatch.npz"
@@ -351,13 +385,16 @@ class Tables:
             lengths = _axis(path, arrays, "l")
             for name in ("sigma_dvth", "avt"):
                 _shape(path, arrays, name, lengths.shape)
-            for name in ("pairs", "seed"):
+            for name in ("pooled_avt", "pairs", "seed"):
                 _shape(path, arrays, name, ())
             _lengths(path, lengths, self.lengths)
-            self._mismatch[kind] = (lengths, arrays["avt"].astype(float))
-        lengths, avt = self._mismatch[kind]
-        l = _inside(f"{kind} mismatch", "l", l, lengths)
-        return float(sum(weight * avt[row] for row, weight in _between(lengths, l)))
+            pooled = float(arrays["pooled_avt"])
+            if not pooled > 0:
+                raise TableError(f"{path}: pooled_avt {pooled:g} V um is not positive")
+            self._mismatch[kind] = (lengths, pooled)
+        lengths, pooled = self._mismatch[kind]
+        _inside(f"{kind} mismatch", "l", l, lengths)
+        return pooled
 
     def extreme(self, quantity, kind, l, vgs, vds, vsb=0.0, pick="max", corners=None, temps=None):
         if quantity not in QUANTITIES:

@@ -1,4 +1,4 @@
-second simulation of {kind} at tt, 27 C, at twice the width of the tables
+second simulation of {kind} at tt, 27 C, at twice the width of the tables, in fingers of their unit
 .lib "{models}" tt
 .temp 27
 
@@ -7,30 +7,30 @@ vga ga 0 dc {vga} ac 0
 vda da 0 dc {vda} ac 0
 vba ba 0 dc {vba} ac 0
 vsa sa 0 dc 0 ac 0
-xa da ga sa ba sky130_fd_pr__{kind} w=20 l=1 nf=4
+xa da ga sa ba sky130_fd_pr__{kind} w={wide} l=1 nf=4
 
 * b: noise point, l = 2, drain current sensed as a voltage
 vgb gb 0 dc {vgb} ac 1
 vdb db 0 {vdb}
 vsb 0 sb 0
-xb db gb sb 0 sky130_fd_pr__{kind} w=20 l=2 nf=4
+xb db gb sb 0 sky130_fd_pr__{kind} w={wide} l=2 nf=4
 hb nb 0 vsb 1
 
 * c: drain junctions of devices held off, at {vdj} V on the drain
 vj1 dj1 0 dc {vdj} ac 0
-xc1 dj1 0 0 0 sky130_fd_pr__{kind} w=10 l=1 nf=2 ad=20 as=0 pd=40 ps=0
+xc1 dj1 0 0 0 sky130_fd_pr__{kind} w={width} l=1 nf=2 ad=20 as=0 pd=40 ps=0
 vj2 dj2 0 dc {vdj} ac 0
-xc2 dj2 0 0 0 sky130_fd_pr__{kind} w=10 l=1 nf=2 ad=40 as=0 pd=40 ps=0
+xc2 dj2 0 0 0 sky130_fd_pr__{kind} w={width} l=1 nf=2 ad=40 as=0 pd=40 ps=0
 vj3 dj3 0 dc {vdj} ac 0
-xc3 dj3 0 0 0 sky130_fd_pr__{kind} w=10 l=1 nf=2 ad=20 as=0 pd=80 ps=0
+xc3 dj3 0 0 0 sky130_fd_pr__{kind} w={width} l=1 nf=2 ad=20 as=0 pd=80 ps=0
 vj4 dj4 0 dc {vdj} ac 0
-xc4 dj4 0 0 0 sky130_fd_pr__{kind} w=20 l=1 nf=4 ad=12 as=0 pd=80 ps=0
+xc4 dj4 0 0 0 sky130_fd_pr__{kind} w={wide} l=1 nf=4 ad=12 as=0 pd=80 ps=0
 
 * d: vsb between two grid values
 vgd gd 0 {vgd}
 vdd dd 0 {vdd}
 vbd bd 0 {vbd}
-xd dd gd 0 bd sky130_fd_pr__{kind} w=20 l=1 nf=4
+xd dd gd 0 bd sky130_fd_pr__{kind} w={wide} l=1 nf=4
 
 * e: the start-up device between two grid values of vds
 vge ge 0 {vge}

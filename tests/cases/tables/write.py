@@ -16,6 +16,7 @@ NOISE_GM_ID = (9.0, 7.0, 5.0, 3.0, 1.0)
 JUNCTION_VR = np.round(np.arange(34) * 0.1, 1)
 THRESHOLD = {"tt": 0.5, "ss": 0.6, "ff": 0.4, "sf": 0.55, "fs": 0.45}
 GAIN = {NFET: 1e-4, PFET: 4e-5}
+UNIT = {NFET: 4.0, PFET: 5.0}
 STARTUP = (0.42, 20.0)
 
 
@@ -41,9 +42,11 @@ def table(kind, corner, temp, threshold=None):
 
     cubes = {
         "id_w": id_w, "gm_id": gm_id, "gm_gds": 10 + 20 * vds, "ft": 2e8 * (1 + vgs) / l,
-        "cgg_w": np.full(l.shape, 2e-15), "cgd_w": np.full(l.shape, 3e-16), "cdd_w": np.full(l.shape, 5e-16),
+        "cgg_w": np.full(l.shape, 2e-15), "cgd_w": np.full(l.shape, 3e-16), "cgs_w": np.full(l.shape, 1.4e-15),
+        "cdg_w": np.full(l.shape, 2e-16), "cds_w": np.full(l.shape, -1e-16), "csg_w": np.full(l.shape, 9e-16),
+        "csd_w": np.full(l.shape, 1e-17), "cdd_w": np.full(l.shape, 5e-16),
         "css_w": np.full(l.shape, 6e-16), "vth": vth, "vdsat": 0.05 + 0.5 * np.maximum(overdrive, 0),
-        "gmb_id": 0.2 * gm_id,
+        "gmb_id": 0.2 * gm_id, "isub_id": 0.01 * vds * vgs, "gsub_gds": 0.1 * vds,
     }
     arrays = {key: value.astype(np.float32) for key, value in cubes.items()}
 
@@ -66,18 +69,20 @@ def table(kind, corner, temp, threshold=None):
         junction_vr=JUNCTION_VR, cj_area=1e-15 * (1 - 0.1 * JUNCTION_VR),
         cj_perimeter=1e-16 * (1 - 0.05 * JUNCTION_VR),
         kind=np.array(kind), corner=np.array(corner), temp=np.array(float(temp)),
-        width=np.array(10.0), fingers=np.array(2),
+        width=np.array(2 * UNIT[kind]), fingers=np.array(2),
     )
     return arrays
 
 
+# avt of 11, 12, 13 and 14 mV um, whose root mean square is sqrt(157.5) mV um
 def mismatch(kind):
     lengths = np.array(LENGTHS)
-    avt = 0.01 + 0.002 / lengths
+    avt = 0.001 * np.array([11.0, 12.0, 13.0, 14.0])
     return {
-        "l": lengths, "sigma_dvth": avt / np.sqrt(10 * lengths), "avt": avt, "pairs": np.array(40),
-        "seed": np.array(1), "kind": np.array(kind), "corner": np.array("tt"), "temp": np.array(27.0),
-        "width": np.array(10.0),
+        "l": lengths, "sigma_dvth": avt / np.sqrt(2 * UNIT[kind] * lengths), "avt": avt,
+        "pooled_avt": np.array(np.sqrt(np.mean(avt ** 2))), "pairs": np.array(100), "seed": np.array(1),
+        "kind": np.array(kind), "corner": np.array("tt"), "temp": np.array(27.0),
+        "width": np.array(2 * UNIT[kind]), "fingers": np.array(2),
     }
 
 
