@@ -10,7 +10,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from icepole import causes, characterise, check, handcheck, isolated, stability
+from icepole import causes, characterise, check, circuit, handcheck, isolated, stability
 from icepole.causes import CauseError
 from icepole.model import Model, ModelError, sizes_of
 
@@ -87,8 +87,13 @@ def expected(frequency, conductance, gm=1e-3, capacitance=1e-12):
     return gain / (1 + 2j * math.pi * frequency / pole)
 
 
-def test_middlebrook_gives_a_single_pole_loop_by_hand():
-    loop = causes.middlebrook(single_pole(stability.Network(("0",))), FREQUENCIES)
+# the double injection is the stability model's, which takes the loop as the loop bench does
+def injected(network):
+    return stability.loop_gain(network, FREQUENCIES, drive=causes.LOAD, output=causes.PIN)
+
+
+def test_the_double_injection_gives_a_single_pole_loop_by_hand():
+    loop = injected(single_pole(stability.Network(("0",))))
     np.testing.assert_allclose(loop, expected(FREQUENCIES, 1e-5 + 2e-5), rtol=1e-6)
 
 
@@ -102,8 +107,96 @@ def test_impact_ionization_flows_from_drain_to_body(substrate, conductance):
     network.conductance("s", "0", 1e-12)
     for node in ("x2", "y2"):
         network.conductance(node, "0", 1.0)
-    loop = causes.middlebrook(single_pole(network), FREQUENCIES)
+    loop = injected(single_pole(network))
     np.testing.assert_allclose(loop, expected(FREQUENCIES, conductance), rtol=1e-6)
+
+
+def test_the_models_charge_block_stamps_the_charge_network():
+    figures = {name: dict(DEVICE) for name in stability.FOLLOWER}
+    terminals = stability.FOLLOWER["M10"]
+    charged = causes.charge_network({"M10": DEVICE}, {"M10": terminals}, (), NO_PASSIVES)
+    values = causes.alone_small_signal(figures)["M10"]
+    assert (values["cgd"], values["cdg"]) == pytest.approx((5e-14 + 1.5e-14, 1e-14 + 1.5e-14))
+    assert (values["cds"], values["csd"]) == pytest.approx((4e-14, 5e-15))
+    assert values["cgg"] == pytest.approx(4e-13 + 2e-14 + 1.5e-14 + 1e-15)
+    assert (values["cdb"], values["csb"]) == (3e-14, 3.2e-14)
+
+    network = stability.Network(())
+    network.charges("M10", *terminals, values)
+    modelled, found = network.matrices()[1], charged.matrices()[1]
+    for row in terminals:
+        for column in terminals:
+            assert modelled[network.index(row), network.index(column)] == pytest.approx(
+                found[charged.index(row), charged.index(column)], rel=1e-12, abs=1e-28), (row, column)
+
+
+def test_a_simulated_device_without_its_charge_matrix_is_an_error():
+    figures = {name: dict(DEVICE) for name in stability.FOLLOWER}
+    figures["M6"]["matrix"] = {key: value for key, value in MATRIX.items() if key != "ds"}
+    with pytest.raises(CauseError, match="M6: no matrix ds"):
+        causes.alone_small_signal(figures)
+    del figures["M6"]["capbs"]
+    with pytest.raises(CauseError, match="M6: no capbs"):
+        causes.alone_small_signal(figures)
+    del figures["M6"]
+    with pytest.raises(CauseError, match="no figures of M6"):
+        causes.alone_small_signal(figures)
+
+
+# a MOS capacitor at a vds of 0, with a gm just below zero that the model would refuse
+CAPACITOR = dict(DEVICE, gm=-1e-18, gmbs=0.0, gds=2e-3, gds_channel=2e-3, gds_terminal=2e-3)
+
+
+def test_a_bypass_device_is_its_gate_charge_on_its_line():
+    figures = {name: dict(DEVICE) for name in stability.FOLLOWER} | {"MCVBP2": CAPACITOR}
+    values = causes.alone_small_signal(figures, ("MCVBP2",))["MCVBP2"]
+    assert (values["gm"], values["gds"], values["gsub"], values["gmb"]) == (0.0, 0.0, 0.0, 0.0)
+    assert values["cgg"] == pytest.approx(4e-13 + 2e-14 + 1.5e-14 + 1e-15)
+    assert set(causes.alone_small_signal(figures)) == set(stability.FOLLOWER)
+
+    # the model and the printed matrix charge the line alike, and its rail is ground in both
+    terminals = causes.BYPASS["MCVBP2"]
+    charged = causes.charge_network({"MCVBP2": CAPACITOR}, {"MCVBP2": terminals}, causes.WHOLE_GROUNDS, NO_PASSIVES)
+    network = stability.Network(causes.WHOLE_GROUNDS)
+    network.mos("MCVBP2", *terminals, values["gm"], values["gds"], values["gmb"], values["gsub"])
+    network.charges("MCVBP2", *terminals, values)
+    assert list(network.nodes) == ["vbp2"]
+    line = charged.index("vbp2")
+    G, C = charged.matrices()
+    assert network.matrices()[1][0, 0] == pytest.approx(C[line, line], rel=1e-12)
+    assert not G[line].any() and not G[:, line].any() and network.matrices()[0][0, 0] == 0.0
+    assert np.count_nonzero(C[line]) == np.count_nonzero(C[:, line]) == 1
+
+
+def test_a_bypass_device_without_its_figures_is_an_error():
+    figures = {name: dict(DEVICE) for name in stability.FOLLOWER}
+    with pytest.raises(CauseError, match="no figures of MCVBN1"):
+        causes.alone_small_signal(figures, ("MCVBN1",))
+    figures["MCVBN1"] = {key: value for key, value in CAPACITOR.items() if key != "cgbo"}
+    with pytest.raises(CauseError, match="MCVBN1: no cgbo"):
+        causes.alone_small_signal(figures, ("MCVBN1",))
+
+
+def test_the_models_gsub_is_the_substrate_step_of_the_charge_network():
+    # M10, whose body is not its source
+    quiet = dict(DEVICE, matrix=dict.fromkeys(MATRIX, 0.0), cgso=0.0, cgdo=0.0, cgbo=0.0, capbd=0.0, capbs=0.0,
+                 cgg=0.0, cgd=0.0, cdd=0.0, css=0.0)
+    figures = {name: dict(quiet) for name in stability.FOLLOWER}
+    terminals = stability.FOLLOWER["M10"]
+    charged = causes.charge_network({"M10": quiet}, {"M10": terminals}, ("0", "vdd"), NO_PASSIVES, substrate=True)
+
+    values = causes.alone_small_signal(figures)["M10"]
+    assert values["gsub"] == pytest.approx(2e-6)
+    assert values["gds"] == pytest.approx(4e-6 + 2e-6)
+    network = stability.Network(("0", "vdd"))
+    network.mos("M10", *terminals, values["gm"], values["gds"], values["gmb"], gsub=values["gsub"])
+
+    nets = terminals[:3]
+    modelled, found = network.matrices()[0], charged.matrices()[0]
+    for row in nets:
+        for column in nets:
+            assert modelled[network.index(row), network.index(column)] == pytest.approx(
+                found[charged.index(row), charged.index(column)], rel=1e-12, abs=0), (row, column)
 
 
 # the loop at tt against a fresh bench run
@@ -132,13 +225,54 @@ def loop(model, simulated):
     return causes.loop_steps(model, "tt", run, figures)
 
 
-def test_the_bias_lines_step_is_the_loop_bench(loop, simulated):
+def test_the_sizing_under_test_holds_bypass_devices(model):
+    if not causes.bypassed(model):
+        pytest.fail(f"{SIZING} holds no bypass device, so the loop steps are not tried with any", pytrace=False)
+
+
+def test_the_passives_are_the_schematics(model):
+    passives, rb = causes.schematic_passives(model, "tt")
+    assert [passives[key] for key in ("cc1_bottom", "cc2_bottom", "cc1_coupling", "cc2_coupling")] == [0.0] * 4
+    assert passives["cc1"] > 0 and rb == passives["rb"] > 0
+
+
+def test_the_last_step_is_the_loop_bench(loop, simulated):
     bench = simulated[2]
     assert list(loop["phase_margin"]) == list(causes.STEPS)
-    assert loop["phase_margin"]["bias lines"] == pytest.approx(bench["phase_margin"], abs=0.3)
-    assert loop["unity_gain_frequency"]["bias lines"] == pytest.approx(bench["unity_gain_frequency"], rel=0.01)
-    assert loop["gain_margin"]["bias lines"] == pytest.approx(bench["gain_margin"], abs=0.3)
-    assert loop["dc_gain"]["bias lines"] == pytest.approx(bench["dc_gain"], abs=0.1)
+    last = causes.STEPS[-1]
+    assert loop["phase_margin"][last] == pytest.approx(bench["phase_margin"], abs=0.3)
+    assert loop["unity_gain_frequency"][last] == pytest.approx(bench["unity_gain_frequency"], rel=0.01)
+    assert loop["gain_margin"][last] == pytest.approx(bench["gain_margin"], abs=0.3)
+    assert loop["dc_gain"][last] == pytest.approx(bench["dc_gain"], abs=0.1)
+
+
+# the model of the simulated devices against their printed matrices stamped as they are, with the loop opened on
+# the load's side of out as the loop bench opens it
+def test_the_last_step_is_the_network_of_the_printed_matrices(model, loop, simulated):
+    _, figures, _ = simulated
+    passives, rb = causes.schematic_passives(model, "tt")
+    terminals = {name: causes.WHOLE[name] for name in stability.FOLLOWER}
+    terminals |= {name: causes.BYPASS[name] for name in causes.bypassed(model)}
+    network = causes.charge_network(figures, terminals, causes.WHOLE_GROUNDS, passives, rb, substrate=True)
+    printed = causes.network_margins(network, "tt")
+    last = causes.STEPS[-1]
+    assert loop["phase_margin"][last] == pytest.approx(printed.phase_margin, abs=0.05)
+    assert loop["unity_gain_frequency"][last] == pytest.approx(printed.unity_gain_frequency / 1e6, rel=0.002)
+    assert loop["gain_margin"][last] == pytest.approx(printed.gain_margin, abs=0.05)
+    assert loop["dc_gain"][last] == pytest.approx(printed.dc_gain_db, abs=0.01)
+
+
+def test_a_bypass_device_reaches_the_line_margins_only_through_its_line(model, sizing, simulated):
+    _, figures, _ = simulated
+    name = causes.bypassed(model)[0]
+    line = circuit.BYPASS[name][2]
+    bare = copy.deepcopy(sizing)
+    for other in causes.bypassed(model):
+        del bare["devices"][other]
+    found = causes.line_margins(model, "tt", figures)
+    without = causes.line_margins(Model(bare, TABLES), "tt", figures)
+    assert found["held"] == pytest.approx(without["held"], abs=1e-9)
+    assert abs(found[line] - without[line]) > 0.01
 
 
 def test_the_sized_step_gives_the_sizing_back(loop, sizing):
@@ -264,6 +398,40 @@ def test_a_node_missing_from_the_run_is_an_error(model, sizing):
         model.at_nodes("tt", nodes)
 
 
+def write_values(build, bench, rows, corners=("tt",)):
+    folder = handcheck.bench_folder(build, bench)
+    folder.mkdir(parents=True)
+    lines = ["row,where,value,unit,netlist"]
+    for name, unit, value in rows:
+        for corner in corners:
+            where = f"{corner}, sigma of {handcheck.OFFSET_SAMPLES} samples" if name == "offset_sigma" else corner
+            lines.append(f"{name},\"{where}\",{value},{unit},{handcheck.NETLIST}")
+    (folder / "values.csv").write_text("\n".join(lines) + "\n")
+
+
+CHAINED_ROWS = {"loop": [("phase_margin", "deg", 60), ("unity_gain_frequency", "MHz", 14), ("dc_gain", "dB", 110),
+                         ("gain_margin", "dB", 18)],
+                "supply": [("supply_current", "uA", 600)], "bias": [("reference_current", "uA", 20)],
+                "offset": [("offset_sigma", "mV", 1.5)]}
+
+
+def test_the_chains_read_only_the_benches_they_take(tmp_path):
+    for bench, rows in CHAINED_ROWS.items():
+        write_values(tmp_path, bench, rows)
+    values = causes.bench_values(tmp_path, ["tt"])
+    assert set(values) == set(causes.CHAINED)
+    assert values["offset_sigma"] == {"tt": 1.5}
+
+
+@pytest.mark.parametrize("bench", list(CHAINED_ROWS))
+def test_a_chained_bench_without_values_is_an_error(tmp_path, bench):
+    for other, rows in CHAINED_ROWS.items():
+        if other != bench:
+            write_values(tmp_path, other, rows)
+    with pytest.raises(check.CheckError, match=f"opamp.sim.{bench}/spec/values.csv"):
+        causes.bench_values(tmp_path, ["tt"])
+
+
 def test_a_build_without_bench_values_fails_with_one_line(tmp_path, capsys):
     (tmp_path / "build").mkdir()
     args = argparse.Namespace(sizing=str(SIZING), tables=str(TABLES), build=str(tmp_path / "build"), jobs=1,
@@ -273,3 +441,10 @@ def test_a_build_without_bench_values_fails_with_one_line(tmp_path, capsys):
     assert error.startswith("check causes: ") and "values.csv: no such values file" in error
     assert len(error.splitlines()) == 1
     assert not (tmp_path / "check").exists()
+
+
+def test_tables_without_the_substrate_current_stop_the_model(sizing, monkeypatch):
+    model = Model(sizing, TABLES)
+    monkeypatch.setattr(model.tables, "point", lambda *args, **kwargs: {"id_w": 1e-6, "gm_id": 10.0})
+    with pytest.raises(ModelError, match="tt: .*hold no isub_id or gsub_gds, so they were made before"):
+        model.operating_point("tt")

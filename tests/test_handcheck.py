@@ -4,15 +4,19 @@ import json
 import math
 import os
 
+from pathlib import Path
+
 import pytest
 
-from icepole import handcheck
+from icepole import circuit, handcheck
 from icepole.check import CheckError
 from icepole.handcheck import ABSOLUTE, FACTOR, FIGURES, RELATIVE
+from icepole.model import Model
 from test_oppoint import node, simulated_as_predicted, synthetic_sizing, write_runs
 
 FIGURE = {figure.name: figure for figure in FIGURES}
 C1 = 0.2e-12
+TABLES = Path(__file__).resolve().parents[1] / "build" / "tables"
 
 
 # synthetic sizing and build folder
@@ -357,6 +361,38 @@ def test_a_bare_row_or_a_missing_list_is_an_error(tmp_path):
         handcheck.read_pending(tmp_path / "pending")
     with pytest.raises(CheckError, match="no pending list"):
         handcheck.read_pending(tmp_path / "none")
+
+
+# C1 of the committed sizing from the tables
+
+# the drains and sources at x2 and y2, and each one's diagonal charge
+AT_X2_Y2 = (("M2", "cdd", "cdb"), ("M4", "cdd", "cdb"), ("M6", "css", "csb"), ("M8", "cdd", "cdb"),
+            ("M10", "css", "csb"))
+
+
+def test_c1_is_the_devices_at_x2_and_y2_with_the_schematics_passives(sizing, monkeypatch):
+    c1 = handcheck.x2_y2_capacitance(sizing, TABLES)
+    model = Model(sizing, TABLES)
+    devices = model.small_signal(model.operating_point(handcheck.DESIGN_CORNER))
+    assert c1 == pytest.approx(sum(devices[name][charge] + devices[name][junction]
+                                   for name, charge, junction in AT_X2_Y2), rel=1e-9)
+
+    # a drawn block's MIM bottom plates would land on x2 and y2 beside the devices
+    def drawn(self, corner):
+        return circuit.loop_passives(self.passives, self.sizes, self.environment(corner), drawn=True)
+
+    plates = drawn(model, handcheck.DESIGN_CORNER)
+    assert plates["cc1_bottom"] > 0
+    monkeypatch.setattr(Model, "passives_of", drawn)
+    assert handcheck.x2_y2_capacitance(sizing, TABLES) == pytest.approx(
+        c1 + plates["cc1_bottom"] + plates["cc2_bottom"], rel=1e-9)
+
+
+def test_c1_of_a_sizing_without_the_design_corner_is_an_error(sizing):
+    broken = dict(sizing, corners={name: entry for name, entry in sizing["corners"].items()
+                                   if name != handcheck.DESIGN_CORNER})
+    with pytest.raises(CheckError, match=f"C1 at {handcheck.DESIGN_CORNER}: sizing: no corner"):
+        handcheck.x2_y2_capacitance(broken, TABLES)
 
 
 # command line

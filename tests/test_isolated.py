@@ -53,7 +53,9 @@ OUTPUT_ERRORS = [
     pytest.param(spoil(r"^(isolated M3 gm) .*$", r"\1 nan"), "M3 gm 'nan' is not a number", id="nan"),
     pytest.param(spoil(r"^(isolated M4 isub_step_up .*)$", r"\1\n\1"), "M4 isub_step_up printed twice",
                  id="twice"),
-    pytest.param(spoil(r"^end$", "isolated MQ1 id 1e-06\nend"), "MQ1 is not a device of opamp", id="unknown"),
+    pytest.param(spoil(r"^end$", "isolated MQ1 id 1e-06\nend"), "MQ1 is not a device of the deck", id="unknown"),
+    pytest.param(spoil(r"^end$", "isolated MCVBP2 id 1e-06\nend"), "MCVBP2 is not a device of the deck",
+                 id="bypass device outside the deck"),
     pytest.param(spoil(r"^end$", "isolated M1 ids 1e-06\nend"), "ids is not a figure", id="unknown figure"),
     pytest.param(spoil(r"^(isolated M4 gds) .*$", r"\1"), "unparsed line 'isolated M4 gds'", id="no value"),
     pytest.param(spoil(r"^end\n", ""), "no end line, the run was cut short", id="cut short"),
@@ -65,6 +67,23 @@ OUTPUT_ERRORS = [
 def test_an_output_that_cannot_be_read_is_an_error(text, message):
     with pytest.raises(IsolatedError, match=message):
         isolated.parse(text, "synthetic")
+
+
+BYPASSED = tuple(circuit.DEVICES) + ("MCVBP2", "MCVBN1")
+
+
+def test_a_deck_with_bypass_devices_gives_their_figures_too():
+    printed = printed_of()
+    printed["MCVBP2"] = dict(printed["M10"])
+    printed["MCVBN1"] = dict(printed["M3"])
+    assert isolated.parse(text_of(printed), "synthetic", BYPASSED) == printed
+
+    del printed["MCVBN1"]
+    with pytest.raises(IsolatedError, match="no device MCVBN1"):
+        isolated.parse(text_of(printed), "synthetic", BYPASSED)
+    del printed["MCVBP2"]["cgso"]
+    with pytest.raises(IsolatedError, match="device MCVBP2 has no cgso"):
+        isolated.parse(text_of(printed), "synthetic", BYPASSED[:-1])
 
 
 # conversion
@@ -96,25 +115,6 @@ def test_the_drain_conductances_are_central_differences_in_the_magnitude_of_vds(
     assert totals["gds_terminal"] > totals["gds_channel"] > 0
 
 
-def test_small_signal_by_hand():
-    figures = {name: isolated.totals(PFET) for name in stability.FOLLOWER}
-    devices = isolated.small_signal(figures)
-
-    # M10's source is not its body, M8's is
-    assert devices["M10"] == pytest.approx({"gm": 6e-4, "gds": 3.6e-6, "gmb": 1e-4, "cgs": 3.71e-13, "cgd": 7e-14,
-                                            "cgb": 0.0, "cdb": 4e-14, "csb": 7.1e-14})
-    assert devices["M8"] == pytest.approx({"gm": 6e-4, "gds": 3.6e-6, "gmb": 0.0, "cgs": 3.71e-13, "cgd": 7e-14,
-                                           "cgb": 0.0, "cdb": 4e-14, "csb": 3.2e-14})
-    assert isolated.small_signal(figures, terminal=True)["M10"]["gds"] == pytest.approx(4.22e-6)
-    assert set(devices) == set(stability.FOLLOWER)
-
-
-def test_the_clamps_keep_the_junctions():
-    figures = {name: isolated.totals({**PFET, "cdd": -8e-14, "css": 2e-13}) for name in stability.FOLLOWER}
-    devices = isolated.small_signal(figures)
-    assert (devices["M10"]["cdb"], devices["M10"]["csb"]) == pytest.approx((3e-14, 3.2e-14))
-
-
 # deck
 
 def nodes_of():
@@ -131,6 +131,42 @@ def test_a_node_missing_from_the_run_is_an_error():
         isolated.biases(nodes)
 
 
+def test_a_bypass_device_sits_with_its_gate_on_its_line_and_the_rest_on_its_rail():
+    found = isolated.biases(nodes_of(), BYPASSED)
+    assert found["MCVBP2"] == pytest.approx({"vgs": 3.3 - 1.59, "vds": 0.0, "vsb": 0.0})
+    assert found["MCVBN1"] == pytest.approx({"vgs": nodes_of()["vbn1"], "vds": 0.0, "vsb": 0.0})
+    assert found["M10"] == isolated.biases(nodes_of())["M10"]
+
+
+@pytest.mark.parametrize("node", ["vbp2", "vdd"])
+def test_a_bypass_device_without_its_line_or_rail_in_the_run_is_an_error(node):
+    nodes = nodes_of()
+    del nodes[node]
+    with pytest.raises(IsolatedError, match=f"MCVBP2: no node {node} in the run"):
+        isolated.biases(nodes, ("MCVBP2",))
+
+
+def test_a_name_that_is_no_device_is_an_error():
+    with pytest.raises(IsolatedError, match="MQ1 is neither a device of opamp nor a bypass device"):
+        isolated.biases(nodes_of(), ("MQ1",))
+
+
+def test_the_sizings_bypass_devices_follow_the_devices_of_opamp():
+    devices = {name: {} for name in circuit.DEVICES}
+    assert isolated.names_of({"devices": devices}) == tuple(circuit.DEVICES)
+    devices.update(MCVNF={}, MCVBP={})
+    assert isolated.names_of({"devices": devices}) == tuple(circuit.DEVICES) + ("MCVBP", "MCVNF")
+    with pytest.raises(IsolatedError, match="sizing: no devices"):
+        isolated.names_of({"devices": []})
+
+
+def test_a_bypass_device_of_the_wrong_kind_is_an_error():
+    broken = {"devices": {"MCVBP2": dict(LAYOUT_OF, kind=circuit.NFET)}}
+    with pytest.raises(IsolatedError, match=f"sizing device MCVBP2: kind '{circuit.NFET}' is not {circuit.PFET}"):
+        isolated.size_of(broken, "MCVBP2")
+    assert isolated.size_of({"devices": {"MCVBP2": dict(LAYOUT_OF, kind=circuit.PFET)}}, "MCVBP2")["nf"] == 20
+
+
 def schematic():
     found = {}
     for cell in CELLS:
@@ -142,17 +178,22 @@ def schematic():
     return found
 
 
+LAYOUT_OF = {"w": 100.0, "l": 4.0, "nf": 20, "ad": 14.5, "as": 14.5, "pd": 110.0, "ps": 110.0}
+
+
 @pytest.fixture(scope="module")
 def synthetic_deck(sizing):
-    sizes = {name: isolated.size_of(sizing, name) for name in circuit.DEVICES}
-    return isolated.deck(isolated.biases(nodes_of()), sizes, "ss", -40.0, "models.lib")
+    names = isolated.names_of(sizing)
+    sizes = {name: isolated.size_of(sizing, name) for name in names}
+    return isolated.deck(isolated.biases(nodes_of(), names), sizes, "ss", -40.0, "models.lib")
 
 
 def test_every_instance_is_the_schematics(synthetic_deck):
     instances = {}
     for line in synthetic_deck.splitlines():
         words = line.split()
-        if words and words[0][1:].upper() in circuit.DEVICES and words[0].startswith("x"):
+        if words and words[0].startswith("x") and (words[0][1:].upper() in circuit.DEVICES
+                                                   or words[0][1:].upper() in circuit.BYPASS):
             instances[words[0][1:].upper()] = {key: float(value) for key, value in
                                                (word.split("=") for word in words if "=" in word)}
     assert instances == schematic()
@@ -167,6 +208,19 @@ def test_the_drain_steps_up_then_down_in_magnitude(synthetic_deck, name, vds):
     assert steps == pytest.approx([sign * (vds + isolated.DELTA), sign * (vds - isolated.DELTA)])
     up, down = (match.start() for match in re.finditer(f"^alter vd_{node} ", synthetic_deck, re.MULTILINE))
     assert up < synthetic_deck.index(f"{name} id_step_up") < down < synthetic_deck.index(f"{name} id_step_down")
+
+
+def test_a_bypass_device_is_stepped_about_a_drain_at_its_source():
+    sizes = {"MCVBP2": dict(LAYOUT_OF, kind=circuit.PFET), "MCVBN1": dict(LAYOUT_OF, kind=circuit.NFET)}
+    text = isolated.deck(isolated.biases(nodes_of(), tuple(sizes)), sizes, "tt", 27.0, "models.lib")
+    assert "vg_mcvbp2 g_mcvbp2 0 dc -1.71" in text
+    assert f"vg_mcvbn1 g_mcvbn1 0 dc {nodes_of()['vbn1']:.9g}" in text
+    for name, sign in (("mcvbp2", -1), ("mcvbn1", 1)):
+        assert float(re.search(rf"^vd_{name} d_{name} 0 dc (\S+)$", text, re.MULTILINE).group(1)) == 0
+        steps = [float(value) for value in re.findall(rf"^alter vd_{name} dc = (\S+)$", text, re.MULTILINE)]
+        assert steps == pytest.approx([sign * isolated.DELTA, -sign * isolated.DELTA])
+    for figure in isolated.PRINTED_AT_BIAS:
+        assert f'echo "isolated MCVBP2 {figure} $&value"' in text
 
 
 def test_a_missing_run_is_an_error(sizing, tmp_path):
@@ -245,6 +299,22 @@ def test_a_drain_sweep_of_m10_alone_gives_its_terminal_conductance(simulated, si
     assert len(drain) == round(2 * SWEEP / STEP) + 1
     slope = np.polyfit(drain, current, 2)[1]
     assert figures["ss_cold"]["M10"]["gds_terminal"] / slope == pytest.approx(1, abs=0.03)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_each_bypass_device_is_simulated_at_its_line(simulated, sizing, corner):
+    runs, figures = simulated
+    bypassed = [name for name in circuit.BYPASS if name in sizing["devices"]]
+    if not bypassed:
+        pytest.fail(f"{SIZING} holds no bypass device", pytrace=False)
+    for name in bypassed:
+        kind, _, line, rail, _ = circuit.BYPASS[name]
+        alone = figures[corner][name]
+        assert alone["vgs"] == pytest.approx(abs(runs[corner].nodes[line] - runs[corner].nodes[rail])), name
+        assert (alone["vds"], alone["vsb"]) == (0.0, 0.0), name
+        # a MOS capacitor in inversion holds most of its gate charge in its channel
+        assert alone["matrix"]["gg"] > 0.5 * alone["cgg"] > 0, name
+        assert alone["cgg"] == pytest.approx(alone["matrix"]["gg"] + alone["cgso"] + alone["cgdo"] + alone["cgbo"])
 
 
 def test_each_charge_matrix_is_neutral_at_tt(simulated):

@@ -449,11 +449,12 @@ def test_the_input_device_alone_gives_the_same_current_and_gm(simulated, tmp_pat
     kind, drain, gate, source, body = circuit.DEVICES["M2"]
     vgs, vds, vsb = circuit.magnitudes(kind, *(run.nodes[name] for name in (drain, gate, source, body)))
 
-    # the second simulation prints the model's channel current, so it is held against the same
+    # the second simulation gives the drain's terminal current, channel and isub, so it is held against the
+    # bench's terminal current and not the model's channel id
     alone = copy.deepcopy(sizing)
     printed = run.devices["M2"]
-    alone["corners"]["tt"]["devices"]["M2"] = {"id": printed["id"], "gm": printed["gm"], "vgs": vgs, "vds": vds,
-                                               "vsb": vsb}
+    alone["corners"]["tt"]["devices"]["M2"] = {"id": run.current("M2"), "gm": printed["gm"], "vgs": vgs,
+                                               "vds": vds, "vsb": vsb}
     rows = crosscheck.compare(alone, "M2", "tt", crosscheck.simulate(alone, "M2", "tt", tmp_path / "M2"),
                               tolerance=0.01)
     print("\n" + "\n".join(crosscheck.lines(rows)))

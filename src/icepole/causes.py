@@ -6,12 +6,9 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-import numpy as np
-
 from icepole import characterise, check, circuit, files, hand, handcheck, isolated, stability
 from icepole.characterise import CharacteriseError
 from icepole.model import Model, ModelError
-from icepole.passives import PassiveError
 from icepole.raw import RawError
 from icepole.schema import KINDS
 from icepole.stability import StabilityError
@@ -31,23 +28,18 @@ def _number(where, table, key):
 
 # the steps from the sizer's model to the bench, one kind of figure at a time
 
-STEPS = ("sized", "passives", "operating point", "conductances", "capacitances", "charges", "impact ionization",
-         "bias lines")
+STEPS = ("sized", "operating point", "conductances", "capacitances")
 STEP_TEXT = {
-    "sized": "the sizer's own operating point, tables and passives",
-    "passives": "without the MIM bottom plate and the wiring between the plates, which the schematic lacks",
+    "sized": "the sizer's own operating point, tables and the schematic's passives, with every node of the block but "
+             "the start-up node a node of the model, bias lines included, the sizing's bypass devices on their lines, "
+             "and the slope of isub in vds flowing from drain to body; the model takes the loop by a voltage and a "
+             "current injection, as the loop bench does",
     "operating point": "the tables read at the node voltages of the operating-point bench",
-    "conductances": "gm, gds and gmb of each device simulated alone at that bias, the tables' capacitances",
-    "capacitances": "every small-signal figure of each device simulated alone at that bias, in the model's "
-                    "convention of capacitances between terminal pairs",
-    "charges": "the same devices with ngspice's whole charge matrix, dQ/dV of each terminal to each, and the loop "
-               "opened at out by a voltage and a current injection as the loop bench opens it, where the model opens "
-               "it at the gate of M1; the two are taken together, because the pair's gate charge couples out to t and "
-               "x1 across either break, and either change alone moves the loop further than both",
-    "impact ionization": "the same, with the slope of isub in vds flowing from drain to body",
-    "bias lines": "the same figures, with every node of the block a node of the model, bias lines included",
+    "conductances": "gm, gmb, the drain's terminal conductance and the slope of isub in it of each device simulated "
+                    "alone at that bias, the tables' capacitances",
+    "capacitances": "the charge block of gate, drain and source with the overlaps, and the junctions, of each device "
+                    "and bypass device simulated alone at that bias, from ngspice's whole charge matrix",
 }
-SCHEMATIC_LACKS = ("cc1_bottom", "cc2_bottom", "cc1_coupling", "cc2_coupling")
 # figure, unit, attribute of the stability model's margins, key of the sizing's loop record
 LOOP = (("dc_gain", "dB", "dc_gain_db", "dc_gain_db"),
         ("unity_gain_frequency", "MHz", "unity_gain_frequency", "ugf_mhz"),
@@ -60,11 +52,17 @@ BREAK = stability.DRIVE
 PIN, LOAD = "out", "load"
 WHOLE_GROUNDS = ("0", "vdd", "vss", "inp")
 WHOLE = {name: terminals[1:] for name, terminals in circuit.DEVICES.items()}
+BYPASS = {name: terminals[1:] for name, terminals in circuit.BYPASS.items()}
 
 
 def _figure(margins, key):
     value = getattr(margins, key)
     return value / 1e6 if key == "unity_gain_frequency" else value
+
+
+def substrate_slope(values):
+    """the slope of isub in vds, the drain's terminal conductance less the channel's"""
+    return max(values["gds_terminal"] - values["gds_channel"], 0.0)
 
 
 def charge_network(figures, terminals, grounds, passives, rb=None, substrate=False):
@@ -80,7 +78,7 @@ def charge_network(figures, terminals, grounds, passives, rb=None, substrate=Fal
             network.vccs(d, s, b, s, values["gmbs"], f"{name} gmb")
         network.conductance(d, s, values["gds"], f"{name} gds")
         if substrate:
-            network.vccs(d, b, d, s, max(values["gds_terminal"] - values["gds_channel"], 0.0), f"{name} isub")
+            network.vccs(d, b, d, s, substrate_slope(values), f"{name} isub")
         charged = {"d": d, "g": g, "s": s, "b": b}
         for key, value in values["matrix"].items():
             network.transcapacitance(charged[key[0]], charged[key[1]], value, f"{name} c{key}")
@@ -97,35 +95,10 @@ def charge_network(figures, terminals, grounds, passives, rb=None, substrate=Fal
     return network
 
 
-def middlebrook(network, frequency):
-    """loop gain at the break between PIN and LOAD by a voltage and a current injection, as the loop bench takes
-    it; the last unknown is the current of the series source from LOAD to PIN"""
-    G, C = network.matrices(1)
-    pin, load = network.index(PIN), network.index(LOAD)
-    G[load, -1] += 1.0
-    G[pin, -1] -= 1.0
-    G[-1, load] += 1.0
-    G[-1, pin] -= 1.0
-    voltage = np.zeros(len(G))
-    voltage[-1] = 1.0
-    current = np.zeros(len(G))
-    current[load] = 1.0
-    s = 2j * np.pi * np.asarray(frequency, dtype=float)
-    matrices = G[None, :, :] + s[:, None, None] * C[None, :, :]
-    try:
-        first = np.linalg.solve(matrices, np.broadcast_to(voltage, (len(s), len(G)))[:, :, None])[:, :, 0]
-        second = np.linalg.solve(matrices, np.broadcast_to(current, (len(s), len(G)))[:, :, None])[:, :, 0]
-    except np.linalg.LinAlgError:
-        raise StabilityError("the network is singular, so some node has no path to ground") from None
-    tv = -first[:, pin] / first[:, load]
-    iy = second[:, -1]
-    return (tv * iy + iy - 1) / (tv + 2 - tv * iy - iy)
-
-
 def network_margins(network, corner):
     try:
         frequency = stability.grid()
-        return stability.margins(frequency, middlebrook(network, frequency), corner)
+        return stability.margins(frequency, stability.loop_gain(network, frequency, LOAD, PIN), corner)
     except StabilityError as error:
         raise CauseError(f"{corner}: {error}") from None
 
@@ -154,37 +127,63 @@ class Chain:
 
 
 def schematic_passives(model, corner):
-    """the loop's passives without what the schematic lacks, and the beta multiplier's resistance"""
-    env = model.environment(corner)
-    schematic = dict(model.passives_of(corner), **{key: 0.0 for key in SCHEMATIC_LACKS})
-    try:
-        return schematic, model.passives.resistance(env.res, env.temp, model.sizes.rb.width, model.sizes.rb.length)
-    except PassiveError as error:
-        raise CauseError(f"{corner}: {error}") from None
+    """the loop's passives as the schematic holds them, and the beta multiplier's resistance"""
+    schematic = model.passives_of(corner)
+    return schematic, schematic["rb"]
 
 
-def loop_steps(model, corner, run, figures):
-    """the loop's figures at each step from the sizer's model to the whole network of simulated devices"""
-    schematic, rb = schematic_passives(model, corner)
+def bypassed(model):
+    """the sizing's bypass devices"""
+    return tuple(name for name in circuit.BYPASS if name in model.sizes.devices)
 
-    sized = model.small_signal(model.operating_point(corner))
+
+# each entry of the model's charge block, with the overlap that ngspice keeps apart from the intrinsic matrix
+OVERLAPS = {"gg": ("cgso", "cgdo", "cgbo"), "gd": ("cgdo",), "gs": ("cgso",), "dg": ("cgdo",), "dd": ("cgdo",),
+            "ds": (), "sg": ("cgso",), "sd": (), "ss": ("cgso",)}
+ALONE = ("gm", "gds", "gmbs", "gds_channel", "gds_terminal", "matrix", "cgso", "cgdo", "cgbo", "capbd", "capbs")
+
+
+def alone_small_signal(figures, bypass=()):
+    """the simulated devices and the named bypass devices in the model's form: the charge block of gate, drain and
+    source from ngspice's whole matrix and the overlaps, capbd and capbs as the junctions, and gds the terminal
+    conductance as charge_network stamps it"""
+    devices = {}
+    for name, (_, _, s, b) in (stability.FOLLOWER | {name: BYPASS[name] for name in bypass}).items():
+        values = figures.get(name)
+        if not isinstance(values, dict):
+            raise CauseError(f"no figures of {name}")
+        missing = [key for key in ALONE if key not in values]
+        missing += [f"matrix {key}" for key in OVERLAPS if key not in values.get("matrix", {})]
+        if missing:
+            raise CauseError(f"{name}: no {missing[0]}")
+        devices[name] = {"gm": values["gm"], "gds": values["gds"], "gsub": substrate_slope(values),
+                         "gmb": values["gmbs"] if s != b else 0.0, "cdb": values["capbd"], "csb": values["capbs"]}
+        devices[name]["gds"] += devices[name]["gsub"]
+        # a bypass device's drain, source and body share its rail, so its conductances carry nothing, as in the
+        # sizer's model, and a gm printed just below zero at its vds of 0 cannot stop the model
+        if name in BYPASS:
+            devices[name].update(gm=0.0, gds=0.0, gsub=0.0, gmb=0.0)
+        for key, overlaps in OVERLAPS.items():
+            derivative = values["matrix"][key]
+            devices[name][f"c{key}"] = ((derivative if key[0] == key[1] else -derivative)
+                                        + sum(values[overlap] for overlap in overlaps))
+    return devices
+
+
+def loop_steps(model, corner, run, figures, op=None):
+    """the loop's figures at each step from the sizer's model, at its operating point op, to the model of the
+    devices simulated alone"""
+    sized = model.small_signal(model.operating_point(corner) if op is None else op)
     at_bias = model.small_signal(model.at_nodes(corner, run.nodes))
-    alone = isolated.small_signal(figures)
-    conductances = {name: dict(values, gm=alone[name]["gm"], gds=alone[name]["gds"], gmb=alone[name]["gmb"])
+    alone = alone_small_signal(figures, bypassed(model))
+    conductances = {name: dict(values, **{key: alone[name][key] for key in ("gm", "gds", "gsub", "gmb")})
                     for name, values in at_bias.items()}
-    follower = dict(stability.FOLLOWER)
 
     margins = {
         "sized": model.margins(corner, sized),
-        "passives": model.margins(corner, sized, schematic),
-        "operating point": model.margins(corner, at_bias, schematic),
-        "conductances": model.margins(corner, conductances, schematic),
-        "capacitances": model.margins(corner, alone, schematic),
-        "charges": network_margins(charge_network(figures, follower, stability.GROUNDS, schematic), corner),
-        "impact ionization": network_margins(charge_network(figures, follower, stability.GROUNDS, schematic,
-                                                            substrate=True), corner),
-        "bias lines": network_margins(charge_network(figures, WHOLE, WHOLE_GROUNDS, schematic, rb, substrate=True),
-                                      corner),
+        "operating point": model.margins(corner, at_bias),
+        "conductances": model.margins(corner, conductances),
+        "capacitances": model.margins(corner, alone),
     }
     return {key: {step: _figure(value, attribute) for step, value in margins.items()}
             for key, _, attribute, _ in LOOP}
@@ -198,10 +197,11 @@ HELD = LINES + ("rb", "pa", "nb", "st")
 def line_margins(model, corner, figures):
     """the phase margin of the whole network with every line held, with one line at a time a node, and with all"""
     schematic, rb = schematic_passives(model, corner)
+    terminals = WHOLE | {name: BYPASS[name] for name in bypassed(model)}
 
     def margin(free):
         grounds = WHOLE_GROUNDS + tuple(node for node in HELD if node not in free)
-        network = charge_network(figures, WHOLE, grounds, schematic, rb, substrate=True)
+        network = charge_network(figures, terminals, grounds, schematic, rb, substrate=True)
         return network_margins(network, corner).phase_margin
 
     found = {"held": margin(())}
@@ -211,12 +211,11 @@ def line_margins(model, corner, figures):
     return found
 
 
-CURRENT_STEPS = ("sized", "operating point", "same bias", "impact ionization")
+CURRENT_STEPS = ("sized", "operating point", "same bias")
 CURRENT_TEXT = {
     "sized": "the sizer's own operating point",
     "operating point": "the tables read at the device's simulated bias",
-    "same bias": "the model's channel current at that bias, as the operating-point bench probes it",
-    "impact ionization": "the drain's terminal current, channel and isub",
+    "same bias": "the drain's terminal current at that bias, channel and isub, as the operating-point bench probes it",
 }
 OFFSET_STEPS = ("sized", "mismatch coefficient", "operating point")
 OFFSET_TEXT = {
@@ -238,9 +237,10 @@ def device_currents(model, corner, run, sized):
         if name in circuit.OFF:
             continue
         point, probe = at_bias.points[name], run.devices[name]
-        found[name] = {"sized": sized.points[name].id, "operating point": point.id,
-                       "same bias": probe["id"], "impact ionization": run.current(name),
-                       "tables gm": point.gm, "tables gds": point.gds, "gm": probe["gm"], "gds": probe["gds"]}
+        # the bench's gds is the channel's, without the slope of isub that the tables' gds holds
+        found[name] = {"sized": sized.points[name].id, "operating point": point.id, "same bias": run.current(name),
+                       "tables gm": point.gm, "tables gds": point.gds - point.gsub, "gm": probe["gm"],
+                       "gds": probe["gds"]}
     return found
 
 
@@ -257,7 +257,7 @@ def reproduced(sizing, corner, values):
         scale = abs(recorded) if key == "unity_gain_frequency" else 1.0
         if abs(value - recorded) > REPRODUCED[key] * scale:
             raise CauseError(f"{corner}: the tables give a sized {key} of {value:.4g} {unit}, the sizing "
-                             f"{recorded:.4g}; the tables are not those that the sizing was made with")
+                             f"{recorded:.4g}; the sizing was not made with these tables and this model")
 
 
 # offset: the relation with one coefficient a kind, then with the simulated gm
@@ -355,11 +355,28 @@ def _corner(model, corner, run_folder, isolated_folder):
     return run, figures
 
 
+# the figures that the chains take to a bench
+CHAINED = tuple(key for key, _, _, _ in LOOP) + ("supply_current", "reference_current", "offset_sigma")
+
+
+def bench_values(build, corners):
+    """{figure: {corner: value}} of the chained figures, read from the runs of their benches alone"""
+    chained = [figure for figure in handcheck.FIGURES if figure.name in CHAINED]
+    values = {}
+    for bench in dict.fromkeys(figure.bench for figure in chained):
+        mine = {figure.name: figure.unit for figure in chained if figure.bench == bench}
+        values.update(handcheck.read_values(handcheck.bench_folder(build, bench) / "values.csv", mine, corners))
+    return values
+
+
 def analyse(sizing, tables_folder, build, out_folder, jobs):
     model = Model(sizing, tables_folder)
     corners = list(check._section("sizing", sizing, "corners"))
-    bench = handcheck.simulated(build, corners)
+    bench = bench_values(build, corners)
     run_folder = handcheck.bench_folder(build, "oppoint") / "oppoint"
+
+    # tables that the model cannot read stop the analysis before the simulations
+    sized = {corner: model.operating_point(corner) for corner in corners}
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         simulated = dict(zip(corners, pool.map(lambda corner: _corner(model, corner, run_folder,
@@ -369,13 +386,13 @@ def analyse(sizing, tables_folder, build, out_folder, jobs):
     chains, lines, devices = [], {}, {}
     for corner in corners:
         run, figures = simulated[corner]
-        loop = loop_steps(model, corner, run, figures)
+        loop = loop_steps(model, corner, run, figures, sized[corner])
         reproduced(sizing, corner, loop)
         lines[corner] = line_margins(model, corner, figures)
         for key, unit, _, _ in LOOP:
             chains.append(Chain(key, corner, unit, loop[key], bench[key][corner]))
 
-        currents = device_currents(model, corner, run, model.operating_point(corner))
+        currents = device_currents(model, corner, run, sized[corner])
         devices[corner] = currents
         supply = {step: sum(currents[name][step] for name in circuit.SUPPLY if name not in circuit.OFF) * 1e6
                   for step in CURRENT_STEPS}
@@ -439,17 +456,19 @@ def report_lines(analysis, sizing_path, build):
             text += check._table(("corner", *steps, "bench", "cause", ""), rows) + [""]
 
     text += ["## Bias lines one at a time", "",
-             "Phase margin in degrees of the last loop step's network with every bias line and inner node of the "
-             "bias cell held to ground, with one line at a time a node, and with all of them nodes, beside the "
-             "bench.", ""]
+             "Phase margin in degrees of every device and bypass device simulated alone, start-up devices "
+             "included, with ngspice's charge matrices stamped as printed and the loop opened at out as the loop "
+             "bench opens it. Every bias line and inner node of the bias cell is held to ground, then one line at a "
+             "time is a node, then all of them are, beside the bench.", ""]
     bench = {chain.corner: chain.bench for chain in analysis.chains if chain.figure == "phase_margin"}
     text += check._table(("corner", "held", *LINES, "free", "bench"),
                    [(corner, *(f"{values[key]:.2f}" for key in ("held",) + LINES + ("free",)), f"{bench[corner]:.2f}")
                     for corner, values in analysis.lines.items()]) + [""]
     text += ["## Devices at the same bias", "",
              "The tables' current, gm and gds at each device's simulated bias over the model's own there, as the "
-             "operating-point bench probes them, each at the corner of its largest difference. The tables hold "
-             f"fingers of {characterise.WIDTH / characterise.FINGERS:g} um.", ""]
+             "operating-point bench probes them, each at the corner of its largest difference. The current is the "
+             "drain's terminal current, and the gds is the channel's, without the slope of isub. The tables hold "
+             f"fingers of {characterise.UNIT[circuit.NFET]:g} um (nfet) and {characterise.UNIT[circuit.PFET]:g} um (pfet).", ""]
     rows = []
     for name, entry in same_bias(analysis):
         rows.append((name, _shown(analysis.widths[name]),

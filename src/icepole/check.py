@@ -126,8 +126,9 @@ def sizing_corner(sizing, name):
     for key in ("vbn", STARTUP_NODE):
         if key not in nodes:
             raise CheckError(f"{where} nodes: no {key}")
+    # a bypass capacitor carries no current, so its line is held as a node and the device itself is not compared
     records = _section(where, entry, "devices")
-    unknown = sorted(set(records) - set(circuit.DEVICES))
+    unknown = sorted(set(records) - set(circuit.DEVICES) - set(circuit.BYPASS))
     if unknown:
         raise CheckError(f"{where}: {', '.join(unknown)} is not a device of opamp")
     devices = {}

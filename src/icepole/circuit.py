@@ -2,7 +2,6 @@ from dataclasses import dataclass, field
 
 from scipy.optimize import brentq
 
-from icepole import stability
 from icepole.tables import TableError
 
 NFET = "nfet_g5v0d10v5"
@@ -52,6 +51,24 @@ DEVICES = {
     "MON": (NFET, "out", "gn", "vss", "vss"),
 }
 
+# bias lines, each held only by its own diode or replica stack
+LINES = ("vbp", "vbn", "vbn1", "vbn2", "vbp2", "vpf", "vnf")
+
+# MOS capacitors that a sizing may add, one a bias line, gate on the line and the rest on its rail
+BYPASS = {
+    "MCVBP": (PFET, "vdd", "vbp", "vdd", "vdd"),
+    "MCVBP2": (PFET, "vdd", "vbp2", "vdd", "vdd"),
+    "MCVPF": (PFET, "vdd", "vpf", "vdd", "vdd"),
+    "MCVBN": (NFET, "vss", "vbn", "vss", "vss"),
+    "MCVBN1": (NFET, "vss", "vbn1", "vss", "vss"),
+    "MCVBN2": (NFET, "vss", "vbn2", "vss", "vss"),
+    "MCVNF": (NFET, "vss", "vnf", "vss", "vss"),
+}
+
+# the small-signal model leaves out the start-up devices: MS2 is off, MS3 sits in deep triode holding st at vss,
+# and the tables do not hold MS1 at its size
+STARTUP = ("MS1", "MS2", "MS3")
+
 # devices that must stay saturated; diodes are saturated by their connection and the replica
 # floating source may turn one side off
 SATURATED = ("MB2", "MB3", "MPB1", "MPB2", "MNB3", "MNB4", "MPB5", "MT", "M1", "M2", "M3", "M4", "M5", "M6",
@@ -66,6 +83,13 @@ SUPPLY = ("MB3", "MB4", "MS1", "MPB1", "MPB2", "MPB3", "MOPR", "MPB5", "MT", "M7
 # the kit's layout convention of source and drain diffusion, 0.29 um long, shared between fingers
 DIFFUSION = 0.29
 
+# the tables' substrate current and its slope, each over the drain's terminal figure
+SUBSTRATE = ("isub_id", "gsub_gds")
+
+# the charge block of gate, drain and source with the overlaps, its diagonal dQ/dV and the rest -dQ/dV, in F;
+# the tables hold each over the width as the key with _w
+CHARGES = ("cgg", "cgd", "cgs", "cdg", "cdd", "cds", "csg", "csd", "css")
+
 # table ranges that the solver keeps a device point inside
 VDS_RANGE = (0.1, 3.3)
 VSB_RANGE = (0.0, 1.5)
@@ -76,6 +100,10 @@ VGS_RANGE = (0.0, 3.3)
 STARTUP_TABLE_LENGTH = 8.0
 
 SWEEPS = 4
+
+# the amplifier's nodes are swept until none moves by more than this, within a count of sweeps
+SETTLE_SWEEPS = 40
+SETTLED_VOLTAGE = 1e-5
 BETA_RANGE = (1e-8, 2e-4)
 BETA_STEPS = 40
 
@@ -113,7 +141,7 @@ class Sizes:
 
     def __post_init__(self):
         missing = sorted(set(DEVICES) - set(self.devices))
-        unknown = sorted(set(self.devices) - set(DEVICES))
+        unknown = sorted(set(self.devices) - set(DEVICES) - set(BYPASS))
         if missing or unknown:
             raise CircuitError(f"sizes: missing {', '.join(missing) or 'none'}, unknown {', '.join(unknown) or 'none'}")
 
@@ -128,14 +156,21 @@ class Point:
     vds: float
     vsb: float
     id: float
+    isub: float
     gm: float
     gds: float
+    gsub: float
     gmb: float
     vth: float
     vdsat: float
     cgg: float
     cgd: float
+    cgs: float
+    cdg: float
     cdd: float
+    cds: float
+    csg: float
+    csd: float
     css: float
     inside: bool
 
@@ -158,9 +193,20 @@ class OperatingPoint:
     hold: float
     notes: list = field(default_factory=list)
 
+    # a PMOS whose body is vdd and whose source is not draws its isub from vdd beside the supply devices' currents
     @property
     def supply(self):
-        return sum(self.points[name].id for name in SUPPLY)
+        body = [name for name, (kind, _, _, s, b) in DEVICES.items() if kind == PFET and b == "vdd" and s != "vdd"]
+        return sum(self.points[name].id for name in SUPPLY) + sum(self.points[name].isub for name in body)
+
+
+def terminals(name):
+    """kind, drain, gate, source and body of a device of opamp or of a bypass device"""
+    if name in DEVICES:
+        return DEVICES[name]
+    if name in BYPASS:
+        return BYPASS[name]
+    raise CircuitError(f"{name} is neither a device of opamp nor a bypass device")
 
 
 def diffusion(w, nf):
@@ -262,6 +308,12 @@ class Solver:
 
     def solve(self):
         vdd, vcm = self.env.vdd, self.env.vcm
+
+        # tables without the substrate current fail here, before the bracket search takes their error for a
+        # current outside the tables
+        for name in ("MB1", "MB4"):
+            self._values(DEVICES[name][0], self.sizes.devices[name].l, 1.0, 1.0, 0.0)
+
         iref, rb, vbp, vbn, left = self.beta_multiplier()
         vsg = vdd - vbp
         nodes = {"vdd": vdd, "vss": 0.0, "inp": vcm, "inn": vcm, "out": vcm, "vbp": vbp, "vbn": vbn,
@@ -293,7 +345,8 @@ class Solver:
         gp = gp1 = y = vdd - 1.0
         t = vcm + 1.0
         guess = None
-        for _ in range(SWEEPS):
+        for _ in range(SETTLE_SWEEPS):
+            before = (t, x, y, gp1, gn1, gp, gn)
             tail = from_vbp("MT", t)
             t = vcm + self.vgs("M1", tail / 2, t - x)
             sink = self.current("M3", vbn1, x)
@@ -308,6 +361,10 @@ class Solver:
             gn1 = self._replica(leg, gp1, vpf, vnf)
             gp, gn = self._output(leg, vpf, vnf, guess)
             guess = gn
+            if max(abs(new - old) for new, old in zip((t, x, y, gp1, gn1, gp, gn), before)) < SETTLED_VOLTAGE:
+                break
+        else:
+            raise CircuitError(f"{self.env.name}: the amplifier's nodes did not settle in {SETTLE_SWEEPS} sweeps")
         nodes.update(t=t, x1=x, x2=x, y1=y, y2=y, gp1=gp1, gn1=gn1, gp=gp, gn=gn)
 
         # start-up node, where MS1 and MS3 carry the same current; below the tables' least vds
@@ -326,6 +383,7 @@ class Solver:
             nodes["st"] = high
 
         points = {name: self.point(name, nodes) for name in DEVICES}
+        points.update((name, self.point(name, nodes)) for name in BYPASS if name in self.sizes.devices)
         points["MS1"].id = self._startup_current(vdd - nodes["st"])
         points["MS3"].id = points["MS1"].id
         currents = {"iref": iref, "mirror_left": left, "tail": points["MT"].id, "sink": points["M3"].id,
@@ -335,7 +393,7 @@ class Solver:
         result = OperatingPoint(self.env, nodes, points, currents, rb, hold)
         result.currents["supply"] = result.supply
         for name, point in points.items():
-            if not point.inside and name not in OFF:
+            if not point.inside and name not in OFF and name not in BYPASS:
                 result.notes.append(f"{name} sits outside the tables (vgs {point.vgs:.3f}, vds {point.vds:.3f}, "
                                     f"vsb {point.vsb:.3f} V)")
         return result
@@ -401,22 +459,36 @@ class Solver:
         raise CircuitError(f"{self.env.name}: the output stage has no balanced point with a leg of "
                            f"{leg * 1e6:.4g} uA")
 
+    def _values(self, kind, l, vgs, vds, vsb):
+        values = self.tables.point(kind, self.table_corner, self.temp, l, vgs, vds, vsb)
+        missing = [key for key in SUBSTRATE if key not in values]
+        if missing:
+            raise CircuitError(f"{self.env.name}: the {kind} tables hold no {' or '.join(missing)}, so they were "
+                               "made before the substrate current was characterised; build the tables again")
+        return values
+
     def point(self, name, nodes):
-        kind, d, g, s, b = DEVICES[name]
+        kind, d, g, s, b = terminals(name)
         size = self.sizes.devices[name]
         vgs, vds, vsb = magnitudes(kind, nodes[d], nodes[g], nodes[s], nodes[b])
         inside = (VGS_RANGE[0] <= vgs <= VGS_RANGE[1] and VDS_RANGE[0] <= vds <= VDS_RANGE[1]
                   and VSB_RANGE[0] <= vsb <= VSB_RANGE[1])
         if name == "MS1":
             inside = True
-        values = self.tables.point(kind, self.table_corner, self.temp, min(size.l, STARTUP_TABLE_LENGTH),
-                                   _clamp(vgs, VGS_RANGE), _clamp(vds, VDS_RANGE), _clamp(vsb, VSB_RANGE))
+        # a bypass device has its drain and source on the rail, so its vds of 0 is read at the tables' least, 0.1 V
+        length = min(size.l, STARTUP_TABLE_LENGTH) if name == "MS1" else size.l
+        values = self._values(kind, length, _clamp(vgs, VGS_RANGE), _clamp(vds, VDS_RANGE), _clamp(vsb, VSB_RANGE))
+        missing = [f"{key}_w" for key in CHARGES if f"{key}_w" not in values]
+        if missing:
+            raise CircuitError(f"{self.env.name}: the {kind} tables hold no {', '.join(missing)}, so they were made "
+                               "before the charge matrix was characterised; build the tables again")
         current = values["id_w"] * size.w
         gm = values["gm_id"] * current
-        return Point(name=name, kind=kind, w=size.w, l=size.l, vgs=vgs, vds=vds, vsb=vsb, id=current, gm=gm,
-                     gds=gm / values["gm_gds"], gmb=values["gmb_id"] * current, vth=values["vth"],
-                     vdsat=values["vdsat"], cgg=values["cgg_w"] * size.w, cgd=values["cgd_w"] * size.w,
-                     cdd=values["cdd_w"] * size.w, css=values["css_w"] * size.w, inside=inside)
+        gds = gm / values["gm_gds"]
+        return Point(name=name, kind=kind, w=size.w, l=size.l, vgs=vgs, vds=vds, vsb=vsb, id=current,
+                     isub=values["isub_id"] * current, gm=gm, gds=gds, gsub=values["gsub_gds"] * gds,
+                     gmb=values["gmb_id"] * current, vth=values["vth"], vdsat=values["vdsat"], inside=inside,
+                     **{key: values[f"{key}_w"] * size.w for key in CHARGES})
 
 
 def operating_point(tables, passives, sizes, environment):
@@ -430,36 +502,49 @@ def _junction(tables, environment, kind, area, perimeter, reverse):
     return cj_area * area + cj_perimeter * perimeter
 
 
+def modelled(sizes):
+    """the devices of the small-signal model: every device of opamp but the start-up's, and the sizing's bypass
+    devices"""
+    return [name for name in DEVICES if name not in STARTUP] + [name for name in BYPASS if name in sizes.devices]
+
+
 def small_signal(tables, sizes, op):
+    """each device's conductances, its charge block of gate, drain and source, and its drain's and source's
+    junctions to the body, cdb and csb"""
     devices = {}
-    for name in stability.FOLLOWER:
-        point = op.points[name]
+    for name in modelled(sizes):
+        point = op.points.get(name)
+        if point is None:
+            raise CircuitError(f"{op.environment.name}: no operating point of {name}")
+        charges = {key: getattr(point, key) for key in CHARGES}
+        # a bypass device's drain, source and body sit on its rail, so that only its gate's charge lands
+        if name in BYPASS:
+            devices[name] = {"gm": 0.0, "gds": 0.0, "gsub": 0.0, "gmb": 0.0, **charges, "cdb": 0.0, "csb": 0.0}
+            continue
         kind, _, _, s, b = DEVICES[name]
         size = sizes.devices[name]
         drain_area, source_area, drain_perimeter, source_perimeter = diffusion(size.w, size.nf)
-        drain_junction = _junction(tables, op.environment, kind, drain_area, drain_perimeter,
-                                   point.vds + point.vsb)
-        source_junction = _junction(tables, op.environment, kind, source_area, source_perimeter, point.vsb)
-        cgs = max(point.cgg - point.cgd, 0.0)
         devices[name] = {
-            "gm": point.gm, "gds": point.gds, "gmb": point.gmb if s != b else 0.0,
-            "cgs": cgs, "cgd": point.cgd, "cgb": 0.0,
-            "cdb": max(point.cdd - point.cgd, 0.0) + drain_junction,
-            "csb": (max(point.css - cgs, 0.0) if s != b else 0.0) + source_junction,
+            "gm": point.gm, "gds": point.gds, "gsub": point.gsub, "gmb": point.gmb if s != b else 0.0, **charges,
+            "cdb": _junction(tables, op.environment, kind, drain_area, drain_perimeter, point.vds + point.vsb),
+            "csb": _junction(tables, op.environment, kind, source_area, source_perimeter, point.vsb),
         }
     return devices
 
 
-def loop_passives(passives, sizes, environment):
+def loop_passives(passives, sizes, environment, drawn=False):
+    """the loop's passives as the schematic holds them; drawn adds the MIM's bottom plate to the substrate and the
+    coupling of its plates' wiring, which only the layout has, since the kit's MIM model has two terminals"""
     cc = sizes.cc
     each = passives.capacitance(environment.cap, environment.temp, cc.w, cc.l) * cc.count
-    parasitic = passives.mim_parasitics(cc.w, cc.l)
+    parasitic = passives.mim_parasitics(cc.w, cc.l) if drawn else {"bottom_substrate": 0.0, "top_bottom": 0.0}
     return {
         "cc1": each, "cc2": each, "cload": environment.cload,
         "cc1_bottom": parasitic["bottom_substrate"] * cc.count,
         "cc2_bottom": parasitic["bottom_substrate"] * cc.count,
         "cc1_coupling": parasitic["top_bottom"] * cc.count,
         "cc2_coupling": parasitic["top_bottom"] * cc.count,
+        "rb": passives.resistance(environment.res, environment.temp, sizes.rb.width, sizes.rb.length),
     }
 
 
@@ -468,7 +553,19 @@ def compensation(passives, sizes, environment):
     return values["cc1"] + values["cc2"]
 
 
+# stability reads the topology above when it is imported, so it is imported where it is called
+
 def loop(tables, passives, sizes, op):
+    from icepole import stability
+
     devices = small_signal(tables, sizes, op)
     return stability.analyse(devices, loop_passives(passives, sizes, op.environment), op.environment.name)
+
+
+def line_costs(tables, passives, sizes, op):
+    """phase margin in degrees with each bias line held at AC ground less that with every line free"""
+    from icepole import stability
+
+    devices = small_signal(tables, sizes, op)
+    return stability.line_costs(devices, loop_passives(passives, sizes, op.environment), op.environment.name)
 

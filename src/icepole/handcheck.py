@@ -274,7 +274,8 @@ def relation_values(sizing, node_capacitance):
 
 
 def x2_y2_capacitance(sizing, tables_folder):
-    """the capacitance of x2 and y2 to everything but out, from the sizer's small-signal model at tt"""
+    """the capacitance of x2 and y2 to everything but out, from the sizer's small-signal model at tt with the
+    schematic's passives, so without the MIM bottom plate that only a drawn block has"""
     try:
         return Model(sizing, tables_folder).node_capacitance(DESIGN_CORNER, ("x2", "y2"))
     except ModelError as error:
@@ -440,7 +441,8 @@ def report_lines(result, sizing_path, build):
     text += [f"## Relations at {DESIGN_CORNER}", "",
              f"The relations of the folded-cascode document, section III, evaluated from the sizing's device figures "
              f"at {DESIGN_CORNER}, against the same runs. C1 is the capacitance of x2 and y2 besides Cc, from the "
-             "sizer's small-signal model.", ""]
+             "sizer's small-signal model with the schematic's passives, so it holds the devices' charges and "
+             "junctions at the two nodes and no MIM bottom plate.", ""]
     text += check._table(("figure", "relation", "hand", "simulated", "difference", "bound", ""),
                    [(item.figure[:-len(RELATION_SUFFIX)], RELATIONS[item.figure[:-len(RELATION_SUFFIX)]],
                      _figure(item.predicted, item.unit), _figure(item.simulated, item.unit), _difference(item),

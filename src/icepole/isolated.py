@@ -1,7 +1,7 @@
 import math
 from pathlib import Path
 
-from icepole import characterise, check, circuit, stability
+from icepole import characterise, check, circuit
 from icepole.characterise import CharacteriseError
 from icepole.check import CheckError
 from icepole.schema import KINDS
@@ -18,7 +18,6 @@ MATRIX = tuple(f"c{row}{column}" for row in TERMINALS for column in TERMINALS
 PRINTED_AT_BIAS = characterise.PARAMETERS + MATRIX + ("isub",)
 FIGURES = PRINTED_AT_BIAS + tuple(f"{figure}_step_{step}" for step in STEPS for figure in STEPPED)
 BIAS = ("vgs", "vds", "vsb")
-SMALL_SIGNAL = ("gm", "gds", "gds_terminal", "gmbs", "cgg", "cgd", "cdd", "css", "capbd", "capbs")
 
 
 class IsolatedError(Exception):
@@ -36,13 +35,24 @@ def _number(where, table, key):
     return float(value)
 
 
+def names_of(sizing):
+    """every device of opamp and the sizing's bypass devices"""
+    devices = sizing.get("devices") if isinstance(sizing, dict) else None
+    if not isinstance(devices, dict):
+        raise IsolatedError("sizing: no devices")
+    return tuple(circuit.DEVICES) + tuple(name for name in circuit.BYPASS if name in devices)
+
+
 def size_of(sizing, name):
     devices = sizing.get("devices") if isinstance(sizing, dict) else None
     if not isinstance(devices, dict) or not isinstance(devices.get(name), dict):
         raise IsolatedError(f"sizing: no device {name}")
     entry = devices[name]
     where = f"sizing device {name}"
-    kind = circuit.DEVICES[name][0]
+    try:
+        kind = circuit.terminals(name)[0]
+    except circuit.CircuitError as error:
+        raise IsolatedError(str(error)) from None
     if entry.get("kind") != kind:
         raise IsolatedError(f"{where}: kind {entry.get('kind')!r} is not {kind}")
     size = {"kind": kind}
@@ -66,11 +76,15 @@ def corner_of(sizing, name):
     return process, _number(f"sizing corner {name}", corners[name], "temp")
 
 
-# bias from the run's nodes
+# bias from the run's nodes; a bypass device's gate sits on its line and the rest on its rail
 
-def biases(nodes):
+def biases(nodes, names=tuple(circuit.DEVICES)):
     found = {}
-    for name, (kind, *terminals) in circuit.DEVICES.items():
+    for name in names:
+        try:
+            kind, *terminals = circuit.terminals(name)
+        except circuit.CircuitError as error:
+            raise IsolatedError(str(error)) from None
         missing = [node for node in terminals if node not in nodes]
         if missing:
             raise IsolatedError(f"{name}: no node {missing[0]} in the run")
@@ -90,7 +104,7 @@ def _printed(name, figure, expression):
 
 def deck(bias, sizes, process, temp, library):
     lines = [
-        f"* devices of opamp alone at their bias in the circuit, {process}, {temp:g} C",
+        f"* devices of opamp and its bypass devices alone at their bias in the circuit, {process}, {temp:g} C",
         f'.lib "{library}" {process}',
         f".temp {temp:g}",
     ]
@@ -129,7 +143,7 @@ def deck(bias, sizes, process, temp, library):
 
 # output
 
-def parse(text, where):
+def parse(text, where, names=tuple(circuit.DEVICES)):
     found = {}
     ended = False
     for number, line in enumerate(text.splitlines(), 1):
@@ -143,8 +157,8 @@ def parse(text, where):
         if len(words) != 4 or words[0] != "isolated":
             raise IsolatedError(f"{at}: unparsed line {line!r}")
         _, name, figure, shown = words
-        if name not in circuit.DEVICES:
-            raise IsolatedError(f"{at}: {name} is not a device of opamp")
+        if name not in names:
+            raise IsolatedError(f"{at}: {name} is not a device of the deck")
         if figure not in FIGURES:
             raise IsolatedError(f"{at}: {figure} is not a figure of the deck")
         figures = found.setdefault(name, {})
@@ -159,7 +173,7 @@ def parse(text, where):
         figures[figure] = value
     if not ended:
         raise IsolatedError(f"{where}: no end line, the run was cut short")
-    for name in circuit.DEVICES:
+    for name in names:
         if name not in found:
             raise IsolatedError(f"{where}: no device {name}")
         for figure in FIGURES:
@@ -186,14 +200,16 @@ def totals(raw):
 
 
 def run(sizing, run_folder, corner_name, out_folder):
-    """every device of opamp alone at the bias of the operating-point run of one corner"""
+    """every device of opamp and every bypass device of the sizing alone at the bias of the operating-point run of
+    one corner"""
     try:
         simulated = check.read_run(run_folder, check.sizing_corner(sizing, corner_name))
     except CheckError as error:
         raise IsolatedError(str(error)) from None
     process, temp = corner_of(sizing, corner_name)
-    sizes = {name: size_of(sizing, name) for name in circuit.DEVICES}
-    bias = biases(simulated.nodes)
+    names = names_of(sizing)
+    sizes = {name: size_of(sizing, name) for name in names}
+    bias = biases(simulated.nodes, names)
 
     folder = Path(out_folder) / corner_name
     try:
@@ -207,31 +223,6 @@ def run(sizing, run_folder, corner_name, out_folder):
         raise IsolatedError(f"{corner_name}: no {PRINTED} in {folder}") from None
     except (OSError, UnicodeDecodeError) as error:
         raise IsolatedError(f"{corner_name}: {PRINTED} unreadable ({error})") from None
-    printed = parse(text, f"{corner_name}, {path}")
-    return {name: {**bias[name], **totals(printed[name])} for name in circuit.DEVICES}
+    printed = parse(text, f"{corner_name}, {path}", names)
+    return {name: {**bias[name], **totals(printed[name])} for name in names}
 
-
-# small-signal devices, the follower's unless named, in circuit.small_signal's convention
-
-def small_signal(figures, terminal=False, names=stability.FOLLOWER):
-    devices = {}
-    for name in names:
-        values = figures.get(name)
-        if not isinstance(values, dict):
-            raise IsolatedError(f"no figures of {name}")
-        missing = [key for key in SMALL_SIGNAL if key not in values]
-        if missing:
-            raise IsolatedError(f"{name}: no {missing[0]}")
-        _, _, _, s, b = circuit.DEVICES[name]
-
-        # the junctions stand apart from the clamps, as circuit.small_signal adds them after its own
-        cgs = max(values["cgg"] - values["cgd"], 0.0)
-        drain = max(values["cdd"] - values["capbd"] - values["cgd"], 0.0)
-        source = max(values["css"] - values["capbs"] - cgs, 0.0) if s != b else 0.0
-        devices[name] = {
-            "gm": values["gm"], "gds": values["gds_terminal" if terminal else "gds"],
-            "gmb": values["gmbs"] if s != b else 0.0,
-            "cgs": cgs, "cgd": values["cgd"], "cgb": 0.0,
-            "cdb": drain + values["capbd"], "csb": source + values["capbs"],
-        }
-    return devices

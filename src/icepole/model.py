@@ -35,7 +35,8 @@ def sizes_of(sizing):
     if not isinstance(devices, dict) or not isinstance(passives, dict):
         raise ModelError("sizing: no devices or passives")
     found = {}
-    for name in circuit.DEVICES:
+    present = [name for name in circuit.BYPASS if name in devices]
+    for name in list(circuit.DEVICES) + present:
         if name not in devices:
             raise ModelError(f"sizing: no device {name}")
         where = f"sizing device {name}"
@@ -99,7 +100,7 @@ class Model:
             raise ModelError(f"{corner}: no voltage of {', '.join(missing)}")
         solver = circuit.Solver(self.tables, self.passives, self.sizes, env)
         try:
-            points = {name: solver.point(name, nodes) for name in circuit.DEVICES}
+            points = {name: solver.point(name, nodes) for name in self.sizes.devices}
         except ERRORS as error:
             raise ModelError(f"{corner}: {error}") from None
         return circuit.OperatingPoint(env, dict(nodes), points, {}, 0.0, 0.0)

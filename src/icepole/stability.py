@@ -4,33 +4,26 @@ from dataclasses import dataclass
 import numpy as np
 import scipy.linalg
 
-GROUNDS = ("0", "gnd", "vdd", "vss", "inp", "vbp1", "vbn1", "vbp2", "vbn2", "vpf", "vnf")
-PARAMETERS = ("gm", "gds", "gmb", "cgs", "cgd", "cgb", "cdb", "csb")
-PASSIVES = ("cc1", "cc2", "cload", "cc1_bottom", "cc2_bottom", "cc1_coupling", "cc2_coupling")
+from icepole import circuit
+
+GROUNDS = ("0", "gnd", "vdd", "vss", "inp")
+# each device's charge block of gate, drain and source, its diagonal dQ/dV and the rest couplings, -dQ/dV,
+# and the drain's and source's junctions to the body
+TERMINALS = ("g", "d", "s")
+CHARGES = tuple(f"c{row}{column}" for row in TERMINALS for column in TERMINALS)
+JUNCTIONS = ("cdb", "csb")
+PARAMETERS = ("gm", "gds", "gsub", "gmb") + CHARGES + JUNCTIONS
+# a coupling may take either sign, since in saturation the drain's charge rises with the source and cds is negative
+SIGNED = tuple(key for key in CHARGES if key[1] != key[2])
+PASSIVES = ("cc1", "cc2", "cload", "cc1_bottom", "cc2_bottom", "cc1_coupling", "cc2_coupling", "rb")
 OPTIONAL_PASSIVES = ("out_extra",)
 
-# drain, gate, source, body of the follower's devices
-FOLLOWER = {
-    "MT": ("t", "vbp1", "vdd", "vdd"),
-    "M1": ("x1", "inn", "t", "t"),
-    "M2": ("x2", "inp", "t", "t"),
-    "M3": ("x1", "vbn1", "vss", "vss"),
-    "M4": ("x2", "vbn1", "vss", "vss"),
-    "M5": ("gn1", "vbn2", "x1", "vss"),
-    "M6": ("gn", "vbn2", "x2", "vss"),
-    "M7": ("y1", "gp1", "vdd", "vdd"),
-    "M8": ("y2", "gp1", "vdd", "vdd"),
-    "M9": ("gp1", "vbp2", "y1", "vdd"),
-    "M10": ("gp", "vbp2", "y2", "vdd"),
-    "MFP1": ("gn1", "vpf", "gp1", "vdd"),
-    "MFN1": ("gp1", "vnf", "gn1", "vss"),
-    "MFP": ("gn", "vpf", "gp", "vdd"),
-    "MFN": ("gp", "vnf", "gn", "vss"),
-    "MOP": ("out", "gp", "vdd", "vdd"),
-    "MON": ("out", "gn", "vss", "vss"),
-}
+# drain, gate, source, body of the model's devices, and of the bypass devices that a sizing may add
+FOLLOWER = {name: circuit.DEVICES[name][1:] for name in circuit.DEVICES if name not in circuit.STARTUP}
+BYPASS = {name: terminals[1:] for name, terminals in circuit.BYPASS.items()}
 DRIVE = "inn"
 OUTPUT = "out"
+RESISTOR = ("rb", "vss")
 
 START = 1.0
 STOP = 1e11
@@ -101,13 +94,23 @@ class Network:
         if row is not None and column is not None:
             self._capacitances.append((row, column, c))
 
-    def mos(self, name, d, g, s, b, gm, gds, gmb=0.0, cgs=0.0, cgd=0.0, cgb=0.0, cdb=0.0, csb=0.0):
+    # the substrate current's slope in vds leaves the drain for the body, the rest of gds for the source
+    def mos(self, name, d, g, s, b, gm, gds, gmb=0.0, gsub=0.0):
+        gds, gsub = _value(f"{name} gds", gds), _value(f"{name} gsub", gsub)
+        if gsub > gds:
+            raise StabilityError(f"{name} gsub: {gsub:g} is more than gds, {gds:g}")
         self.vccs(d, s, g, s, _value(f"{name} gm", gm), f"{name} gm")
         self.vccs(d, s, b, s, _value(f"{name} gmb", gmb), f"{name} gmb")
-        self.conductance(d, s, gds, f"{name} gds")
-        for (a, other), c, label in (((g, s), cgs, "cgs"), ((g, d), cgd, "cgd"), ((g, b), cgb, "cgb"),
-                                     ((d, b), cdb, "cdb"), ((s, b), csb, "csb")):
-            self.capacitance(a, other, c, f"{name} {label}")
+        self.conductance(d, s, gds - gsub, f"{name} gds")
+        self.vccs(d, b, d, s, gsub, f"{name} gsub")
+
+    def charges(self, name, d, g, s, b, values):
+        """a device's whole charge matrix as transcapacitances, and its junctions"""
+        nets = {"g": g, "d": d, "s": s, "b": b}
+        for (row, column), value in charge_matrix(values, name).items():
+            self.transcapacitance(nets[row], nets[column], value, f"{name} dQ{row}/dV{column}")
+        self.capacitance(d, b, values["cdb"], f"{name} cdb")
+        self.capacitance(s, b, values["csb"], f"{name} csb")
 
     # the unit source's current is the last unknown, its row and column scaled to the largest conductance
     # so that the pencil stays balanced for the eigenvalue solver
@@ -134,24 +137,61 @@ class Network:
         b[-1] = scale
         return G, C, b
 
+    # the series source's current is the last unknown, scaled as in system
+    def injections(self, drive, output):
+        """the network broken between output, the amplifier's side, and drive, the side that it feeds, by a series
+        voltage source from drive to output; the right sides of a unit voltage in that source and of a unit current
+        into drive, and the scale of the source's current"""
+        load, pin = self.index(drive), self.index(output)
+        size = len(self.nodes) + 1
+        G, C = self.matrices(1)
+
+        scale = np.max(np.abs(G)) if np.any(G) else 1.0
+        G[load, -1] += scale
+        G[pin, -1] -= scale
+        G[-1, load] += scale
+        G[-1, pin] -= scale
+        voltage = np.zeros(size)
+        voltage[-1] = scale
+        current = np.zeros(size)
+        current[load] = 1.0
+        return G, C, voltage, current, scale
+
+
+def charge_matrix(values, name="device"):
+    """dQx/dVy of gate, drain, source and body, keyed xy, from the gate, drain and source block; the body's row and
+    column follow from charge conservation and from the charges' indifference to a common shift of every terminal,
+    so that every row and every column sums to zero"""
+    matrix = {}
+    for row in TERMINALS:
+        for column in TERMINALS:
+            key = f"c{row}{column}"
+            value = _value(f"{name} {key}", values[key], signed=key in SIGNED)
+            matrix[row + column] = value if row == column else -value
+    for terminal in TERMINALS:
+        matrix[terminal + "b"] = -sum(matrix[terminal + column] for column in TERMINALS)
+        matrix["b" + terminal] = -sum(matrix[row + terminal] for row in TERMINALS)
+    matrix["bb"] = -sum(matrix["b" + column] for column in TERMINALS)
+    return matrix
+
 
 # inn sits on the mirror leg, because the output stage inverts the fold node x2 once more
-def follower(devices, passives):
-    unknown = sorted(set(devices) - set(FOLLOWER))
+def follower(devices, passives, held=()):
+    """the whole block in the unity-gain follower, broken between out and the gate of M1, inn; held names nodes kept
+    at AC ground"""
+    unknown = sorted(set(devices) - set(FOLLOWER) - set(BYPASS))
     if unknown:
         raise StabilityError(f"no device {', '.join(unknown)} in the follower")
-    network = Network()
-    for name, (d, g, s, b) in FOLLOWER.items():
+    nets = {net for terminals in FOLLOWER.values() for net in terminals} | set(RESISTOR)
+    unknown = sorted(set(held) - nets)
+    if unknown:
+        raise StabilityError(f"no node {', '.join(unknown)} to hold in the follower")
+    network = Network(GROUNDS + tuple(held))
+    bypassed = {name: terminals for name, terminals in BYPASS.items() if name in devices}
+    for name, (d, g, s, b) in (FOLLOWER | bypassed).items():
         values = _parameters(name, devices)
-        if g == DRIVE:
-            # the loop is broken at this gate, so its capacitance loads out instead of the test source
-            network.mos(name, d, g, s, b, values["gm"], values["gds"], values["gmb"], cdb=values["cdb"],
-                        csb=values["csb"])
-            network.capacitance(OUTPUT, s, values["cgs"], f"{name} cgs")
-            network.capacitance(OUTPUT, d, values["cgd"], f"{name} cgd")
-            network.capacitance(OUTPUT, b, values["cgb"], f"{name} cgb")
-        else:
-            network.mos(name, d, g, s, b, **values)
+        network.mos(name, d, g, s, b, values["gm"], values["gds"], values["gmb"], values["gsub"])
+        network.charges(name, d, g, s, b, values)
 
     unknown = sorted(set(passives) - set(PASSIVES) - set(OPTIONAL_PASSIVES))
     if unknown:
@@ -167,6 +207,10 @@ def follower(devices, passives):
     network.capacitance("y2", "0", passives["cc2_bottom"], "cc2_bottom")
     network.capacitance(OUTPUT, "0", passives["cload"], "cload")
     network.capacitance(OUTPUT, "0", passives.get("out_extra", 0.0), "out_extra")
+    resistance = _value("rb", passives["rb"])
+    if resistance <= 0:
+        raise StabilityError(f"rb: {resistance:g} ohm is not positive")
+    network.conductance(*RESISTOR, 1 / resistance, "rb")
     return network
 
 
@@ -180,7 +224,8 @@ def _parameters(name, devices):
     missing = [parameter for parameter in PARAMETERS if parameter not in values]
     if missing:
         raise StabilityError(f"device {name}: {', '.join(missing)} missing")
-    return {parameter: _value(f"{name} {parameter}", values[parameter]) for parameter in PARAMETERS}
+    return {parameter: _value(f"{name} {parameter}", values[parameter], signed=parameter in SIGNED)
+            for parameter in PARAMETERS}
 
 
 def grid(start=START, stop=STOP, per_decade=PER_DECADE):
@@ -189,14 +234,41 @@ def grid(start=START, stop=STOP, per_decade=PER_DECADE):
 
 
 def loop_gain(network, frequency, drive=DRIVE, output=OUTPUT):
-    G, C, b = network.system(drive)
+    return held_loop_gains(network, frequency, (), drive, output)[None]
+
+
+# Middlebrook's double injection as the loop bench takes it, with tv the voltage ratio across the series source and
+# iy the source's share of a unit current injected at drive
+def held_loop_gains(network, frequency, held, drive=DRIVE, output=OUTPUT):
+    """loop gain at the break from output to drive with every node free (key None) and with each held node at AC
+    ground; holding a node is a current into it that brings it to zero, so one solve with a unit current at each
+    held node beside the two injections gives every case"""
+    G, C, voltage, current, scale = network.injections(drive, output)
     s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    rows = [network.index(node) for node in held]
+    sources = np.zeros((len(voltage), 2 + len(rows)))
+    sources[:, 0] = voltage
+    sources[:, 1] = current
+    for column, row in enumerate(rows, 2):
+        sources[row, column] = 1.0
     matrices = G[None, :, :] + s[:, None, None] * C[None, :, :]
     try:
-        solution = np.linalg.solve(matrices, np.broadcast_to(b, (len(s), len(b)))[:, :, None])[:, :, 0]
+        solution = np.linalg.solve(matrices, np.broadcast_to(sources, (len(s),) + sources.shape))
     except np.linalg.LinAlgError:
         raise StabilityError("the network is singular, so some node has no path to ground") from None
-    return -solution[:, network.index(output)] / solution[:, network.index(drive)]
+
+    free = solution[:, :, :2]
+    cases = {None: free}
+    for column, (node, row) in enumerate(zip(held, rows), 2):
+        response = solution[:, :, column:column + 1]
+        cases[node] = free - response * (free[:, row:row + 1, :] / response[:, row:row + 1, :])
+    pin, load = network.index(output), network.index(drive)
+    found = {}
+    for node, values in cases.items():
+        tv = -values[:, pin, 0] / values[:, load, 0]
+        iy = values[:, -1, 1] * scale
+        found[node] = (tv * iy + iy - 1) / (tv + 2 - tv * iy - iy)
+    return found
 
 
 def _finite(alpha, beta, scale):
@@ -209,6 +281,7 @@ def _scale(G, C):
     return np.max(np.abs(G)) / norm if norm > 0 else 1.0
 
 
+# the open loop, its drive held by an ideal source that carries the gate charge of M1 in place of out
 def poles(network, drive=DRIVE):
     G, C, _ = network.system(drive)
     scale = _scale(G, C)
@@ -360,13 +433,29 @@ def summary(result, poles, zeros):
     return "\n".join(lines)
 
 
-def analyse(devices, passives, case, frequency=None):
-    network = follower(devices, passives)
-    frequency = grid() if frequency is None else frequency
+def _margins(network, frequency, case):
     try:
         loop = loop_gain(network, frequency)
     except StabilityError as error:
         raise StabilityError(f"{case}: {error}") from None
-    result = margins(frequency, loop, case)
+    return margins(frequency, loop, case)
+
+
+def analyse(devices, passives, case, frequency=None):
+    network = follower(devices, passives)
+    frequency = grid() if frequency is None else frequency
+    result = _margins(network, frequency, case)
     found_poles, found_zeros = poles(network), zeros(network)
     return Analysis(result, found_poles, found_zeros, summary(result, found_poles, found_zeros))
+
+
+def line_costs(devices, passives, case, lines=circuit.LINES, frequency=None):
+    """phase margin in degrees with each line held at AC ground less that with every line free, so a line whose
+    impedance costs margin has a positive cost"""
+    frequency = grid() if frequency is None else frequency
+    try:
+        loops = held_loop_gains(follower(devices, passives), frequency, lines)
+    except StabilityError as error:
+        raise StabilityError(f"{case}: {error}") from None
+    free = margins(frequency, loops[None], case).phase_margin
+    return {line: margins(frequency, loops[line], f"{case}, {line} held").phase_margin - free for line in lines}
