@@ -15,7 +15,7 @@ SIZING := design/opamp.sizing.json
 SIZE_REPORT := build/size/report.md
 NETLISTS := $(addprefix cells/,opamp.spice bias.spice $(CELLS:=.spice)) $(CELLS:%=layout/params/%.tcl) benches/bias.copies.spice
 
-.PHONY: all venv hdl21-venv tables size netlist layout check check-guard check-report check-mim test signoff
+.PHONY: all venv hdl21-venv tables size netlist layout check check-guard check-report check-mim check-reference test signoff
 .DELETE_ON_ERROR:
 
 all: tables size netlist layout signoff
@@ -75,6 +75,12 @@ check-guard: venv layout
 # mim parasitics of the model against the extraction of the last sign-off run
 check-mim: venv tables
 	$(PY) -m icepole.passives check-extraction
+
+# the reference current of the bias bench at every corner against the sizing, and at tt against MB1's probe
+check-reference: venv
+	signoff sim signoff/opamp.toml bias --schematic
+	signoff sim signoff/opamp.toml oppoint --schematic --corner tt
+	$(VENV)/bin/icepole check bias
 
 check-report: venv
 	$(PY) -m pytest -q -p no:cacheprovider tests/test_report.py

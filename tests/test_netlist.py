@@ -184,7 +184,7 @@ CASES = {
     "no cc count": (lambda s: s["passives"]["cc"].pop("count"), "count None"),
     "resistor width": (lambda s: s["passives"]["rb"].update(width=2.85), "width 2.85 is not 1.41"),
     "no pair section": (lambda s: s.pop("pair"), "no pair section"),
-    "finger other than the width": (lambda s: s["pair"].update(finger=4.0), "is not 256 fingers of 4 um"),
+    "finger other than the width": (lambda s: s["pair"].update(finger=4.0), "is not 224 fingers of 4 um"),
     "no dummy rows": (lambda s: s["pair"].pop("dummy_rows"), "dummy_rows None"),
 }
 

@@ -243,11 +243,13 @@ def command(tmp_path, values, folder, sizing=None):
     return status, out
 
 
-def test_the_command_writes_the_report_and_prints_each_miss(tmp_path, capsys):
+def test_the_command_writes_the_report_prints_each_miss_and_fails(tmp_path, capsys):
     values, folder = written(tmp_path, **at_ss_cold(1.08), probe=PREDICTED["tt"] / 1.015)
     status, out = command(tmp_path, values, folder)
-    assert status == 0
-    printed = capsys.readouterr().out.splitlines()
+    assert status == 1
+    captured = capsys.readouterr()
+    assert captured.err == "check bias: 2 of 3 comparisons beyond their bound\n"
+    printed = captured.out.splitlines()
     assert printed == ["reference current at ss_cold: 4.079 uA, +8.00 % from the sizing's 3.777 uA, beyond 5 %",
                        "reference current at tt: 5.721 uA, +1.50 % from MB1's probe of 5.636 uA, beyond 1 %",
                        f"written {out} and {out.with_suffix('.json')}"]

@@ -65,20 +65,23 @@ def _size_command(specification, folder):
             "--report", str(folder / "report.md")]
 
 
+VARIANTS = ("heavy_load", "low_noise", "low_offset")
+
+
 @pytest.fixture(scope="module")
 def sized(tmp_path_factory):
     root = tmp_path_factory.mktemp("sized")
-    folders = {name: root / name for name in ("rebuild", "heavy_load", "low_noise", "unreachable")}
+    folders = {name: root / name for name in ("rebuild",) + VARIANTS + ("unreachable",)}
 
     # make would rebuild the device tables, which the other tests read, whenever a characterisation
     # source is newer than them, so they are held as they are and only the size rule runs
     commands = {"rebuild": ["make", "-s", "-o", "build/tables/manifest.json", "size",
                             f"SIZING={folders['rebuild'] / 'opamp.sizing.json'}",
                             f"SIZE_REPORT={folders['rebuild'] / 'report.md'}"]}
-    for name in ("heavy_load", "low_noise", "unreachable"):
+    for name in VARIANTS + ("unreachable",):
         commands[name] = _size_command(SPECS / f"{name}.toml", folders[name])
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=5) as pool:
         futures = {name: pool.submit(_run, command, folders[name]) for name, command in commands.items()}
         runs = {name: future.result() for name, future in futures.items()}
     for name, run in runs.items():
@@ -117,7 +120,7 @@ def test_make_rebuilds_the_committed_sizing(sized):
     assert run.sizing.read_bytes() == SIZING.read_bytes()
 
 
-@pytest.mark.parametrize("name", ["heavy_load", "low_noise"])
+@pytest.mark.parametrize("name", VARIANTS)
 def test_variant_sizes(sized, name):
     sizing = finished(sized[name])
     assert sizing["specification"] == str(SPECS / f"{name}.toml")
@@ -132,6 +135,20 @@ def test_variants_differ_from_the_committed_sizing_and_each_other(sized):
         changed = differing(first, second)
         print(f"{label}: {', '.join(changed) or 'nothing'}")
         assert changed
+
+
+def test_low_offset_meets_its_offset_row_or_names_why(sized):
+    run = sized["low_offset"]
+    sizing = finished(run)
+    row = sizing["rows"]["offset_sigma"]
+    print(f"low_offset offset_sigma: {row['status']}, worst {row.get('worst')} mV at {row.get('corner')}")
+    assert row["max"] == 1.2
+    assert row["status"] in ("met", "unmet")
+    assert (row["status"] == "met") == (row["worst"] <= 1.2)
+    unmet = [name for name, entry in sizing["rows"].items() if not entry["stretch"] and entry["status"] != "met"]
+    report = run.report.read_text()
+    for name in unmet:
+        assert f"### {name}" in report, name
 
 
 def test_low_noise_meets_its_noise_row_or_marks_it(sized):
@@ -328,7 +345,11 @@ def test_committed_rows_carry_every_corner_and_their_worst():
 def test_committed_supply_is_the_sum_of_the_supply_devices():
     sizing = committed()
     for name, corner in sizing["corners"].items():
-        drawn = sum(corner["devices"][device]["id"] for device in circuit.SUPPLY)
+        # a pmos whose body is on vdd and whose source is not draws its isub from vdd through the body
+        bodies = [name for name, (kind, _, _, source, body) in circuit.DEVICES.items()
+                  if kind == PFET and body == "vdd" and source != "vdd"]
+        drawn = (sum(corner["devices"][device]["id"] for device in circuit.SUPPLY)
+                 + sum(corner["devices"][device]["isub"] for device in bodies))
         assert corner["currents"]["supply"] == pytest.approx(drawn, rel=1e-3), name
         assert sizing["rows"]["supply_current"]["values"][name] == pytest.approx(
             corner["currents"]["supply"] * 1e6, rel=1e-3), name
@@ -503,3 +524,67 @@ def test_committed_pair_is_recorded_in_whole_units():
     assert pair["nf"] % (2 * rows) == 0
     assert pair["w"] == pair["nf"] * sizing["pair"]["finger"]
     assert sizing["devices"]["M2"] == {**pair, "drain": "x2", "gate": "inp"}
+
+
+# bypass capacitors from the lines' costs
+
+class Costed:
+    def __init__(self, **costs):
+        self.line_costs = {line: 0.0 for line in circuit.LINES} | costs
+
+
+@pytest.mark.parametrize("first, second", [(0.51, 0.1), (0.1, 0.51)])
+def test_a_line_just_over_its_cost_at_any_corner_gets_a_first_capacitor(first, second):
+    found = size.bypass_step((), {"tt": Costed(vbp2=first), "ff_hot": Costed(vbp2=second)})
+    assert found == (("vbp2", size.BYPASS_FIRST),)
+
+
+def test_a_line_at_its_cost_gets_none():
+    assert size.bypass_step((), {"tt": Costed(vbp2=size.LINE_COST, vbn2=-3.0)}) == ()
+
+
+def test_a_capacitor_grows_with_the_cost_and_never_shrinks():
+    # 0.54 deg over the aim of 0.3 grows 4 fingers by 1.8, to 7.2, so 8; 100 deg grows by no more than 2
+    found = dict(size.bypass_step((("vbn1", 8), ("vbp2", 4)), {"tt": Costed(vbp2=0.54, vbn1=0.0)}))
+    assert found == {"vbp2": 8, "vbn1": 8}
+    found = dict(size.bypass_step((("vbp2", 5),), {"tt": Costed(vbp2=100.0)}))
+    assert found == {"vbp2": 5 * size.BYPASS_GROWTH}
+    found = dict(size.bypass_step((("vbp2", size.BYPASS_MOST),), {"tt": Costed(vbp2=100.0)}))
+    assert found == {"vbp2": size.BYPASS_MOST}
+
+
+def test_a_prediction_without_a_line_cost_fails():
+    prediction = Costed()
+    del prediction.line_costs["vnf"]
+    with pytest.raises(SizeError, match="vnf"):
+        size.bypass_step((), {"tt": Costed(), "ss_cold": prediction})
+
+
+# unit fingers and finger-count ratios of the committed sizing
+
+def test_every_device_but_the_pull_up_is_whole_unit_fingers():
+    tables = Tables(TABLES)
+    for name, entry in committed()["devices"].items():
+        if name == "MS1":
+            continue
+        finger = tables.finger(entry["kind"])
+        assert entry["w"] == pytest.approx(entry["nf"] * finger, abs=1e-6), name
+
+
+def test_ratios_are_finger_counts_at_one_length():
+    devices = committed()["devices"]
+    assert devices["MB2"]["nf"] == circuit.K * devices["MB1"]["nf"]
+    for copy, device in (("MB2", "MB1"), ("MNB3", "MB1"), ("MNB4", "MB1"), ("MNB1", "M3"), ("MOPR", "MOP"),
+                         ("MONR", "MON"), ("MFPR", "MFP"), ("MFNR", "MFN"), ("MB3", "MB4"), ("MPB1", "MB4"),
+                         ("MPB2", "MB4"), ("MPB5", "MB4"), ("MT", "MB4"), ("MFN1", "MFN"), ("MFP1", "MFP")):
+        assert devices[copy]["l"] == devices[device]["l"], (copy, device)
+    assert devices["MT"]["nf"] % 1 == 0 and devices["MFN1"]["nf"] == 2 * devices["MFN"]["nf"]
+
+
+def test_every_bypass_device_is_a_kit_device_on_its_line():
+    for name, entry in committed()["devices"].items():
+        if name.startswith("MC"):
+            kind, drain, gate, source, body = circuit.BYPASS[name]
+            assert (entry["kind"], entry["gate"], entry["drain"], entry["source"], entry["body"]) == \
+                (kind, gate, drain, source, body)
+            assert gate in circuit.LINES and drain == source == body

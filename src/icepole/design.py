@@ -10,8 +10,6 @@ from icepole.targets import STARTUP, SizeError
 
 RB_WIDTH = 1.41
 GRID = 0.01
-MIN_WIDTH = 0.42
-GATE_WIDTH = 1.0
 MIM_SIDE = (2.0, 30.0)
 
 # the pair's cell: each row is ABBA or BAAB, one dummy finger at each row end and a dummy row above and
@@ -20,10 +18,13 @@ PAIR_DUMMY_FINGERS = 1
 PAIR_DUMMY_ROWS = 1
 PAIR_ROW_GAP = 2.705
 PAIR_ROWS = range(2, 33, 2)
-TABLE_LENGTHS = (0.5, 8.0)
 DESIGN_VDS = 1.0
 
 LENGTH_STEPS = (0.5, 0.6, 0.8, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0)
+
+# bypass capacitors are drawn at one length, short enough that the channel's resistance stays far above
+# the loop's frequencies
+BYPASS_L = 4.0
 
 
 # design choices of one pass
@@ -46,16 +47,16 @@ class Choices:
     vbn2: float | None = None
     vbp2: float | None = None
     hold_w: float | None = None
+    bypass: tuple = ()
 
 
 def snap(value, grid=GRID):
     return round(round(value / grid) * grid, 6)
 
 
-def fingers(w, finger):
-    count = max(1, int(math.floor(w / finger + 0.5)))
-    width = max(snap(w / count), MIN_WIDTH)
-    return Size(w=round(width * count, 6), l=0.0, nf=count)
+def whole(w, finger):
+    """unit fingers nearest to a width, at least one"""
+    return max(1, int(math.floor(w / finger + 0.5)))
 
 
 def pair_fingers(area, l, finger):
@@ -82,6 +83,7 @@ class Designer:
         self.targets = targets
         self.corner = corner
         self.where = f"design corner {corner.name}"
+        self.lengths = (float(min(tables.lengths)), float(max(tables.lengths)))
 
     def _table(self, kind, l, gm_id, vds, vsb=0.0):
         try:
@@ -89,29 +91,55 @@ class Designer:
         except TableError as error:
             raise SizeError(f"{self.where}: {error}") from None
 
-    def size(self, w, l):
-        result = fingers(w, self.targets.finger)
-        return replace(result, l=snap(l))
+    def finger(self, kind):
+        try:
+            return self.tables.finger(kind)
+        except TableError as error:
+            raise SizeError(f"{self.where}: {error}") from None
+
+    def made(self, kind, count, l):
+        """count unit fingers of the kind at length l"""
+        return Size(w=round(count * self.finger(kind), 6), l=snap(l), nf=int(count))
+
+    def longest(self, group):
+        return min(self.targets.groups[group].get("l_max", self.lengths[1]), self.lengths[1])
+
+    def stretched(self, kind, width, l, longest):
+        """length at which width(l) is exactly one finger, for a device narrower than one finger"""
+        finger = self.finger(kind)
+        if width(longest) <= finger:
+            return longest
+        return brentq(lambda length: width(length) - finger, l, longest, xtol=1e-4)
 
     def at_density(self, kind, group, current, vds, vsb=0.0, gm_id=None):
+        """whole fingers at the group's gm/id and length; below one finger the length grows instead"""
         choice = self.targets.groups[group]
-        values = self._table(kind, choice["l"], gm_id or choice["gm_id"], vds, vsb)
-        return self.size(current / values["id_w"], choice["l"])
+        gm_id = gm_id or choice["gm_id"]
+
+        def width(l):
+            return current / self._table(kind, l, gm_id, vds, vsb)["id_w"]
+
+        l = choice["l"]
+        if width(l) >= self.finger(kind):
+            return self.made(kind, whole(width(l), self.finger(kind)), l)
+        return self.made(kind, 1, self.stretched(kind, width, l, self.longest(group)))
 
     def from_area(self, kind, group, current, area, vds):
-        """length and width that give the group's gm/id at this current within this gate area"""
+        """whole fingers and a length that give the group's gm/id at this current within this gate area"""
         choice = self.targets.groups[group]
-        shortest, longest = TABLE_LENGTHS[0], min(choice.get("l_max", TABLE_LENGTHS[1]), TABLE_LENGTHS[1])
+        shortest, longest = self.lengths[0], self.longest(group)
 
         def excess(l):
             return current / self._table(kind, l, choice["gm_id"], vds)["id_w"] * l - area
 
         if excess(longest) < 0:
-            return self.size(area / longest, longest)
-        if excess(shortest) > 0:
-            return self.size(area / shortest, shortest)
-        l = brentq(excess, shortest, longest, xtol=1e-4)
-        return self.size(area / l, l)
+            l = longest
+        elif excess(shortest) > 0:
+            l = shortest
+        else:
+            l = brentq(excess, shortest, longest, xtol=1e-4)
+        count = whole(area / l, self.finger(kind))
+        return self.made(kind, count, min(max(area / (count * self.finger(kind)), shortest), longest))
 
     def pair_gm_id(self, pair, current):
         vgs = self.tables.vgs_for(PFET, self.corner.process, self.corner.temp, pair.l, current / pair.w, DESIGN_VDS)
@@ -142,77 +170,126 @@ class Designer:
                       MIM_SIDE[0], MIM_SIDE[1], xtol=1e-4)
         return Capacitor(w=snap(side), l=snap(side), count=count)
 
-    def cascode_gate(self, group, kind, current, gate_drive):
-        """diode at the cascode's own length where it can, longer where that width would be too narrow"""
+    def diode(self, group, kind, current, gate_drive):
+        """a diode at the gate voltage, one finger at a longer length where the cascode's own is too wide"""
         process, temp = self.corner.process, self.corner.temp
-        for l in [length for length in LENGTH_STEPS if length >= self.targets.groups[group]["l"]]:
-            id_w = self.tables.point(kind, process, temp, l, gate_drive, gate_drive)["id_w"]
-            if current / id_w >= GATE_WIDTH:
-                break
-        return self.size(max(current / id_w, MIN_WIDTH), l)
+
+        def width(l):
+            return current / self.tables.point(kind, process, temp, l, gate_drive, gate_drive)["id_w"]
+
+        l = self.targets.groups[group]["l"]
+        try:
+            if width(l) >= self.finger(kind):
+                return self.made(kind, whole(width(l), self.finger(kind)), l)
+            return self.made(kind, 1, self.stretched(kind, width, l, self.lengths[1]))
+        except TableError as error:
+            raise SizeError(f"{self.where}: {error}") from None
+
+    def replica(self, kind, device, current, copy_current):
+        """a copy of device at its length, carrying copy_current at its current density, and the device
+        redrawn as the whole fingers that the copy's count sets"""
+        copy = max(1, round(device.nf * copy_current / current))
+        count = max(1, round(copy * current / copy_current))
+        return self.made(kind, copy, device.l), self.made(kind, count, device.l)
+
+    def output_length(self, kind, group, density, gm_id, vds):
+        """length at which the output device reaches its gm/id at the density of one replica finger"""
+        process, temp = self.corner.process, self.corner.temp
+
+        def excess(l):
+            vgs = self.tables.vgs_for(kind, process, temp, l, density, vds)
+            return self.tables.point(kind, process, temp, l, vgs, vds)["gm_id"] - gm_id
+
+        shortest, longest = self.targets.groups[group]["l"], self.longest(group)
+        try:
+            if excess(shortest) <= 0:
+                return shortest
+            if excess(longest) > 0:
+                return longest
+            return brentq(excess, shortest, longest, xtol=1e-3)
+        except TableError as error:
+            raise SizeError(f"{self.where}: {error}") from None
 
     def design(self, choices):
         corner = self.corner
         vdd = corner.vdd
         groups = self.targets.groups
         devices = {}
+        iref = choices.iref
 
-        # bias units, one reference current each
-        unit_p = self.at_density(PFET, "bias_p", choices.iref, DESIGN_VDS)
-        unit_n = self.at_density(NFET, "bias_n", choices.iref, DESIGN_VDS)
-        for name in ("MB3", "MB4", "MPB1", "MPB2", "MPB5"):
+        # bias units, one reference current each; every ratio below is a count of their fingers
+        unit_p = self.at_density(PFET, "bias_p", iref, DESIGN_VDS)
+        unit_n = self.at_density(NFET, "bias_n", iref, DESIGN_VDS)
+        for name in ("MB3", "MB4", "MPB1", "MPB2"):
             devices[name] = unit_p
-        for name in ("MB1", "MNB3", "MNB4"):
+        for name in ("MB1", "MNB3"):
             devices[name] = unit_n
-        devices["MB2"] = replace(unit_n, w=round(unit_n.w * circuit.K, 6), nf=unit_n.nf * circuit.K)
-        devices["MT"] = replace(unit_p, w=round(unit_p.w * choices.tail / choices.iref, 6),
-                                nf=max(1, round(unit_p.nf * choices.tail / choices.iref)))
+        devices["MB2"] = self.made(NFET, unit_n.nf * circuit.K, unit_n.l)
+        tail_fingers = max(1, round(unit_p.nf * choices.tail / iref))
+        devices["MT"] = self.made(PFET, tail_fingers, unit_p.l)
+        tail = iref * tail_fingers / unit_p.nf
 
         # pair, with its area from the offset row
-        half = choices.tail / 2
-        count, pair_rows = pair_fingers(choices.pair_area, choices.pair_l, self.targets.finger)
-        pair = Size(w=round(count * self.targets.finger, 6), l=snap(choices.pair_l), nf=count)
+        half = tail / 2
+        finger = self.finger(PFET)
+        count, pair_rows = pair_fingers(choices.pair_area, choices.pair_l, finger)
+        pair = Size(w=round(count * finger, 6), l=snap(choices.pair_l), nf=count)
         devices["M1"] = devices["M2"] = pair
         gm1 = self.pair_gm_id(pair, half) * half
 
-        # legs from the cascode gm over gm1
+        # legs from the cascode gm over gm1; the sinks copy MNB1, which carries one reference current
         gm_id_n, gm_id_p = groups["cascode_n"]["gm_id"], groups["cascode_p"]["gm_id"]
         leg = choices.cascode_ratio * gm1 / (gm_id_n + gm_id_p)
-        sink = half + leg
-        devices["M3"] = devices["M4"] = self.from_area(NFET, "sink", sink, choices.sink_area, 0.5)
+        sink = self.from_area(NFET, "sink", half + leg, choices.sink_area, 0.5)
+        devices["MNB1"], devices["M3"] = self.replica(NFET, sink, half + leg, iref)
+        devices["M4"] = devices["M3"]
+        sink = iref * devices["M3"].nf / devices["MNB1"].nf
+        leg = sink - half
+        if leg <= 0:
+            raise SizeError(f"{self.where}: the sinks' {sink * 1e6:.4g} uA leave no leg beside half the tail")
         devices["M7"] = devices["M8"] = self.from_area(PFET, "mirror", leg, choices.mirror_area, 0.5)
         devices["M5"] = devices["M6"] = self.at_density(NFET, "cascode_n", leg, 0.5, 0.5)
         devices["M9"] = devices["M10"] = self.at_density(PFET, "cascode_p", leg, 0.5, 0.5)
-        devices["MNB1"] = replace(devices["M3"], w=round(max(snap(devices["M3"].w * choices.iref / sink),
-                                                             MIN_WIDTH), 6), nf=1)
 
-        # floating sources and the output stage with their translinear replicas
+        # output stage and floating sources with their translinear replicas; each stack carries one reference
+        # current through one finger of each replica, so the output devices' length sets their gm/id
         # the mirror leg's gp1 sits below gp, so MFN1 carries most of its leg and is sized for all of it
-        devices["MFP"] = devices["MFP1"] = self.at_density(PFET, "floating", leg / 2, 1.0, 1.2)
-        devices["MFN"] = self.at_density(NFET, "floating", leg / 2, 1.0, 1.0)
-        devices["MFN1"] = self.at_density(NFET, "floating", leg, 1.0, 1.0)
-        devices["MOP"] = self.at_density(PFET, "output_p", choices.output, vdd / 2, gm_id=choices.output_p_gm_id)
-        devices["MON"] = self.at_density(NFET, "output_n", choices.output, vdd / 2, gm_id=choices.output_n_gm_id)
-        for replica, name, current in (("MOPR", "MOP", choices.output), ("MONR", "MON", choices.output),
-                                       ("MFPR", "MFP", leg / 2), ("MFNR", "MFN", leg / 2)):
-            device = devices[name]
-            devices[replica] = self.size(device.w * choices.iref / current, device.l)
+        stack_p = stack_n = iref
+        devices["MNB4"], devices["MPB5"] = unit_n, unit_p
+        for kind, group, gm_id, output, replica in ((PFET, "output_p", choices.output_p_gm_id, "MOP", "MOPR"),
+                                                    (NFET, "output_n", choices.output_n_gm_id, "MON", "MONR")):
+            l = self.output_length(kind, group, iref / self.finger(kind), gm_id, vdd / 2)
+            devices[replica] = self.made(kind, 1, l)
+            devices[output] = self.made(kind, max(1, round(choices.output / iref)), l)
+        floating_p = self.at_density(PFET, "floating", leg / 2, 1.0, 1.2)
+        floating_n = self.at_density(NFET, "floating", leg / 2, 1.0, 1.0)
+        devices["MFPR"], devices["MFP"] = self.replica(PFET, floating_p, leg / 2, stack_p)
+        devices["MFNR"], devices["MFN"] = self.replica(NFET, floating_n, leg / 2, stack_n)
+        devices["MFP1"] = devices["MFP"]
+        devices["MFN1"] = self.made(NFET, 2 * devices["MFN"].nf, devices["MFN"].l)
 
-        # cascode gates, each a diode of its cascode's length at the chosen gate voltage
+        # cascode gates, each a diode at the chosen gate voltage
         vbn2 = choices.vbn2 if choices.vbn2 is not None else self.default_vbn2(devices, sink, leg)
         vbp2 = choices.vbp2 if choices.vbp2 is not None else self.default_vbp2(devices, leg)
-        devices["MNB2"] = self.cascode_gate("cascode_n", NFET, choices.iref, vbn2)
-        devices["MPB3"] = self.cascode_gate("cascode_p", PFET, choices.iref, vdd - vbp2)
+        devices["MNB2"] = self.diode("cascode_n", NFET, iref, vbn2)
+        devices["MPB3"] = self.diode("cascode_p", PFET, iref, vdd - vbp2)
 
-        # start-up
+        # bypass capacitors on the bias lines
+        for line, count in choices.bypass:
+            name = "MC" + line.upper()
+            devices[name] = self.made(circuit.BYPASS[name][0], count, BYPASS_L)
+
+        # start-up; MS1 is the tables' own start-up device, the others whole fingers
         pull, inject, hold = (self.targets.startup[name] for name in STARTUP)
+        finger_n = self.finger(NFET)
         devices["MS1"] = Size(w=pull["w"], l=pull["l"], nf=1)
-        devices["MS2"] = Size(w=inject["w"], l=inject["l"], nf=1)
-        devices["MS3"] = Size(w=choices.hold_w or hold["w"], l=hold["l"], nf=1)
+        devices["MS2"] = self.made(NFET, 1, inject["l"] * finger_n / inject["w"])
+        devices["MS3"] = self.made(NFET, math.ceil((choices.hold_w or hold["w"]) / finger_n - 1e-9), hold["l"])
 
-        rb = Resistor(width=RB_WIDTH, length=self.rb_length(choices.iref, unit_n, unit_p))
+        rb = Resistor(width=RB_WIDTH, length=self.rb_length(iref, unit_n, unit_p))
         sizes = Sizes(devices=devices, cc=self.mim(choices.cc), rb=rb, pair_rows=pair_rows)
-        design = {"gm1": gm1, "leg": leg, "sink": sink, "vbn2": vbn2, "vbp2": vbp2}
+        design = {"gm1": gm1, "leg": leg, "sink": sink, "tail": tail, "stack_p": stack_p, "stack_n": stack_n,
+                  "vbn2": vbn2, "vbp2": vbp2}
         return sizes, design
 
     def default_vbn2(self, devices, sink, leg):

@@ -25,6 +25,9 @@ PORTS = {
 BIAS = ("MB1", "MB2", "MB3", "MB4", "MS1", "MS2", "MS3", "MPB1", "MNB1", "MPB2", "MNB2", "MNB3", "MPB3", "MNB4",
         "MOPR", "MFPR", "MPB5", "MFNR", "MONR")
 PAIR = ("M1", "M2")
+
+# bypass capacitors of the bias lines, drawn in the bias cell beside the lines' diodes
+BYPASS_PREFIX = "MC"
 BIAS_INNER = ("rb", "st", "pa", "nb")
 OPAMP_INNER = ("t", "x1", "x2", "y1", "y2", "gp1", "gn1", "gp", "gn") + PORTS["bias"][2:]
 
@@ -138,7 +141,8 @@ def cells(sizing):
                     params={"l": _number("sizing passives rb", rb, "length")})]
 
     bias = []
-    for name in BIAS:
+    bypass = tuple(sorted(name for name in mos if name.startswith(BYPASS_PREFIX)))
+    for name in BIAS + bypass:
         _inside("bias", mos[name], PORTS["bias"] + BIAS_INNER)
         bias.append(mos[name])
         if name == "MB2":
@@ -148,7 +152,7 @@ def cells(sizing):
            Instance(name="pair", cell="pair", nets=("inp", "inn", "x1", "x2", "t", "vss")),
            Instance(name="ccomp", cell="ccomp", nets=("out", "x2", "y2"))]
     for name, device in mos.items():
-        if name not in BIAS + PAIR:
+        if name not in BIAS + PAIR + bypass:
             _inside("opamp", device, PORTS["opamp"] + OPAMP_INNER)
             top.append(device)
 

@@ -22,6 +22,7 @@ class Prediction:
     slew: float
     compensation: float
     notes: list
+    line_costs: dict
 
 
 def _device(tables, op, name, where, notes):
@@ -45,7 +46,8 @@ def predict(tables, passives, sizes, corner, frequencies):
     offset, offset_terms = hand.offset_sigma(pair, sink, mirror)
     compensation = circuit.compensation(passives, sizes, corner)
     slew = hand.slew_rate(op.currents["tail"], compensation)
-    return Prediction(corner, op, analysis, noise, offset, offset_terms, slew, compensation, notes)
+    line_costs = circuit.line_costs(tables, passives, sizes, op)
+    return Prediction(corner, op, analysis, noise, offset, offset_terms, slew, compensation, notes, line_costs)
 
 
 def ceiling(prediction):

@@ -42,7 +42,7 @@ def _corner_record(evaluation, name):
     op, corner = prediction.op, prediction.corner
     devices = {}
     for key, point in op.points.items():
-        devices[key] = {"id": point.id, "gm": point.gm, "gds": point.gds, "vgs": point.vgs, "vds": point.vds,
+        devices[key] = {"id": point.id, "isub": point.isub, "gm": point.gm, "gds": point.gds, "vgs": point.vgs, "vds": point.vds,
                         "vsb": point.vsb, "vdsat": point.vdsat, "headroom": point.headroom}
     return {
         "process": corner.process, "temp": corner.temp, "vdd": corner.vdd, "res": corner.res, "cap": corner.cap,
@@ -56,6 +56,7 @@ def _corner_record(evaluation, name):
         "slew_vus": prediction.slew / 1e6, "pair_gm_id": op.points["M2"].gm_id,
         "cm_ceiling": ceiling(prediction), "startup_hold": op.hold,
         "cascode_ratio": evaluation.ratios[name],
+        "line_costs_deg": prediction.line_costs,
         "notes": prediction.notes,
         "devices": devices,
         "tightest": {"device": evaluation.headroom[name][1], "headroom": evaluation.headroom[name][0]},
@@ -63,7 +64,7 @@ def _corner_record(evaluation, name):
 
 
 def _device_record(name, size):
-    kind, drain, gate, source, body = circuit.DEVICES[name]
+    kind, drain, gate, source, body = {**circuit.DEVICES, **circuit.BYPASS}[name]
     drain_area, source_area, drain_perimeter, source_perimeter = circuit.diffusion(size.w, size.nf)
     return {"kind": kind, "w": size.w, "l": size.l, "nf": size.nf, "ad": drain_area, "as": source_area,
             "pd": drain_perimeter, "ps": source_perimeter, "drain": drain, "gate": gate, "source": source,

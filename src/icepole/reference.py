@@ -182,8 +182,11 @@ def main(args):
     paths = (args.sizing, args.values, args.run)
     files.write_whole(out, "\n".join(report_lines(items, netlists, *paths)))
     files.write_whole(out.with_suffix(".json"), json.dumps(record(items, netlists, *paths), indent=1) + "\n")
-    for item in items:
-        if item.beyond:
-            print(miss_line(item))
+    beyond = [item for item in items if item.beyond]
+    for item in beyond:
+        print(miss_line(item))
     print(f"written {out} and {out.with_suffix('.json')}")
+    if beyond:
+        print(f"check bias: {len(beyond)} of {len(items)} comparisons beyond their bound", file=sys.stderr)
+        return 1
     return 0

@@ -104,6 +104,11 @@ class Sizer:
         value, corner = least(evaluation.ratios)
         add("cascode gm over gm1", value, corner, f"at least {targets.cascode_floor:g}",
             (targets.cascode_floor - value) / targets.cascode_floor)
+        costs = {name: max(prediction.line_costs.values()) for name, prediction in predictions.items()}
+        corner = max(costs, key=costs.get)
+        line = max(predictions[corner].line_costs, key=predictions[corner].line_costs.get)
+        add("bias line cost", costs[corner], f"{corner} ({line})", f"at most {LINE_COST:g} deg",
+            (costs[corner] - LINE_COST) / LINE_COST)
         return found
 
     # the next pass's choices, each step driven by its row's worst corner
@@ -186,9 +191,14 @@ class Sizer:
         if gain < targets.gain_margin and room:
             output *= 1 + min(0.3, (targets.gain_margin - gain) / 20, spare)
         changes["pair_l"] = pair_l
-        # the floor holds at every corner, and the design corner's ratio is the one the sizes are drawn for
+        # the floor holds at every corner and the design corner's ratio is the one the sizes are drawn for;
+        # a cascode pushed into triode at one corner lowers that corner's ratio, so the ratio climbs in steps
+        # while the gate lines move
         floor = targets.cascode_floor * choices.cascode_ratio / min(evaluation.ratios.values())
-        changes.update(cascode_ratio=max(ratio, floor), output=output, mirror_cost=cost, ugf_ratio=aim)
+        ratio = max(ratio, min(floor, ratio * CASCODE_STEP))
+        if supply is not None and not supply.met:
+            ratio = max(ratio * max(supply.goal_value / supply.value, 1 / CASCODE_STEP), min(floor, ratio))
+        changes.update(cascode_ratio=ratio, output=output, mirror_cost=cost, ugf_ratio=aim)
 
         # cascode gates centred between their stacks' limits, the output devices' gm/id lowered where
         # even the centred gate leaves too little room
@@ -204,6 +214,9 @@ class Sizer:
         if (upper + lower) / 2 < targets.headroom and tightest(("M10",)) <= tightest(("M9",)):
             changes["output_p_gm_id"] = max(choices.output_p_gm_id - 1, OUTPUT_GM_ID_FLOOR)
 
+        # a bypass capacitor on every line whose impedance costs more than its share of phase margin
+        changes["bypass"] = bypass_step(choices.bypass, predictions)
+
         # MS3 widened until it holds the start-up node low against MS1 at every corner
         least_hold = min(prediction.op.hold for prediction in predictions.values())
         if least_hold < HOLD_RATIO:
@@ -218,6 +231,37 @@ class Sizer:
             if key in changes:
                 changes[key] = min(max(changes[key], low), high)
         return replace(choices, **changes)
+
+    def levers(self, evaluation):
+        """where each of the passes' levers stands in an evaluation, as sentences for the report"""
+        choices, targets = evaluation.choices, self.targets
+        predictions = evaluation.predictions
+        found = {target.name: target for target in evaluation.targets}
+        said = []
+        supply = found.get("supply current")
+        if supply is not None:
+            said.append(f"The supply current at {targets.supply_corner} is {supply.value:.4g} uA against the "
+                        f"target's {supply.goal_value:.4g} uA, so the output current and the legs "
+                        f"{'may grow no further' if supply.value >= supply.goal_value * (1 - SPARE_LEAST) else 'have room'}.")
+        said.append(f"The unity-gain aim is {choices.ugf_ratio:.3g} times its limit"
+                    f"{', its floor' if choices.ugf_ratio <= UGF_RATIO_FLOOR else ''}; a smaller Cc raises the "
+                    f"unity-gain frequency and lowers the phase margin.")
+        said.append(f"The mirror's area is weighted by {choices.mirror_cost:g}"
+                    f"{', its cap' if choices.mirror_cost >= MIRROR_COST_CAP else ''}, and the pair's length is "
+                    f"{choices.pair_l:g} um{', the shortest it may take' if choices.pair_l <= PAIR_SHORTEST else ''}.")
+        for key, (low, high) in BOUNDS.items():
+            value = getattr(choices, key)
+            if value >= high or value <= low:
+                said.append(f"The choice {key} sits at its bound, {value:.4g}.")
+        worst = max(predictions, key=lambda name: predictions[name].offset)
+        terms = predictions[worst].offset_terms
+        total = sum(terms.values())
+        shares = [f"{100 * terms[key] / total:.0f} %" for key in ("pair", "sink", "mirror")]
+        areas = [f"{getattr(choices, key):.4g}" for key in ("pair_area", "sink_area", "mirror_area")]
+        said.append(f"The offset sigma at {worst} is {predictions[worst].offset * 1e3:.4g} mV; the pair, the sinks "
+                    f"and the mirror give {shares[0]}, {shares[1]} and {shares[2]} of its variance, at areas of "
+                    f"{areas[0]}, {areas[1]} and {areas[2]} um2.")
+        return said
 
     def start(self):
         start = self.targets.start
@@ -274,6 +318,14 @@ UGF_RATIO_FLOOR = 1.1
 OUTPUT_GM_ID_FLOOR = 4.0
 PAIR_SHORTEST = 1.0
 SETTLED = 0.005
+
+# phase margin that one bias line's impedance may cost, and the cost a bypass capacitor is sized for
+LINE_COST = 0.5
+LINE_AIM = 0.3
+BYPASS_FIRST = 4
+BYPASS_GROWTH = 2.0
+BYPASS_MOST = 160
+CASCODE_STEP = 1.1
 SPARE_LEAST = 0.02
 HOLD_RATIO = 4.0
 
@@ -285,10 +337,30 @@ BOUNDS = {"tail": (5e-6, 400e-6), "output": (20e-6, 1e-3), "cc": (0.2e-12, 40e-1
           "sink_area": (20.0, 20000.0), "mirror_area": (20.0, 20000.0)}
 
 
+def bypass_step(bypass, predictions):
+    """fingers of each line's bypass capacitor for the next pass; a line over its cost gets a first
+    capacitor or a larger one, in proportion to its cost, and none ever shrinks, so the passes settle"""
+    counts = dict(bypass)
+    for line in circuit.LINES:
+        missing = [name for name, prediction in predictions.items() if line not in prediction.line_costs]
+        if missing:
+            raise SizeError(f"{missing[0]}: no cost of the line {line}")
+        cost = max(prediction.line_costs[line] for prediction in predictions.values())
+        if cost <= LINE_COST:
+            continue
+        count = counts.get(line, 0)
+        counts[line] = BYPASS_FIRST if count == 0 else min(math.ceil(count * min(cost / LINE_AIM, BYPASS_GROWTH)),
+                                                             BYPASS_MOST)
+    return tuple(sorted(counts.items()))
+
+
 def settled(before, after):
     for name in before.__dataclass_fields__:
         old, new = getattr(before, name), getattr(after, name)
-        if old is None or new is None:
+        if isinstance(old, tuple) or isinstance(new, tuple):
+            if old != new:
+                return False
+        elif old is None or new is None:
             if old is not new:
                 return False
         elif abs(new - old) > SETTLED * max(abs(old), 1e-30):
@@ -302,7 +374,8 @@ def pass_line(number, evaluation):
     shown = "; ".join(f"{target.name} {target.value:.4g} ({target.corner})" for target in evaluation.targets)
     return (f"pass {number}: tail {choices.tail * 1e6:.4g} uA, cascode ratio {choices.cascode_ratio:.3g}, "
             f"output {choices.output * 1e6:.4g} uA, cc {choices.cc * 1e12:.4g} pF, pair l {choices.pair_l:g} um, "
-            f"mirror cost {choices.mirror_cost:g}, ugf aim {choices.ugf_ratio:.3g} | "
+            f"mirror cost {choices.mirror_cost:g}, ugf aim {choices.ugf_ratio:.3g}, "
+            f"bypass {', '.join(f'{line} {count}' for line, count in choices.bypass) or 'none'} | "
             f"{shown} | {'targets met' if not unmet else 'short: ' + ', '.join(unmet)}")
 
 
@@ -320,7 +393,8 @@ def main(args):
         sizer = Sizer(spec, targets, tables, passives)
         evaluation, lines = sizer.run(stream=sys.stdout)
         sizing = record(evaluation, spec, targets, lines)
-        text = report_lines(evaluation, spec, targets, tables, passives, lines, sizer.count, sizer.kept)
+        text = report_lines(evaluation, spec, targets, tables, passives, lines, sizer.count, sizer.kept,
+                            sizer.levers(evaluation))
     except (SpecError, SizeError, TableError, PassiveError, CircuitError, StabilityError, report.ReportError,
             hand.HandError) as error:
         print(f"size: {error}", file=sys.stderr)

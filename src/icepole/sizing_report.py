@@ -26,8 +26,8 @@ def pole_lines(evaluation, targets, tables, passives):
     points = op.points
     devices = circuit.small_signal(tables, evaluation.sizes, op)
     loop = circuit.loop_passives(passives, evaluation.sizes, op.environment)
-    c1 = (devices["M2"]["cdb"] + devices["M2"]["cgd"] + devices["M4"]["cdb"] + devices["M4"]["cgd"]
-          + devices["M6"]["csb"] + devices["M6"]["cgs"] + loop["cc1_bottom"])
+    c1 = (devices["M2"]["cdd"] + devices["M2"]["cdb"] + devices["M4"]["cdd"] + devices["M4"]["cdb"]
+          + devices["M6"]["css"] + devices["M6"]["csb"] + loop["cc1_bottom"])
     gm2 = points["MOP"].gm + points["MON"].gm
     gmc = points["M6"].gm
     ro = {key: 1 / points[key].gds for key in ("M4", "M6", "M8", "M10", "MOP", "MON")}
@@ -53,7 +53,45 @@ def pole_lines(evaluation, targets, tables, passives):
     return _table(("figure", f"relation, sizing at {name}", "stability model", "document example"), rows)
 
 
-def report_lines(evaluation, spec, targets, tables, passives, lines, count, kept):
+def line_lines(evaluation, targets):
+    """phase margin that each bias line's impedance costs at every corner, and the bypass capacitors"""
+    text = ["Phase margin in degrees that each line's impedance costs, the margin with the line held at AC ground "
+            "less the margin with it free.", ""]
+    rows = [(name,) + tuple(_shown(prediction.line_costs[line], 2) for line in circuit.LINES)
+            for name, prediction in evaluation.predictions.items()]
+    text += _table(("corner",) + circuit.LINES, rows) + [""]
+    typical = evaluation.predictions[targets.design_corner].op.points
+    rows = []
+    for line, count in evaluation.choices.bypass:
+        name = "MC" + line.upper()
+        size = evaluation.sizes.devices[name]
+        kind, rail = circuit.BYPASS[name][0], circuit.BYPASS[name][1]
+        rows.append((line, name, kind, rail, count, f"{size.w:g}/{size.l:g}", _shown(typical[name].cgg * 1e12, 3)))
+    if rows:
+        text += _table(("line", "device", "kind", "to", "fingers", "w/l um", f"pF at {targets.design_corner}"), rows)
+    else:
+        text.append("No line needs a bypass capacitor.")
+    return text
+
+
+def unmet_lines(evaluation, levers):
+    """each binding row left unmet, with its best figure and where the trades that bear on it stand"""
+    text = []
+    for name, result in evaluation.rows.items():
+        if result.row.stretch or result.status == "met":
+            continue
+        text += [f"### {name}", ""]
+        if result.worst is None:
+            text += ["The sizer has no relation for this row, so it stays unmet until a bench measures it.", ""]
+            continue
+        worst = result.worst
+        limit = result.row.minimum if result.row.minimum is not None else result.row.maximum
+        text += [f"Best figure {_shown(worst.worst)} {result.row.unit} at {worst.corner}, against the limit of "
+                 f"{_shown(limit)} {result.row.unit}.", ""] + levers + [""]
+    return text
+
+
+def report_lines(evaluation, spec, targets, tables, passives, lines, count, kept, levers=()):
     results = [result.worst for result in evaluation.rows.values() if result.worst is not None]
     units = {result.row.name: result.row.unit for result in evaluation.rows.values()}
     text = [f"# sizing of opamp", "",
@@ -64,6 +102,9 @@ def report_lines(evaluation, spec, targets, tables, passives, lines, count, kept
                     [(name, "no" if result.row.stretch else "yes", result.status)
                      for name, result in evaluation.rows.items()])
     text += status + [""]
+    unmet = unmet_lines(evaluation, list(levers))
+    if unmet:
+        text += ["## rows the sizing cannot meet", ""] + unmet
     text += ["## targets", ""]
     text += _table(("target", "value", "corner", "goal", "met"),
                    [(target.name, _shown(target.value), target.corner, target.goal, "yes" if target.met else "no")
@@ -92,6 +133,7 @@ def report_lines(evaluation, spec, targets, tables, passives, lines, count, kept
     text += _table(("corner", "pair gm/ID", "common-mode ceiling V", "output ratio", "MS1 uA", "MS3 over MS1",
                     "MS2 leak nA"), rows) + [""]
     text += ["## poles", ""] + pole_lines(evaluation, targets, tables, passives) + [""]
+    text += ["## bias lines", ""] + line_lines(evaluation, targets) + [""]
     text += ["## passes", ""] + [f"    {line}" for line in lines] + [""]
     return text
 

@@ -32,7 +32,6 @@ class Targets:
     start: dict
     groups: dict
     startup: dict
-    finger: float
     path: str
 
 
@@ -109,4 +108,4 @@ def read_targets(path):
         step_top=_number(f"{path}: [rows]", rows, "slew_step_top"),
         headroom=_number(f"{path}: [headroom]", headroom, "margin"), passes=int(count), design_corner=corner,
         start={key: _number(f"{path}: [start]", start, key) for key in START},
-        groups=groups, startup=startup, finger=_number(f"{path}: [devices]", devices, "finger"), path=str(path))
+        groups=groups, startup=startup, path=str(path))
