@@ -408,3 +408,23 @@ def test_the_startup_bench_holds_the_band_and_the_last_tenth(model, settled, tmp
     values = simulated(tmp_path, model, "startup")
     assert values["start_us"] == pytest.approx(start_us(model), rel=0.02)
     assert values["iref_ratio"] == pytest.approx(settled, rel=0.002)
+
+
+# a false dc state: the offset bench reads the state that the supply ramp reaches
+
+def test_the_offset_bench_reads_the_powered_up_state_not_a_false_dc_one(tmp_path):
+    e = elements("latched")
+    gain = e["gm"] * e["r2"]
+    vcm = corner()["params"]["vcm"]
+    values = simulated(tmp_path, "latched", "offset")
+    assert values["vos_mv"] == pytest.approx((gain / (1 + gain) * (vcm + e["vos"]) - vcm) * 1e3, rel=0.02)
+
+    # the same model from a dc operating point sits in a false state, tens of millivolts further off
+    deck = tmp_path / "dc.sp"
+    deck.write_text("* dc point of the latched model\n"
+                    f".include {CASES / 'latched.spice'}\n"
+                    "xdut inp out out vdd 0 opamp\nvdd vdd 0 3.3\nvin inp 0 1.65\n"
+                    ".control\nop\nlet vos = (v(out) - v(inp)) * 1e3\necho \"vos_mv = $&vos\"\n.endc\n.end\n")
+    run = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True)
+    [dc] = [float(line.split("=")[1]) for line in run.stdout.splitlines() if line.startswith("vos_mv")]
+    assert dc > values["vos_mv"] + 40

@@ -22,8 +22,8 @@ DESIGN_VDS = 1.0
 
 LENGTH_STEPS = (0.5, 0.6, 0.8, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0)
 
-# bypass capacitors are drawn at one length, short enough that the channel's resistance stays far above
-# the loop's frequencies
+# bypass capacitors are drawn at one length, short enough that the corner of the channel's resistance with
+# the gate capacitance lies far above the loop's frequencies
 BYPASS_L = 4.0
 
 
