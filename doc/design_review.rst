@@ -29,12 +29,15 @@ generator, and the operating-point bench, whose run at the nine corners
 and the netlists in steps of their own and fails when a rebuild changes a
 committed file. The trim stage that will end the sizer is not built.
 
-The sixth step is built. Every bench holds its rows on the schematic at
-the nine corners, the offset row with 40 mismatch samples at each, and the
+The sixth step is built. Every bench holds its rows on the schematic at the
+nine corners, the offset row with 40 mismatch samples at each, and the
 operating-point bench compares the operating point with the sizing, both in
-``doc/results.md``. Figures of the sizing marked as predicted come from the tables and
-the models. Tests or runs that do not exist yet are marked as not yet run,
-with the step that will add them.
+*Results*. The hand check of the seventh step is built, and the repairs of the
+tables, the stability model and the sizer that it called for are in place
+(findings 29 to 33, causes C1 to C4). On the schematic the resized block meets
+every binding row at the nine corners. Figures of the sizing marked as
+predicted come from the tables and the models. Tests or runs that do not exist
+yet are marked as not yet run, with the step that will add them.
 
 .. list-table:: Steps of the order of work
    :header-rows: 1
@@ -73,7 +76,7 @@ with the step that will add them.
      - The trim stage at the end of ``icepole size``, which moves Cc and the
        output stage by simulation, and the hand relations held against
        ngspice.
-     - Hand check built (``icepole check``, ``doc/check.md``), trim stage
+     - Hand check built (``icepole check``, *Hand check*), trim stage
        not built
    * - Layout and sign-off of the whole block
      - Layout of ``opamp``, extraction, sign-off over the corners and the
@@ -87,20 +90,20 @@ Predictions of the sizing
 =========================
 
 By prediction, the committed sizing meets every binding row of the locked
-limits at the nine corners and misses the slew stretch row (5.499 V/us at
-``ss_cold`` against 10 V/us). It is short of three of its design targets:
+limits at the nine corners and misses the slew stretch row (5.825 V/us at
+``ss_cold`` against 10 V/us). It is short of two of its design targets:
 
-* a phase margin of 56.59 degrees at ``ff_hot``, against 60 to 65 degrees
-* a unity-gain frequency of 10.96 MHz at ``ss_cold``, against 13 MHz
-* a supply current of 540.7 uA at ``ff_hot``, against 540 uA
+* a phase margin of 58.21 degrees at ``ff_hot``, against 60 to 65 degrees
+* a unity-gain frequency of 10.99 MHz at ``ss_cold``, against 13 MHz
 
-The figures below are the sizing's own, predicted and not yet simulated. The
-tightest headroom names, among the devices that must stay saturated, the one
-whose VDS sits least above its VDSAT. MNB4 sinks the current of the
-translinear stack of MOPR and MFPR, and MPB5 feeds the stack of MONR and
-MFNR.
+The figures below are the sizing's own. The sign-off run at commit 249b617
+simulated the schematic beside them (*Results*, Rows of the specification on
+the schematic). The tightest headroom names, among the devices that must
+stay saturated, the one whose VDS sits least above its VDSAT. MNB4 sinks the
+current of the translinear stack of MOPR and MFPR, and MPB5 feeds the stack
+of MONR and MFNR.
 
-.. list-table:: Loop and headroom at each corner, predicted, not yet simulated
+.. list-table:: Loop and headroom at each corner, predicted
    :header-rows: 1
    :widths: 12 12 12 12 14 14 12 12
 
@@ -113,87 +116,88 @@ MFNR.
      - MNB4 headroom (V)
      - MPB5 headroom (V)
    * - ``tt``
-     - 4.03
-     - 66.85
-     - 15.12
-     - one, at 15.07 MHz
-     - M7, 0.113
-     - 0.5083
-     - 0.8656
+     - 3.67
+     - 66.46
+     - 17.53
+     - one, at 14.25 MHz
+     - M7, 0.110
+     - 0.5095
+     - 0.9647
    * - ``ss_cold``
-     - 4.35
-     - 72.13
-     - 16.89
-     - one, at 10.96 MHz
-     - M3, 0.0778
-     - 0.3142
-     - 0.7926
+     - 4.22
+     - 71.06
+     - 18.79
+     - one, at 10.99 MHz
+     - M7, 0.0827
+     - 0.2715
+     - 0.864
    * - ``ss_hot``
-     - 3.99
-     - 69.35
-     - 15.76
-     - one, at 12.12 MHz
-     - M7, 0.144
-     - 0.5968
-     - 0.8047
+     - 3.61
+     - 68.94
+     - 18.42
+     - one, at 11.89 MHz
+     - M7, 0.158
+     - 0.6036
+     - 0.9697
    * - ``ff_cold``
-     - 4.01
-     - 62.86
-     - 14.22
-     - one, at 19.19 MHz
-     - M7, 0.0917
-     - 0.4654
-     - 0.9159
+     - 3.76
+     - 62.80
+     - 14.69
+     - one, at 18.35 MHz
+     - M7, 0.0938
+     - 0.432
+     - 0.9588
    * - ``ff_hot``
-     - 3.34
-     - 56.59
-     - 11.73
-     - one, at 20.96 MHz
-     - M10, 0.0848
-     - 0.6805
-     - 0.8542
+     - 3.06
+     - 58.21
+     - 13.90
+     - one, at 19.29 MHz
+     - M10, 0.0761
+     - 0.7454
+     - 1.028
    * - ``sf_cold``
-     - 4.29
-     - 68.05
-     - 15.61
-     - one, at 14.14 MHz
-     - M7, 0.0834
-     - 0.1908
-     - 1.066
+     - 4.01
+     - 67.56
+     - 17.65
+     - one, at 13.61 MHz
+     - M7, 0.0794
+     - 0.1727
+     - 1.073
    * - ``sf_hot``
-     - 3.71
-     - 62.70
-     - 13.32
-     - one, at 15.54 MHz
-     - M5, 0.0745
-     - 0.4437
-     - 1.05
-   * - ``fs_cold``
-     - 4.13
-     - 68.11
-     - 15.64
-     - one, at 14.54 MHz
-     - M3, 0.0744
-     - 0.598
-     - 0.654
-   * - ``fs_hot``
-     - 3.66
+     - 3.35
      - 64.08
-     - 14.08
-     - one, at 15.98 MHz
-     - M10, 0.0995
-     - 0.8515
-     - 0.6309
+     - 16.22
+     - one, at 14.49 MHz
+     - M5, 0.0850
+     - 0.5076
+     - 1.173
+   * - ``fs_cold``
+     - 3.85
+     - 67.10
+     - 16.39
+     - one, at 14.02 MHz
+     - M3, 0.0845
+     - 0.5608
+     - 0.7607
+   * - ``fs_hot``
+     - 3.32
+     - 64.79
+     - 17.30
+     - one, at 14.77 MHz
+     - M10, 0.0906
+     - 0.8987
+     - 0.8561
 
 The output ratio is the quiescent current of MOP over the current of its
-translinear stack. The common-mode ceiling is the input level at which the
-tail runs out of room. MS3 over MS1 is the current that MS3 can sink with the
-start-up node at the tables' least VDS (0.1 V), over the current of MS1. The
-sizer widens MS3 until this ratio is at least 4 at every corner, so the node
-sits below 0.1 V and MS2 is held off. The leak of MS2 is taken with the node
-at 0.1 V and is therefore an upper bound.
+translinear stack. IREF is the current of the beta multiplier's resistor
+leg. The common-mode ceiling is the input level at which the tail runs out of
+room. MS3 over MS1 is the current that MS3 can sink with the start-up node
+at the tables' least VDS (0.1 V), over the current of MS1. The sizer widens
+MS3 until this ratio is at least 4 at every corner, so the node sits below
+0.1 V and MS2 is held off. The leak of MS2 is taken with the node at 0.1 V
+and is therefore an upper bound.
 
-.. list-table:: Currents at each corner, predicted, not yet simulated
+.. list-table:: Currents at each corner, predicted
    :header-rows: 1
    :widths: 10 10 9 9 9 9 11 9 12 12
 
@@ -208,95 +212,95 @@ at 0.1 V and is therefore an upper bound.
      - Common-mode ceiling (V)
      - Slew rate (V/us)
    * - ``tt``
-     - 325.1
-     - 5.333
-     - 18.0
+     - 337.9
+     - 5.267
+     - 23.9
      - 1.59
-     - 9.51
-     - 1.65e-07
-     - 19.6
-     - 2.26
-     - 9.711
-   * - ``ss_cold``
-     - 210.7
-     - 3.503
-     - 17.7
-     - 1.74
-     - 5.00
-     - 1.19e-11
-     - 24.9
-     - 2.13
-     - 5.499
-   * - ``ss_hot``
-     - 374.1
-     - 6.158
-     - 17.7
-     - 1.15
-     - 13.1
-     - 0.000133
-     - 15
-     - 2.37
-     - 10.15
-   * - ``ff_cold``
-     - 304.2
-     - 4.93
-     - 18.3
-     - 2.21
-     - 7.39
-     - 9.16e-11
-     - 24.6
-     - 2.19
-     - 10.01
-   * - ``ff_hot``
-     - 540.7
-     - 8.834
-     - 18.2
-     - 1.45
-     - 16.6
-     - 0.000414
-     - 14.8
-     - 2.41
-     - 18.68
-   * - ``sf_cold``
-     - 249.5
-     - 4.088
-     - 18.1
-     - 1.84
-     - 8.85
-     - 3.6e-10
-     - 24.8
-     - 2.07
-     - 7.173
-   * - ``sf_hot``
-     - 441.1
-     - 7.235
-     - 18.1
-     - 1.22
-     - 18.1
-     - 0.000963
-     - 14.9
-     - 2.3
-     - 13.33
-   * - ``fs_cold``
-     - 250.4
-     - 4.11
-     - 18.0
-     - 2.11
-     - 4
-     - 2.86e-12
-     - 24.8
+     - 10.6
+     - 7.43e-12
+     - 19.5
      - 2.25
-     - 7.413
-   * - ``fs_hot``
-     - 445.8
-     - 7.291
-     - 17.9
-     - 1.38
-     - 11.7
-     - 5.73e-05
+     - 9.623
+   * - ``ss_cold``
+     - 240.5
+     - 3.725
+     - 22.1
+     - 1.74
+     - 5.81
+     - 1.63e-18
+     - 24.8
+     - 2.11
+     - 5.825
+   * - ``ss_hot``
+     - 424.3
+     - 6.338
+     - 23.0
+     - 1.15
+     - 17.0
+     - 4.15e-07
      - 14.9
-     - 2.48
-     - 13.69
+     - 2.35
+     - 10.45
+   * - ``ff_cold``
+     - 311.6
+     - 4.873
+     - 23.5
+     - 2.21
+     - 8.23
+     - 3.15e-17
+     - 24.5
+     - 2.18
+     - 9.934
+   * - ``ff_hot``
+     - 537.4
+     - 8.246
+     - 24.5
+     - 1.45
+     - 20.1
+     - 2.27e-06
+     - 14.8
+     - 2.40
+     - 17.49
+   * - ``sf_cold``
+     - 259.0
+     - 4.122
+     - 23.4
+     - 1.84
+     - 10.4
+     - 2.27e-16
+     - 24.7
+     - 2.06
+     - 7.265
+   * - ``sf_hot``
+     - 449.8
+     - 6.952
+     - 24.4
+     - 1.22
+     - 22.8
+     - 7.61e-06
+     - 14.9
+     - 2.29
+     - 12.85
+   * - ``fs_cold``
+     - 263.7
+     - 4.137
+     - 23.7
+     - 2.11
+     - 4.03
+     - 2.43e-19
+     - 24.7
+     - 2.24
+     - 7.491
+   * - ``fs_hot``
+     - 455.2
+     - 6.976
+     - 24.5
+     - 1.37
+     - 12.9
+     - 1.37e-07
+     - 14.9
+     - 2.47
+     - 13.14
 
 Findings of the review
 ======================
@@ -368,8 +372,10 @@ committed sizing.
        margins 1.6 to 7.6 degrees under the model. With every bias line held to
        its rail by 10 nF (``benches/loop_held.sp``, a diagnosis that holds no
        row) the model's phase margin holds within 1.5 degrees and its
-       unity-gain frequency within 4.1 % at every corner (``doc/results.md``),
-       so the loaded model stands and the rest of the difference is finding 29.
+       unity-gain frequency within 4.1 % at every corner, so the loaded model
+       stands and the rest of the difference is finding 29. In the sign-off
+       run at commit 249b617 the model of the whole block reads the phase
+       margin within 0.52 degrees of the loop bench at every corner.
    * - 3
      - The plan sized only the input pair. With sinks of 30/2 and mirror
        devices of 38/2 the input noise reached 45 nV/rtHz against 25, and the
@@ -405,8 +411,9 @@ committed sizing.
        and the sensitivities times the kit's mismatch of each device add up
        to 1.350 mV there, of which the mirror holds 1.23, the sinks 0.35 and
        the pair 0.23 mV2, against the sizer's 0.85, 0.24 and 0.29 mV2
-       (``doc/results.md``). Not met: listed
-       in ``signoff/pending`` as ``opamp:spec:offset_sigma/schematic``.
+       In the sign-off run at commit 249b617, on the resized block, the offset
+       sigma reads 1.112 to 1.422 mV and meets the limit at every corner, and
+       the noise is worst at ``ss_hot``, 21.10 nV/rtHz.
    * - 4
      - At L = 4 um and 640 um2 the input pair reaches a gm/ID of only 11 to
        12. A gm/ID of 18 would need W of about 1440 um (5.4 pF on the input),
@@ -426,8 +433,7 @@ committed sizing.
        ``sf_cold`` the tail keeps 0.4212 V above its VDSAT, and the
        common-mode ceiling is least there, at 2.071 V. The netlist step
        writes the pair cell at that size, and sign-off passes its DRC, LVS
-       and extraction. The operating-point bench on the schematic (*Results*,
-       ``doc/results.md``) keeps every device that must stay saturated out
+       and extraction. The operating-point bench on the schematic (*Results*) keeps every device that must stay saturated out
        of triode at every corner, ``sf_cold`` included. The common-mode
        ceiling itself is not yet simulated and comes with
        the benches.
@@ -446,15 +452,17 @@ committed sizing.
        ngspice within a factor of 1.15.
      - Predicted: the supply current is 325.1 uA at ``tt`` and 540.7 uA at
        ``ff_hot``, 1.66 times as much. The operating-point bench on the
-       schematic gave 313.0 and 518.2 uA (``doc/results.md``), and MB1, the
+       schematic gave 313.0 and 518.2 uA, and MB1, the
        reference current, 5.696 and 9.447 uA against 5.721 and 9.429 uA
        predicted. The prediction is under the limit of 600 uA but 0.7 uA over
        the target of 540 uA (90 % of the limit). IREF is 1.66 times its ``tt``
        value at ``ff_hot`` and 0.657 times at ``ss_cold``. In the sign-off run
        at commit 4ffd9e6 the supply bench reads the same 313.0 and 518.2 uA,
        and the bias bench's reference current, held against the sizing by
-       ``icepole check bias``, is 5.696 and 9.447 uA. The hand check of IREF
-       comes later.
+       ``icepole check bias``, is 5.696 and 9.447 uA. In the sign-off run at
+       commit 249b617 the supply bench reads 334.3 uA at ``tt`` and 529.5 uA
+       at ``ff_hot`` against 337.9 and 537.4 uA predicted, and the reference
+       current is within 1.6 % of the prediction at every corner.
    * - 6
      - When a row was unmet, the sizer stopped and wrote nothing. No netlist
        or layout was built, and sign-off failed instead of staying open with
@@ -543,8 +551,10 @@ committed sizing.
      - The resistor fault is planted against the ``unity_gain_frequency`` row
        and caught in the sign-off run at commit 4ffd9e6, at 5.36 MHz at
        ``ss_cold``, where the clean design's least frequency is 10.71 MHz. Cc
-       halved waits for the hand check, because the clean design misses the
-       phase margin at ``ff_hot``.
+       halved is planted (``tests/faults/cc_halved.patch``) since the clean
+       design meets the phase margin, and in the sign-off run at commit
+       249b617 it is caught at 24.94 degrees at ``ff_hot``, while the resistor
+       fault is caught at 5.68 MHz at ``ss_cold``.
    * - 11
      - At 5 s of model loading per ngspice run, sign-off and the fault runs
        were costed past 60 minutes on two cores.
@@ -557,9 +567,10 @@ committed sizing.
        stays out of CI.
      - Timed step log of ``.ci/run``.
      - In place with the central cells. ``.ci/run`` prints the time of each
-       step. The tables take one ngspice process for each device, corner and
-       temperature and two for mismatch, 32 in all, in 42 s on 8 workers and
-       123 s on 2 (``doc/characterisation.md``).
+       step. The tables take one process for each device, corner and
+       temperature, two for mismatch and four for the passives, 36 in all,
+       and the tables step took 127 s on 8 workers in CI at commit 249b617
+       (*Device characterisation*, Build time).
    * - 12
      - The unity-gain frequency spans 0.77 to 1.55 times its typical value
        over the corners and is lowest at ``ss_hot``, not at ``ss_cold``.
@@ -709,10 +720,12 @@ those of the first review.
        (``bias.leak_ua``) have no limit and carry the bias bench's figures into
        ``values.csv``, which ``icepole check bias`` reads; in the sign-off run
        at commit 4ffd9e6 both list nine values. The check fails on a missing
-       corner or a garbled file (``tests/test_reference.py``). The second
-       resistor fault waits for the hand check, because the clean design misses
-       the reference current at ``ss_cold`` and ``ss_hot``, and the ranking
-       comes with the trim stage. The sizer predicts a ``bias.iref_ua`` row,
+       corner or a garbled file (``tests/test_reference.py``), and exits 1
+       when a comparison is beyond its bound. The second resistor fault,
+       ``rbias_doubled_current``, runs ``make check-reference`` and is caught
+       in the sign-off run at commit 249b617, the reference current 48.1 to
+       49.5 % under the sizing at every corner. The ranking comes with the
+       trim stage. The sizer predicts a ``bias.iref_ua`` row,
        where a specification holds one, from MB1's current.
    * - 15
      - At the top level the n+ ring of the input pair sits on the tail node,
@@ -783,7 +796,10 @@ plan.
        row is missed, and 55.41 at ``sf_hot``. With the bias lines held it
        reads 55.39 at ``ff_hot`` (finding 29). The supply bench reads 313.0 uA
        at ``tt`` and 518.2 uA at ``ff_hot``, against 325.1 and 540.7 uA
-       predicted. The phase margin is listed in ``signoff/pending``.
+       predicted. In the sign-off run at commit 249b617, with the bias lines
+       in the model and a bypass capacitor on ``vbp2``, the cascode gm is
+       3.06 gm1 at ``ff_hot`` and the loop bench reads 58.50 degrees there,
+       so the row is met.
    * - 18
      - The gate capacitance of the mirror sources at ``gp1`` makes a
        pole-zero doublet near the unity-gain frequency. Making M7 8 um long
@@ -812,8 +828,7 @@ plan.
        predicted, and the settle bench settles to 0.1 % in 53.7 to 181.5 ns,
        slowest at ``ss_cold``. In a trial at commit b6094a6, not kept, that
        moved each device's threshold in turn, the mirror holds 0.92 of the
-       1.40 mV2 of the offset at ``tt``, the largest share
-       (``doc/results.md``).
+       1.40 mV2 of the offset at ``tt``, the largest share.
    * - 19
      - The offset sigma of 40 samples read 1.447 mV at ``ss_cold`` against
        a limit of 1.5 mV, 3.5 % under it, while the relative spread of a
@@ -830,8 +845,10 @@ plan.
        bench with 300 samples (``signoff sim signoff/opamp.toml offset
        --schematic --samples 300``) reads 1.396 mV there, so the 40 seeds of
        the run read about 10 % high, within the spread that this finding
-       names, and the prediction is 16 % under that (finding 33). Listed in
-       ``signoff/pending``.
+       names, and the prediction is 16 % under that (finding 33). In the
+       sign-off run at commit 249b617, on the resized block, the 40 samples
+       read 1.422 mV at ``ss_cold``, under the limit, against 1.184 mV
+       predicted.
    * - 20
      - The sinks (gm/ID 5.4) and the mirror (4.3) had a VDSAT of 0.27 and
        0.38 V at ``tt`` and of 0.44 and 0.58 V at ``ff_hot``. A cascode-gate
@@ -849,12 +866,12 @@ plan.
        the 22 out of triode at every corner, but with less room than predicted:
        M5 and M6 keep 0.0393 and 0.0392 V at ``ff_hot`` and 0.0108 and 0.0209 V
        at ``sf_hot`` (0.0745 predicted), and M7 and M8 30 to 42 mV at the cold
-       corners (``doc/results.md``). The target of 50 mV is therefore missed on
-       the schematic, which ``icepole:hand_check:oppoint`` in
-       ``signoff/pending`` carries. In the sign-off run at commit 4ffd9e6 the
+       corners. In the sign-off run at commit 4ffd9e6 the
        loop bench reads a DC gain of 81.0 and 80.6 dB at ``ff_hot`` and
        ``sf_hot``, against 87.3 and 87.4 dB predicted, above the limit of
-       75 dB.
+       75 dB. With unit fingers (finding 30) the operating-point bench in the
+       run at commit 249b617 keeps at least 78.1 mV at every corner (M10 at
+       ``ff_hot``), within 20 mV of every predicted margin.
    * - 21
      - The class-AB output current was 137.6 uA, against 120 to 126 uA from
        the replica ratio, because the output devices at L = 0.5 um see
@@ -872,7 +889,10 @@ plan.
        it at ``ss_hot``, through the replicas' fingers (finding 30). In the
        sign-off run at commit 4ffd9e6 the supply bench reads 313.0 uA at ``tt``
        against 325.1 uA predicted, and 9.6 and 11.0 % under the prediction at
-       ``ff_cold`` and ``sf_cold``. The hand check is not yet built.
+       ``ff_cold`` and ``sf_cold``. With each stack's one replica finger
+       carrying a reference current, in the run at commit 249b617 MOP is
+       within 5.1 % of the prediction at every corner and the supply within
+       3.4 %.
    * - 22
      - The schematic had no drain or source areas, so no junction
        capacitance, which the layout will have.
@@ -883,10 +903,12 @@ plan.
      - The model half is in place. Each of the 17 devices of the stability
        model carries drain and source junctions from areas and perimeters
        computed from its W and nf (``icepole.circuit.diffusion``), with
-       diffusion 0.29 um long shared between fingers. The bias devices hold
-       nodes that the model takes as AC ground and are not part of it.
-       Every predicted phase margin of the sizing includes the junctions,
-       and none is yet simulated. The sizing records the areas and
+       diffusion 0.29 um long shared between fingers. The model now holds
+       every device of the block but the start-up devices, with the same
+       junctions (finding 29). Every predicted phase margin of the sizing
+       includes them, and in the sign-off run at commit 249b617 the loop
+       bench on the schematic reads the phase margin within 0.52 degrees of
+       the prediction at every corner. The sizing records the areas and
        perimeters of every device, and both netlists carry them:
        ``tests/test_netlist.py`` holds every MOS device of ``cells/`` to
        ``icepole.circuit.diffusion`` of its W and fingers within 0.1 % (the
@@ -916,7 +938,7 @@ plan.
        schematic gave MS1 within 0.09 % of its prediction at every corner and a
        leak of MS2 of at most 1.2e-18 A (``sf_hot``), far under its bound of 5
        % of MS1's current, with the start-up node holding MS2's gate below its
-       threshold at every corner (``doc/results.md``). The bias bench reads
+       threshold at every corner. The bias bench reads
        MS2's copy, its gate held at the start-up node and its terminals at
        ``vbp`` and ``vbn``, at its source: in the sign-off run at commit
        4ffd9e6 it puts -0.87 pA (``tt``) to -7.5 pA (``fs_hot``) into ``vbn``,
@@ -991,7 +1013,7 @@ plan.
        bottom plate, 10.6 fF against 10.9 fF from each bottom plate to the
        substrate). The stability model places both on ``x2`` and ``y2``
        (``tests/test_stability.py``). The loop bench runs on the schematic
-       (``doc/results.md``), and the run on the extracted netlist is not yet
+       (*Results*), and the run on the extracted netlist is not yet
        built.
    * - 26
      - The noise relation takes the flicker noise at the row's frequency
@@ -1067,26 +1089,21 @@ figures in the failing cases are that review's, on the sizing of that time.
        devices, sized by the sizer and placed beside its diode.
      - Stability model against the loop bench at every corner, within
        2 degrees.
-     - Confirmed on the schematic and not yet repaired. In the sign-off run at
-       commit 4ffd9e6 the loop bench reads 48.99 degrees at ``ff_hot`` and
-       55.41 at ``sf_hot``, against 56.59 and 62.70 predicted, so the
-       ``phase_margin`` row is missed on the schematic. The same bench with
-       every bias line held to its rail by 10 nF (``benches/loop_held.sp``)
-       reads 55.39 and 61.27 degrees, within 1.5 degrees of the prediction at
-       every corner, and with ``vbp2`` alone held, in a trial at the same
-       commit, 54.9 degrees at ``ff_hot``. The operating-point bench shows the
-       line itself off its prediction, ``vbp2`` 24 to 89 mV from it at every
-       corner. The stability model still grounds the bias lines and no bypass
-       capacitor is built. Listed in ``signoff/pending`` as
-       ``opamp:spec:phase_margin/schematic``. The hand check
-       (``icepole check causes``, ``doc/check.md``) confirms the cause from
-       the model's side: the sizer's loop built from every device simulated
-       alone at its simulated bias, with every node of the block a node,
-       reproduces the loop bench within 0.11 degrees at every corner, and
-       taking the bias lines into it costs 6.35 of the 7.6 degrees missed at
-       ``ff_hot``; ``vbp2`` alone costs 4.3 to 5.5 degrees at every corner.
-       Listed as ``icepole:hand_check:phase_margin`` and
-       ``icepole:hand_check:gain_margin``.
+     - Confirmed on the schematic in the sign-off run at commit 4ffd9e6, 48.99
+       degrees at ``ff_hot`` against 56.59 predicted and 55.39 with every bias
+       line held to its rail by 10 nF (``benches/loop_held.sp``), and by the
+       hand check, where taking the bias lines into the model cost 6.35 of the
+       7.6 degrees missed at ``ff_hot``. Repaired at commits 8eca26a and
+       249b617. Every bias line and inner node of the bias cell is a node of
+       the stability model, each line's cost is the margin with it held less
+       the margin with it free, and the sizer bypasses each line that costs
+       more than 0.5 degree at any corner with a MOS capacitor of unit
+       fingers at L = 4 um, MCVBP2 (64 pfet fingers of 5/4 um, 3.54 pF at ``tt``) on
+       ``vbp2`` and MCVBN1 (4 nfet fingers of 4/4 um, 0.18 pF) on ``vbn1``. In
+       the sign-off run at commit 249b617 the loop bench reads 58.50 degrees at
+       ``ff_hot`` against 58.21 predicted and is within 0.52 degrees of the
+       prediction at every corner, so the ``phase_margin`` row is met on the
+       schematic (*Results*, Rows of the specification on the schematic).
    * - 30
      - The tables are swept at a 5 um finger, but the kit bins its models by
        finger width, and the sizer drew fingers of 0.56 to 8.2 um for the
@@ -1103,21 +1120,20 @@ figures in the failing cases are that review's, on the sizing of that time.
      - Second simulation of every device of the sizing at its own size.
        Operating-point bench against the sizing at every corner (20 mV,
        5 %).
-     - The operating-point comparison runs (``icepole check oppoint``, at
-       the nine corners in CI) and shows the same misses on the present
-       sizing: ``vbp2`` 88.5 mV high at ``ff_hot``, ``vbn2`` 101 mV at
-       ``ss_hot``, ``vpf`` up to 62 mV at ``fs_hot``, the output current 11
-       to 25 % low at five corners, M5 and M6 at 11 to 39 mV at ``ff_hot``
-       and ``sf_hot`` (75 to 101 mV predicted), M7 and M8 at 30 to 42 mV at
-       the cold corners (74 to 92 mV predicted). The unit fingers and the
-       tables at their width are not yet built, and the second simulation
-       of every device is not yet run. Listed in ``signoff/pending`` as
-       ``icepole:hand_check:oppoint``. The hand check's second
-       simulation of every device alone at its simulated bias (``icepole
-       check causes``) shows the tables' current off at the same bias by 45,
-       39, 30, 21 and 17 % for MONR, MOPR, MFNR, MPB3 and MNB2, whose
-       fingers are 0.56 to 2.39 um, and under 5 % for every device of 4.9 to
-       5.5 um fingers (``doc/check.md``).
+     - Confirmed by the operating-point comparison at the nine corners and by
+       the hand check's devices alone, whose current at the same bias was off
+       by 45, 39, 30, 21 and 17 % for MONR, MOPR, MFNR, MPB3 and MNB2, fingers
+       of 0.56 to 2.39 um. Repaired at commits 1d31e18 and 249b617. The tables
+       are swept in unit fingers of 4 um (nfet) and 5 um (pfet), each inside
+       its bin and at least 1 um from its edges, at lengths to 20 um, and every
+       device but MS1 is drawn in whole unit fingers, one finger at a longer
+       length where it would be narrower. ``tests/test_crosscheck.py`` holds
+       every device that carries current, alone at its own size, within 3 % at
+       ``tt`` and ``ff_hot``. In the run at commit 249b617 every node and every
+       saturation margin is within 20 mV at every corner and 12 of 297 device
+       currents are beyond 5 %, the split of the floating sources and the
+       nearly off MFP1 (*Hand check*, Operating point), listed as
+       ``icepole:hand_check:oppoint``.
    * - 31
      - The DC gain at ``ss_cold`` was 83.0 dB against 104.8 predicted. At
        the ss corners ``pfet_g5v0d10v5`` carries a substrate current of
@@ -1133,18 +1149,17 @@ figures in the failing cases are that review's, on the sizing of that time.
      - Second simulation of M10 at ``ss_cold``, terminal conductance within
        5 %. Loop bench against the stability model at ``ss_cold``, within
        3 dB.
-     - Not yet built. The tables still hold the channel current (``@m[id]``).
-       The operating-point bench writes the substrate current of every device
-       beside its channel current, and ``tests/test_oppoint.py`` holds their
-       sum on the devices of ``vdd`` to the bench's own supply source within
-       0.01 %, where the channel currents alone miss it by more at ``ss_cold``.
-       In the sign-off run at commit 4ffd9e6 the loop bench reads a DC gain of
-       83.07 dB at ``ss_cold``, 21.7 dB under the 104.8 dB predicted and above
-       the limit of 75 dB. Confirmed by the hand check's own run
-       (``doc/check.md``): M10 alone at its ``ss_cold`` bias has a drain
-       terminal conductance of 4.220 uS against a ``gds`` of 3.592 uS, and
-       the loop with that slope from drain to body reads 83.02 dB against
-       the bench's 83.07. Listed as ``icepole:hand_check:dc_gain``.
+     - Confirmed by the hand check, where M10 alone at its ``ss_cold`` bias had a
+       drain terminal conductance of 4.220 uS against a ``gds`` of 3.592 uS,
+       and the loop with that slope from drain to body read 83.02 dB against
+       the bench's 83.07 dB. Repaired at commits 1d31e18 and 8eca26a. The
+       tables hold the drain's terminal current and conductance with ``isub``
+       and its slope, and the stability model stamps the slope from drain to
+       body. M10 alone at ``ss_cold`` now gives a terminal conductance of 3.887
+       uS against the sizing's 3.878 uS (channel ``gds`` 3.343 uS, ``isub``
+       slope 0.544 uS, ``tests/test_crosscheck.py``). In the sign-off run at
+       commit 249b617 the DC gain at ``ss_cold`` is 102.8 dB against 103.1 dB
+       predicted, and within 1.1 dB of the prediction at every corner.
    * - 32
      - The MB1 current at ``ss_cold`` and ``ss_hot`` was 10 to 13 % above
        prediction, and the supply at ``ss_hot`` 415 against 376 uA. MB3 at a
@@ -1154,20 +1169,14 @@ figures in the failing cases are that review's, on the sizing of that time.
      - As finding 31. The bias bench holds the MB1 current to the sizing
        within 5 % at every corner.
      - Bias bench at every corner.
-     - The operating-point bench repeats it on the present sizing: MB1 4.145
-       against 3.777 uA at ``ss_cold`` (+9.7 %) and 7.453 against 6.581 uA at
-       ``ss_hot`` (+13.2 %), MB3 carrying 0.256 uA of substrate current beside
-       3.889 uA of channel current at ``ss_cold``, and the supply 413.2 against
-       374.1 uA at ``ss_hot``. Every other corner is within 2.1 %. The bias
-       bench repeats it in the sign-off run at commit 4ffd9e6: 4.145 and
-       7.453 uA, +9.74 and +13.25 % from the sizing, beyond the 5 % of
-       ``icepole check bias``, and MB1 over MB2 is 1.139 simulated against
-       1.078 sized. Listed in ``signoff/pending``. The hand check
-       (``doc/check.md``) follows MB1's current through MB3, whose drain
-       feeds it: MB3's substrate current adds 0.256 uA at ``ss_cold`` and
-       0.487 uA at ``ss_hot``, its terminal conductance is 0.547 uS against a
-       ``gds`` of 0.246 uS, and the rest is the beta multiplier settling
-       higher. Listed as ``icepole:hand_check:reference_current``.
+     - Confirmed by the operating-point and bias benches at commit 4ffd9e6 (MB1
+       4.145 and 7.453 uA against 3.777 and 6.581 uA at ``ss_cold`` and
+       ``ss_hot``, MB3 carrying 0.256 uA of substrate current beside 3.889 uA
+       at ``ss_cold``). Repaired with finding 31, since the sizer's operating
+       point now reads every device's terminal current. In the sign-off run at
+       commit 249b617 the bias bench reads 4.211 and 7.230 uA at ``ss_cold``
+       and ``ss_hot`` against 4.261 and 7.286 uA predicted, and ``icepole check
+       bias`` holds all nine corners within 1.6 %.
    * - 33
      - Noise was predicted 6 to 10 % high and the unity-gain frequency 3 to
        7 % high at every corner, and the offset sigma 7 to 10 % low, which
@@ -1176,18 +1185,18 @@ figures in the failing cases are that review's, on the sizing of that time.
      - The hand check's bounds (10 %, 5 %, 15 %) hold them, and the offset
        relation is compared with the 40-sample run at every corner.
      - Hand check at every corner.
-     - In the sign-off run at commit 4ffd9e6 the noise bench reads 5.6 to 9.0 %
-       under the prediction at every corner and the loop bench's unity-gain
-       frequency up to 6.5 % under it. In the sign-off run at commit b6094a6
-       the offset sigma of 40 samples reads 25 to 31 % above the prediction,
-       beyond the 15 % bound, and with 300 samples at ``tt`` and ``ss_cold``
-       16 and 19 % above it. The hand check comes later. The hand check
-       (``doc/check.md``) holds them at every corner: the noise stays within
-       10 %, the unity-gain frequency misses 5 % at ``tt``, ``ff_cold`` and
-       ``sf_cold`` (the pair's gate charge across the loop break and the bias
-       lines), and the offset sigma misses 15 % at every corner, whose
-       causes are the tables' mismatch coefficient, a 40-pair sample at each
-       length, and the spread of the 40 seeds.
+     - In the sign-off run at commit 249b617 the noise bench reads 5.6 to 7.7 %
+       under the prediction and the unity-gain frequency 0.45 to 1.22 % under
+       it, both within the hand check's bounds at every corner. The offset
+       sigma of 40 samples reads 17.1 to 20.8 % above the prediction at every
+       corner, beyond 15 %, while it meets the limit (1.422 mV at ``ss_cold``).
+       The pooled coefficient (cause C2) and the simulated gm ratios move the
+       prediction by under 2 %. Runs outside CI on that netlist at ``tt`` read
+       1.185 mV from 300 samples, 12 % above the prediction of 1.057 mV, with
+       the relation's sensitivities and the kit's mismatch at each device's
+       size matching it, and per sample the offset runs 5 to 9 % above the
+       threshold shifts times their sensitivities. Not traced further (*Hand
+       check*, Offset sigma). Listed as ``icepole:hand_check:offset_sigma``.
 
 Cases from the work items after the first sizing
 ================================================
@@ -1225,16 +1234,17 @@ decks run at ``tt``.
        is caught, 5.36 MHz at ``ss_cold`` against 10 MHz, and the pair fault is
        missed, 22.21 nV/rtHz at ``ss_hot`` against 25 (20.61 clean). The pair
        runs near weak inversion, so its gm falls only 5.5 % at a quarter of its
-       width. The miss stays planted and is listed in ``signoff/pending``. Cc
-       halved and the current fault wait for the hand check, as the clean
-       design misses the phase margin at ``ff_hot`` (48.99 degrees) and the
-       reference current at ``ss_cold`` and ``ss_hot``. The offset half of
-       the pair fault came with the offset bench and names
-       ``offset_sigma/schematic``. In the sign-off run at commit b6094a6 it
-       gives 1.500 to 1.862 mV, over the limit at all nine corners, but the
-       clean design misses the row at ``ss_cold`` (1.529 mV), so the sign-off
-       command judges that it catches nothing, and it is listed in
-       ``signoff/pending``.
+       width. The miss stays planted and is listed in ``signoff/pending``. The
+       resistor patch is now ``tests/faults/rbias_doubled.patch``, shared by
+       ``rbias_doubled_bandwidth`` and ``rbias_doubled_current``, and
+       ``tests/faults/write.py`` writes every netlist fault from ``cells/``.
+       Once the clean design met the phase margin and the reference current,
+       Cc halved and the current fault were planted. In the sign-off run at
+       commit 249b617 Cc halved is caught at 24.94 degrees at ``ff_hot``, the
+       current fault by ``make check-reference``, the resistor fault at
+       5.68 MHz at ``ss_cold`` and the offset half of the pair fault at
+       1.806 mV at ``ss_cold``, while the noise half is still missed,
+       22.86 nV/rtHz at ``ss_hot`` (21.10 clean).
    * - 35
      - The sizing's reference current was the current of MB2 (the leg
        through RB), while a copy on ``vbn`` mirrors MB1 (the diode leg). The
@@ -1366,8 +1376,8 @@ Causes found by the hand check
 in steps of the model's inputs, from every device of the sizing simulated
 alone at the bias of the operating-point bench, with its whole charge matrix
 and its drain's terminal conductance. Besides findings 29 to 32 it found the
-causes below, each listed in ``doc/check.md`` with its figures. None is
-repaired here; the repairs are the next step.
+causes below. Each is now repaired, and its status names the run that
+shows it (*Hand check*, Repaired causes).
 
 .. list-table:: Causes found by the hand check
    :header-rows: 1
@@ -1390,7 +1400,13 @@ repaired here; the repairs are the next step.
        VDSAT in the sizing.
      - ``icepole check causes``, the conductances step and the devices at
        the same bias.
-     - Found, not repaired. Listed as ``icepole:hand_check:dc_gain``.
+     - Repaired at commit 1d31e18. The VDS grid has points at 0.4 and 0.65 V,
+       and at VDS 0.45 V, L = 4 um and ``tt`` the tables' gm/gds at gm/ID 4
+       moved from +30.7 % (nfet) and +41.9 % (pfet) of ngspice's to +10.6 % and
+       +16.1 %. In the run at commit 249b617 the DC gain is within 1.1 dB of
+       the bench at every corner. M3 and M4 still read a ``gds`` 21.3 % low at
+       ``fs_cold`` at their simulated bias, the corner where the conductances
+       step takes 1.2 dB.
    * - C2
      - The tables' mismatch coefficient is one 40-pair sample at each
        length, 19.32 mV um for the pfet at 1 um and 15.00 at 3.31 um, 10.08
@@ -1401,7 +1417,12 @@ repaired here; the repairs are the next step.
      - Medium
      - One coefficient a kind from many pairs.
      - ``icepole check causes``, the pooled mismatch runs at ten seeds.
-     - Found, not repaired. Listed as ``icepole:hand_check:offset_sigma``.
+     - Repaired at commit 1d31e18. The tables hold one coefficient a kind,
+       pooled over 100 pairs at each of the 14 lengths, 11.37 mV um for the nfet and 17.17 for
+       the pfet against 11.60 and 16.97 from the kit. In the run at commit
+       249b617 the coefficient pooled over ten seeds moves the offset
+       prediction by about 0.3 %, so the remaining offset gap lies elsewhere
+       (finding 33).
    * - C3
      - The stability model adds the MIM bottom plate and the wiring between
        the plates, which the schematic lacks, so its prediction of the
@@ -1410,8 +1431,12 @@ repaired here; the repairs are the next step.
      - Low
      - The prediction of the schematic without the layout's parasitics,
        and the prediction after extraction with them.
-     - ``icepole check causes``, the passives step.
-     - Found, not repaired.
+     - ``icepole check causes``, the sized step against the loop bench.
+     - Repaired at commit 8eca26a. The stability model takes the schematic's
+       passives by default, and ``loop_passives(..., drawn=True)`` adds the
+       bottom plate and the plate coupling for a drawn block. In the run at
+       commit 249b617 the unity-gain frequency is within 1.3 % and the phase
+       margin within 0.52 degrees of the bench at every corner.
    * - C4
      - The tables' drain capacitance already holds part of the drain
        junction, which the model adds again from the areas (M2's drain to
@@ -1424,6 +1449,63 @@ repaired here; the repairs are the next step.
      - Medium
      - The tables' capacitances without the junction, and the model's
        capacitances and break held to a second simulation of a device.
-     - ``icepole check causes``, the capacitances and charges steps.
-     - Found, not repaired. Listed as
-       ``icepole:hand_check:unity_gain_frequency``.
+     - ``icepole check causes``, the capacitances step.
+     - Repaired at commits 1d31e18 and 8eca26a. The tables hold the whole
+       charge block without the characterisation device's own junctions, the
+       model stamps each device's whole charge matrix with its body row and
+       column from zero sums, and the loop gain is taken by double injection at
+       the bench's break between ``out`` and M1's gate. In the run at commit
+       249b617 the capacitances step of ``icepole check causes`` moves the
+       phase margin by at most 0.34 degrees and the unity-gain frequency by at
+       most 0.2 %.
+
+Cases from the repair of the model
+==================================
+
+The repair of the tables, the stability model and the sizer found two more
+cases in the benches and the solver.
+
+.. list-table:: Cases from the repair, fixes and covering tests
+   :header-rows: 1
+   :widths: 4 26 8 26 18 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - 41
+     - The offset bench read each mismatch sample from a DC operating point.
+       Sample 35 of the sign-off's seeds at ``tt`` held a false solution,
+       ``vbp`` at -4.30 V and ``rb`` at -6.98 V, with 246.6 mV of offset, where
+       a supply ramp reaches 1.58 mV. One such sample puts the sigma of 40 far
+       over the limit.
+     - High
+     - The offset bench reads each sample at the end of a 10 us supply ramp
+       (``tran 20n 30u``), the state a power-up reaches.
+     - Offset bench at every corner. Samples whose DC point is live, read both
+       ways.
+     - In place at commit 249b617 (``benches/offset.sp``). On samples 1 and 7
+       the ramp and the DC point agree to the last printed digit, and the
+       sign-off run at that commit reads 1.112 to 1.422 mV over the nine
+       corners. The supply, PSRR and CMRR benches still start from a DC
+       operating point without checking it, which ``signoff/pending`` lists as
+       ``icepole:benches:false_operating_point``.
+   * - 42
+     - The sizer's operating-point solver swept the tail, fold, mirror-leg and
+       floating-source nodes four fixed times. At ``ss_cold`` that left M5, M6,
+       M9 and M10 12 to 15 % from the leg current that they carry in series
+       with the sinks and the mirror, so the predicted currents of one leg
+       disagreed among themselves.
+     - Medium
+     - The solver sweeps the amplifier's nodes until none moves by more than 10
+       uV, at most 40 times, and stops with an error when they do not settle.
+     - The sizing's currents along each leg. The operating-point comparison at
+       every corner.
+     - In place at commit 8eca26a. In the committed sizing M5, M6 and M9 carry
+       the leg current within 0.1 % at ``ss_cold`` and M10 within 1.6 %, since
+       its drain sits at ``gp`` while the solver takes ``y2`` equal to
+       ``y1``. In the run at commit
+       249b617 none of the four is beyond 5 % of the operating-point bench at
+       any corner.

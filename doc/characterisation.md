@@ -4,18 +4,37 @@
 
 `make tables` builds the set into `build/tables/` with its plots. `make test` depends on it, and CI builds it from source in its own timed step.
 
-## Grid
+## Unit fingers
 
-Every length is simulated at W = 10 um in two fingers of 5 um, with no drain or source area, so the tables scale with W at that finger width.
+The kit bins the models of both devices by finger width (W/nf), so a device drawn in fingers of another width reads another model than the tables. Every sweep device is therefore drawn in two fingers of one unit width a kind, and the sizer draws every device of the block except the start-up pull-up MS1 in whole fingers of the same unit. Each unit lies inside one bin and at least 1 um from its edges.
+
+| Kind | Bin edges of the kit (um) | Bin of the unit (um) | Unit finger (um) | Sweep device |
+|---|---|---|---|---|
+| `nfet_g5v0d10v5` | 0.42, 0.75, 1, 3, 5, 7, 15, 20, 1010 | 3 to 5 | 4 | W = 8 um in 2 fingers |
+| `pfet_g5v0d10v5` | 0.42, 0.75, 1, 3, 7, 15, 20, 1010 | 3 to 7 | 5 | W = 10 um in 2 fingers |
+
+The sweep devices have no drain or source area, so the tables scale with W at the unit finger. Each file records its device's width and finger count, and `Tables.finger(kind)` returns the unit, which must be the same in every file of the kind.
+
+## Grid
 
 | Axis | Values |
 |---|---|
-| L | 0.5, 0.6, 0.8, 1, 1.5, 2, 3, 4, 6 and 8 um |
+| L | 0.5, 0.6, 0.8, 1, 1.5, 2, 3, 4, 6, 8, 10, 12, 15 and 20 um |
 | VGS | 0 to 3.3 V in 10 mV steps (331 points) |
-| VDS | 0.1, 0.2, 0.3, 0.5, 0.8, 1.2, 1.65, 2.5 and 3.3 V |
-| VSB | 0, 0.3, 0.6, 0.9, 1.2 and 1.5 V |
+| VDS | 0.1, 0.2, 0.3, 0.4, 0.5, 0.65, 0.8, 1.0, 1.2, 1.65, 2.5 and 3.3 V |
+| VSB | 0, 0.2, 0.4, 0.6, 0.8, 1.0, 1.2 and 1.5 V |
 
 For the pfet every voltage is a magnitude (VSG, VSD and VBS), and every stored quantity is positive in the same sense as for the nfet.
+
+The lengths reach 20 um, within the longest length of the kit's bins, because a diode narrower than one finger is drawn as one finger at a longer length (MNB2 is 4/14.56 um in the committed sizing). The VDS points are dense between 0.3 and 0.65 V, where the sinks and the mirror sources sit near the saturation edge and gds falls steeply with VDS (design review, cause C1). At VDS 0.45 V, L = 4 um and tt, gm/gds interpolated from the tables differs from ngspice at the same point as follows.
+
+| Device | gm/ID (1/V) | VDS points 0.3 and 0.5 V | VDS points 0.4 and 0.5 V |
+|---|---|---|---|
+| nfet | 4 | +30.7 % | +10.6 % |
+| pfet | 4 | +41.9 % | +16.1 % |
+| nfet | 8 | +11.8 % | +2.2 % |
+
+The VSB steps are 0.2 V because M5, M6, MFN and MFN1 sit at a VSB of 0.41 and 1.02 V, where steps of 0.3 V read their currents 3.4 to 4.4 % low.
 
 ## Stored quantities
 
@@ -23,29 +42,32 @@ Each file `build/tables/KIND/CORNER_TEMPC.npz` (for example `tt_-40C.npz`) holds
 
 | Name | Quantity | Unit |
 |---|---|---|
-| `id_w` | channel current over W | A/um |
-| `gm_id` | gm/ID | 1/V |
-| `gm_gds` | intrinsic gain gm/gds | |
+| `id_w` | the drain's terminal current over W, the channel current and the substrate current of impact ionization (`id` + `isub`) | A/um |
+| `gm_id` | gm over the terminal current | 1/V |
+| `gm_gds` | gm over the drain's terminal conductance, `gds` plus the slope of `isub` in VDS | |
 | `ft` | gm / (2 pi Cgg) | Hz |
-| `cgg_w` | gate capacitance over W, intrinsic and overlaps | F/um |
-| `cgd_w` | gate-drain capacitance over W, intrinsic and overlap | F/um |
-| `cdd_w` | drain capacitance over W, intrinsic, overlap and the junction along the gate edge | F/um |
-| `css_w` | source capacitance over W, made up as `cdd_w` | F/um |
+| `cgg_w`, `cgd_w`, `cgs_w` | gate row of the charge block over W | F/um |
+| `cdg_w`, `cdd_w`, `cds_w` | drain row of the charge block over W | F/um |
+| `csg_w`, `csd_w`, `css_w` | source row of the charge block over W | F/um |
 | `vth` | threshold reported by the model | V |
 | `vdsat` | saturation voltage reported by the model | V |
-| `gmb_id` | body transconductance over ID | 1/V |
+| `gmb_id` | body transconductance over the terminal current | 1/V |
+| `isub_id` | `isub` over the terminal current | |
+| `gsub_gds` | the slope of `isub` in VDS over the terminal conductance | |
 
-The capacitances are taken from the BSIM4 operating point as Cgg = cgg + cgso + cgdo + cgbo, Cgd = -cgd + cgdo, Cdd = cdd + cgdo + capbd and Css = css + cgso + capbs. Because the sweep devices have no drain or source area, `capbd` and `capbs` hold only the sidewall along the gate. The area and outer perimeter of a drain or source are added from the junction table.
+`isub` leaves the drain through the body, so the drain carries the channel's current and `isub` together. The model gives no derivative of `isub`, so each deck repeats its DC sweeps at VDS + 1 mV, saving `isub` alone, and the slope is the forward difference. The conversion fails if `isub` or its slope is negative anywhere.
+
+The charge block holds the diagonal entries as dQ/dV and the others as -dQ/dV, each intrinsic part from the BSIM4 operating point with its overlap added: Cgg = cgg + cgso + cgdo + cgbo, Cgd = -cgd + cgdo, Cgs = -cgs + cgso, Cdg = -cdg + cgdo, Cdd = cdd + cgdo, Cds = -cds, Csg = -csg + cgso, Csd = -csd and Css = css + cgso. The block is not reciprocal, since ngspice's charge partition makes Cgd and Cdg differ in saturation. The sweep device's own junctions (`capbd`, `capbs`) are left out, so a drawn device's junctions come only from its areas and perimeters through the junction table, and none is counted twice (design review, cause C4).
 
 The same file holds the junction table, the noise table, the start-up table and the scalars `kind`, `corner`, `temp`, `width` and `fingers`. `manifest.json` is written last. It names the model library, the ngspice version, the grid, the number of workers and the time of each process, and the loader refuses a set without it.
 
 ## Start-up device
 
-The start-up pull-up of the bias generator is the kit's narrowest device (W = 0.42 um) at 20 um, the longest length the PDK's models bin at that width (they find no model at 50 or 100 um). Its length lies far outside the grid, so one such device of each kind sits in every sweep deck, and its drain current over VDS, VSB and VGS is stored as `startup_id` (A), with its size in `startup_w` and `startup_l`.
+The start-up pull-up of the bias generator is the kit's narrowest device (W = 0.42 um) at 20 um, the longest length the PDK's models bin at that width (they find no model at 50 or 100 um). Its finger lies far below the unit, so one such device of each kind sits in every sweep deck, and its drain current over VDS, VSB and VGS is stored as `startup_id` (A), with its size in `startup_w` and `startup_l`.
 
 ## Junction capacitance
 
-Three devices at L = 1 um are held off while their drain is swept from 0 to 3.3 V of reverse bias in 0.1 V steps. They differ only in drain area (10 and 30 um2) and perimeter (30 and 60 um), so the differences of their `capbd` give the capacitance per area (`cj_area`, F/um2) and per perimeter (`cj_perimeter`, F/um), both against `junction_vr`. The kit's models count the perimeter without the gate edge, whose part is already in `cdd_w` and `css_w`. A drain of area AD and perimeter PD therefore adds cj_area AD + cj_perimeter (PD - W).
+Three devices at L = 1 um are held off while their drain is swept from 0 to 3.3 V of reverse bias in 0.1 V steps. They differ only in drain area (10 and 30 um2) and perimeter (30 and 60 um), so the differences of their `capbd` give the capacitance per area (`cj_area`, F/um2) and per perimeter (`cj_perimeter`, F/um), both against `junction_vr`. The kit's models count the perimeter without the gate edge.
 
 ## Noise
 
@@ -62,11 +84,18 @@ The input-referred density of a device of area W L at frequency f is then 4 k T 
 
 ## Mismatch
 
-`build/tables/KIND/mismatch.npz` holds, for each length, the standard deviation of the threshold difference of 40 pairs (`sigma_dvth`) and its product with sqrt(W L) (`avt`, V um). All 400 devices of a kind are drawn in one deck from the `tt_mm` section at 27 C, with VGS = VDS = 1.65 V and the seed fixed at 1.
+`build/tables/KIND/mismatch.npz` holds the threshold difference of 100 pairs at each length of the grid, all drawn in one deck from the `tt_mm` section at 27 C with VGS = VDS = 1.65 V and the seed fixed at 1. For each length it keeps the standard deviation (`sigma_dvth`) and its product with sqrt(W L) (`avt`, V um), and for the kind the root mean square of `avt` over the lengths (`pooled_avt`), the pair count and the seed. The kit draws each device's threshold shift with a sigma of sw_mm_vth0 over sqrt(W L), so the coefficient does not depend on length, and `mismatch(kind, l)` returns the pooled figure at every length of the grid.
+
+| Kind | Pooled, seed 1 (the tables) | Pooled, seed 2 | sqrt(2) sw_mm_vth0 of the kit | Pooled over seeds 1 to 10 |
+|---|---|---|---|---|
+| `nfet_g5v0d10v5` | 11.37 mV um | 11.50 mV um | 11.60 mV um | 11.51 mV um |
+| `pfet_g5v0d10v5` | 17.17 mV um | 17.16 mV um | 16.97 mV um | 17.06 mV um |
+
+A length's 100 pairs spread by about 7 %, and the 1400 pairs of the pooled figure by about 2 %. In the tables of CI's run at commit 249b617 the single lengths range from 9.16 to 13.52 mV um for the nfet and from 13.95 to 19.49 mV um for the pfet. The last column comes from `icepole check causes` in the same run, which draws the same decks at ten seeds.
 
 ## Loader and lookups
 
-`icepole.tables.Tables` reads a set lazily and checks each file as a whole when it is first used. A missing manifest or file, a file cut short or garbled, a missing array, an array of the wrong shape, a NaN or infinity anywhere, and a file whose kind, corner or temperature differ from its name are errors. So is every lookup outside the grid, an unknown kind or corner, and a temperature other than the three of the grid. Nothing is extrapolated and there is no fall-back.
+`icepole.tables.Tables` reads a set lazily and checks each file as a whole when it is first used. A missing manifest or file, a file cut short or garbled, a missing array, an array of the wrong shape, a NaN or infinity anywhere, and a file whose kind, corner or temperature differ from its name are errors. So is every lookup outside the grid, an unknown kind or corner, a temperature other than the three of the grid, and a kind whose files disagree on the unit finger. Nothing is extrapolated and there is no fall-back.
 
 | Call | Returns |
 |---|---|
@@ -76,37 +105,42 @@ The input-referred density of a device of area W L at frequency f is then 4 k T 
 | `vgs_at`, `id_w_at`, `at_gm_id(kind, corner, temp, l, gm_id, vds, vsb)` | VGS, ID/W or every quantity at a gm/ID |
 | `noise(kind, corner, temp, l, gm_id)` | gamma, flicker coefficient and exponent, linear in gm/ID and 1/L |
 | `junction(kind, corner, temp, vr)` | capacitance per area and per perimeter |
-| `mismatch(kind, l)` | avt, linear in 1/L |
+| `mismatch(kind, l)` | the pooled avt, the same at every length of the grid |
+| `finger(kind)` | the unit finger width |
 | `extreme(quantity, kind, l, vgs, vds, vsb, pick)` | the corner and temperature where a quantity is greatest or least, the first of equal ones |
 
-Interpolation in 1/L makes ID/W exact for a 1/L law between grid lengths. Near threshold ID/W is close to exponential in VGS and VSB, and a straight line between the VSB values 0.3 and 0.6 V put a PMOS cascode's current about 5 % above ngspice at 0.5 V, so ID/W is interpolated in its logarithm along those two axes. A gm/ID lookup ignores points below 1e-12 A/um, where the model floors its current and gm/ID exceeds 1/UT, and solves past the greatest gm/ID of the column. The long nfet dips past that peak and rises again by up to 1.7 1/V between 0.46 and 1.33 V, so the lookup takes the crossing of highest VGS, which carries the most current.
+Interpolation in 1/L makes ID/W exact for a 1/L law between grid lengths. Near threshold ID/W is close to exponential in VGS and VSB, so it is interpolated in its logarithm along those two axes. A gm/ID lookup ignores points below 1e-12 A/um, where the model floors its current and gm/ID exceeds 1/UT, and solves past the greatest gm/ID of the column. The long nfet dips past that peak and rises again, so the lookup takes the crossing of highest VGS, which carries the most current.
 
 For designers, `icepole lookup KIND --corner C --temp T --l L --vgs V --vds V --vsb V` prints ID/W, gm/ID, gm/gds and fT at one point, and `icepole characterise --plots` draws gm/ID against ID/W, gm/gds and fT for every length at tt, 27 C, VDS = 1.65 V and VSB = 0 into `build/tables/KIND_tt_27C.png`.
 
 ## Checks
 
-`tests/test_characterise.py` holds the tables against a second simulation or a hand calculation at one point a kind. The second simulation is an independent deck, `tests/cases/tables/second.sp`, with a device of W = 20 um in four fingers, read from terminal currents and small-signal runs at 1 MHz rather than from the model's operating-point values.
+`tests/test_characterise.py` holds the tables against a second simulation or a hand calculation at one point a kind. The second simulation is an independent deck, `tests/cases/tables/second.sp`, with a device of four unit fingers, twice the sweep device, read from terminal currents and small-signal runs at 1 MHz rather than from the model's operating-point values.
 
-| Figure | Held against | Limit | Agreement seen |
-|---|---|---|---|
-| ID/W, gm/ID at L = 1 um, VGS 1.3 V, VDS 1.65 V, VSB 0.6 V | operating point and ac gate drive of the wider device | 2 % | 0.3 % or better |
-| gm/gds, fT, Cgg, Cgd, Cdd, Css, gmb/ID, vth, VDSAT at the same point | ac drive of each terminal, operating point | 3 % | 0.4 % or better |
-| ID/W, gm/ID at VSB 1.3 V, between two grid values | operating point of the wider device | 2 % | 1.2 % or better |
-| gamma, flicker coefficient and exponent at L = 2 um, gm/ID 10 | input-referred noise of the wider device at 10 Hz, 1 kHz and 100 kHz | 5 % in density squared | 1.5 % or better |
-| junction capacitance per area and per perimeter at 1 V | ac drive of off devices of other area and perimeter | 2 % | 0.1 % |
-| start-up device current at VGS 3.3 V, VDS 2.9 V, between two grid values | operating point of the same device | 2 % | 0.05 % |
-| weak-inversion gm/ID at 1e-9 A/um | slope of ln(ID/W) over VGS of the same table, 1/(n UT) | 3 %, and n between 1 and 3 | |
-| vth of ss, ff, sf and fs against tt | the kit's corner shift of vth0 times the geometry factors of its subcircuit | 3 mV | |
-| avt | a second draw of 40 pairs with seed 2, and sqrt(2) sw_mm_vth0 of the kit | factor 1.7 a length, 15 % pooled over the lengths | |
+| Figure | Held against | Limit |
+|---|---|---|
+| ID/W, gm/ID at L = 1 um, VGS 1.3 V, VDS 1.65 V, VSB 0.6 V | operating point and ac gate drive of the wider device | 2 % |
+| gm/gds, fT, Cgg, Cgd, Cdd, Css, gmb/ID, vth, VDSAT at the same point | ac drive of each terminal, operating point | 3 % |
+| ID/W, gm/ID at VSB 1.3 V, between two grid values | operating point of the wider device | 2 % |
+| terminal current, isub/ID, terminal gds and gsub/gds of the pfet at ss, -40 C, L = 2 um, VSG 1.6 V, VSD 1.0 V | drain current of the wider device 1 mV either side of the bias (`tests/cases/tables/terminal.sp`) | 0.2 %, 2 %, 2 % and 5 %, with gsub/gds above 0.05 |
+| gamma, flicker coefficient and exponent at L = 2 um, gm/ID 10 | input-referred noise of the wider device at 10 Hz, 1 kHz and 100 kHz | 5 % in density squared |
+| junction capacitance per area and per perimeter at 1 V | ac drive of off devices of other area and perimeter | 2 % |
+| drain capacitance of an off device of four fingers with 12 um2 and 80 um of drain | Cdd of the tables times W, plus the junction table's area term and its perimeter term for the perimeter less W | 5 % |
+| start-up device current at VGS 3.3 V, VDS 2.9 V, between two grid values | operating point of the same device | 2 % |
+| weak-inversion gm/ID at 1e-9 A/um | slope of ln(ID/W) over VGS of the same table, 1/(n UT) | 3 %, and n between 1 and 3 |
+| vth of ss, ff, sf and fs against tt | the kit's corner shift of vth0 times the geometry factors of its subcircuit | 3 mV |
+| pooled avt | a second draw of 100 pairs a length at seed 2, and sqrt(2) sw_mm_vth0 of the kit | 8 % each, and every length of the second draw within 25 % of the pooled figure |
+| unit fingers and longest length | the bin edges and lmax of the kit's model cards | the edges as listed above, the unit equal to the tables' finger, 20 um within lmax |
 
-A 40-pair sigma has a relative spread of about 11 %, so two draws of one length may differ by a ratio of 1.4 at three standard deviations of the ratio. Pooled over the ten lengths the spread falls to about 4 %. The agreement column was read in a run of the tests against the tables of `make tables` on 2026-12-25. `tests/test_convert.py` holds the conversion against hand values on synthetic raw files, and `tests/test_tables.py` holds the loader against synthetic tables and every error case above.
+`tests/test_convert.py` holds the conversion against hand values on synthetic raw files, and `tests/test_tables.py` holds the loader against synthetic tables and every error case above.
 
 ## Kit facts the tables show
 
 - In the kit's sf section the 5 V nfet is fast and the pfet slow (vth0 shifted by -45 mV and +80 mV in magnitude), and in fs the reverse, against the section names in the library's header. The tables keep the section names. The slowest pfet corner is therefore sf at -40 C.
-- The nfet's gm/ID stays near 17.5 1/V over a wide range of weak inversion at 27 C, a slope factor of about 2.2. The pfet reaches 22 to 25 1/V.
-- The flicker exponent is 0.89 for the nfet and 0.88 for the pfet at every corner and length. gamma spans 0.73 to 1.56 for the nfet, rising with L, and 0.37 to 0.63 for the pfet.
-- avt pooled over the lengths is 11.8 mV um for the nfet and 16.9 mV um for the pfet, against 11.6 and 17.0 from the kit's mismatch parameters. A pfet pair of 40 um2 therefore has a sigma of about 2.7 mV, not the 3.6 mV of the plan's first characterisation.
+- At L = 2 um, VDS 1.65 V and 27 C, between 0.1 and 10 nA/um, the nfet's gm/ID stays between 17.3 and 18.1 1/V, a slope factor of about 2.2, and the pfet's rises from 19.6 to 23.8 1/V (the tables of CI's run at commit 249b617).
+- The flicker exponent is 0.89 for the nfet and 0.88 for the pfet at every corner and length. gamma spans 0.72 to 1.54 for the nfet, rising with L, and 0.37 to 0.63 for the pfet.
+- A pfet pair of 40 um2 has a threshold-mismatch sigma of about 2.7 mV at the pooled 17.17 mV um.
+- The pfet's `isub` steps between two of the kit's length bins near L = 2 um. At ss, -40 C and a VSD of 2.35 V it is zero at 1.99 um, 4.8 % of the drain current at 2.0 um, 11 % at 2.05 um, 0.14 % at 2.5 um and 2e-5 at 3 um. A line in 1/L between grid lengths cannot follow the step, so a pfet whose `isub` matters is drawn at a grid length.
 
 ## Passives
 
@@ -146,7 +180,7 @@ in the drawn w and l (um), which is the kit's ca (w + dw)(l + dw) with cp = ca d
 |---|---|---|---|
 | rsq at w = 1.41 um (ohm/sq) | 2082.72 | 2395.13 | 1770.31 |
 | rend at w = 1.41 um (ohm) | 24.30 | 24.25 | 12.11 |
-| R of 1.41 x 6 um (RB, ohm) | 8911.2 | 10240.5 | 7557.5 |
+| R of 1.41 x 6 um (ohm) | 8911.2 | 10240.5 | 7557.5 |
 | ca (fF/um2) | 2.000 | 2.230 | 1.780 |
 | cp (aF/um) | 150.0 | 273.2 | 48.9 |
 | c0 (aF) | 45.0 | 133.9 | 5.4 |
@@ -170,7 +204,7 @@ C(bottom to substrate) = substrate_area (w + 1.86)(l + 0.4) + substrate_perimete
 
 C(top to bottom) = overlap (w - 0.39)(l - 0.39) + fringe_top 2 (w + l - 0.78)
 
-where the second is the coupling between the top plate's metal4 and the bottom plate outside the kit model. `fringe_bottom` does not enter, because the top plate lies within the bottom plate. For the 22.21 x 22.21 um MIMs of `ccomp` the plates are 24.07 x 22.61 um and 21.82 x 21.82 um, and the figures are 10.56 fF and 46.16 fF.
+where the second is the coupling between the top plate's metal4 and the bottom plate outside the kit model. `fringe_bottom` does not enter, because the top plate lies within the bottom plate. For the 21.76 x 21.76 um MIMs of `ccomp` the plates are 23.62 x 22.16 um and 21.37 x 21.37 um, and the figures are 10.23 fF and 44.40 fF.
 
 ### Loader
 
@@ -200,12 +234,12 @@ where the second is the coupling between the top plate's metal4 and the bottom p
 
 `python -m icepole.passives check-extraction` holds the model against the sign-off extraction of `ccomp`, whose netlist it reads with the sign-off report (options `--report`, `--netlist`, `--tables` and `--params`, by default the files of `make signoff`, `make tables` and the layout parameters). It adds up the Cw between `out` and each bottom plate and between each bottom plate and the substrate, prints them beside the model for the size in `layout/params/ccomp.tcl`, and exits with 1 and one line when a figure is off by more than a factor 1.25 either way. It fails as well when a file or the report's `ccomp.wiring_fF` is missing, when the Cw of the netlist do not add up to that figure within 0.1 %, when a Cw line cannot be read or joins a node that is neither a port nor the substrate, and when the netlist's MIMs differ from the layout parameters. The same check is `icepole.passives.check_extraction(report, netlist, tables, params)`.
 
-| Sign-off run of 2026-12-25 (`ccomp.wiring_fF` 115.44) | Model (fF) | Extracted (fF) | Model / extracted |
+| Sign-off run of CI at commit 249b617 (`ccomp.wiring_fF` 216.39) | Model (fF) | Extracted (fF) | Model / extracted |
 |---|---|---|---|
-| `out` to `x2`, and likewise to `y2` | 46.16 | 44.39 | 1.040 |
-| `x2` to substrate, and likewise `y2` | 10.56 | 10.88 | 0.971 |
+| `out` to `x2`, and likewise to `y2`, two units | 88.81 | 85.21 | 1.042 |
+| `x2` to substrate, and likewise `y2`, two units | 20.46 | 19.41 | 1.054 |
 
-The remaining Cw of that netlist, 4.41 fF from `out` to the substrate (the metal4 strap between the capacitors) and 0.49 fF between `x2` and `y2` (metal3 sidewall), belong to the cell's wiring and are not checked. The factor comes from a Magic extraction (`extract all`, `ext2spice cthresh 0`) of lone generated cells on 2026-12-25. Magic counts only the part of an edge's fringe that the metal below reaches (an arctangent of the overhang), adds the metal4 sidewall between the top plate and the contact stub, and counts the stub's own fringe to the substrate, all of which the model leaves out. For cells of 5 um and more on both sides the model stays within a factor 1.18, and in `ccomp` the strap and the neighbouring capacitor add a few per cent, so 1.25 leaves room for both while a lost term of the model would fail. Narrower cells fall outside it, and the check is meant for compensation capacitors only.
+The remaining Cw of that netlist, 5.11 fF from `out` to the substrate (the metal4 strap between the capacitors) and 2.05 fF between `x2` and `y2` (metal3 sidewall), belong to the cell's wiring and are not checked. The factor comes from a Magic extraction (`extract all`, `ext2spice cthresh 0`) of lone generated cells on 2026-12-25. Magic counts only the part of an edge's fringe that the metal below reaches (an arctangent of the overhang), adds the metal4 sidewall between the top plate and the contact stub, and counts the stub's own fringe to the substrate, all of which the model leaves out. For cells of 5 um and more on both sides the model stays within a factor 1.18, and in `ccomp` the strap and the neighbouring capacitor add a few per cent, so 1.25 leaves room for both while a lost term of the model would fail. Narrower cells fall outside it, and the check is meant for compensation capacitors only.
 
 | Lone cell, w x l (um) | Coupling, model / Magic | Bottom to substrate, model / Magic |
 |---|---|---|
@@ -218,15 +252,17 @@ The remaining Cw of that netlist, 4.41 fF from `out` to the substrate (the metal
 | 2 x 30 | 1.07 | 0.79 |
 | 30 x 2 | 1.46 | 0.97 |
 
-The four passive jobs took 3.6 to 4.0 s for each ngspice process and 0.4 s for Magic, and the whole step of 36 processes took 68.4 s on 4 workers, in the run above on an 8-core machine.
 
 ## Build time
 
-| Run | Workers | Time |
-|---|---|---|
-| `make tables` in the work tree, 2026-12-25, 8-core machine, device tables only | 8 | 42.3 s for 32 processes, 7 to 11 s each |
-| `icepole characterise --jobs 2` on the same machine, device tables only | 2 | 122.6 s |
-| `icepole characterise --jobs 4` on the same machine, with the passives | 4 | 68.4 s for 36 processes |
-| `.ci/run` on a clean clone with an empty HOME, same machine, with the passives | 8 | 34.7 s for 36 processes, 37 s for the tables step |
+The tables step of `.ci/run` on a clean clone at commit 249b617 took 127 s on 8 workers, of which the 36 processes took 123.9 s.
+
+| Processes | Time each |
+|---|---|
+| nfet sweeps, 15 | 29.6 to 42.2 s |
+| pfet sweeps, 15 | 21.5 to 29.6 s |
+| mismatch, one a kind | 16.3 s (nfet), 21.1 s (pfet) |
+| passive corners, 3 | 3.8 to 4.4 s |
+| Magic's MIM cell | 0.4 s |
 
 The time of the tables step in CI is printed by `.ci/run` among its step times.

@@ -1,6 +1,6 @@
 # Hand check
 
-The hand check holds every prediction of the sizing against the benches on the schematic of `opamp` at the nine corners, and then takes each prediction to its bench in steps, so that a disagreement is traced to the input of the model that causes it. The figures below come from `icepole check` and `icepole check causes` run on the committed sizing at commit 38eec2a, and CI repeats both runs with the same figures.
+The hand check holds every prediction of the sizing against the benches on the schematic of `opamp` at the nine corners, and then takes each prediction to its bench in steps, so that a disagreement is traced to the input of the model that causes it. The figures below come from `icepole check` and `icepole check causes` in CI's run on a clean clone at commit 249b617, on the committed sizing.
 
 ## The check
 
@@ -21,148 +21,128 @@ The hand check holds every prediction of the sizing against the benches on the s
 
 The plan gives the slew rate no bound at every corner, so the factor of its hand relation holds it there. A missing value, a corner missing from a run, a unit or netlist other than the expected one, an offset row that is not the sigma of 40 samples, and a garbled file are errors, and the command then exits 1. A gain margin that the sizing predicts as none (no -180 degree crossing) stands as a disagreement.
 
-The relations of the folded-cascode document, section III, are evaluated at `tt` from the sizing's device figures and held to the same runs:
+`check.md` opens with a summary of each figure at the corner furthest over or nearest its bound, the counts of the operating-point comparison, and the disagreements.
+
+| Figure | Bound | Corners beyond | Worst corner | Predicted | Simulated | Difference |
+|---|---|---|---|---|---|---|
+| phase margin | 2 deg | 0 | `fs_cold` | 67.1 deg | 67.61 deg | +0.515 deg |
+| unity-gain frequency | 5 % | 0 | `ss_cold` | 10.99 MHz | 10.86 MHz | -1.22 % |
+| DC gain | 3 dB | 0 | `fs_cold` | 120.8 dB | 119.7 dB | -1.1 dB |
+| gain margin | 2 dB | 0 | `sf_cold` | 17.65 dB | 16.44 dB | -1.21 dB |
+| input noise | 10 % | 0 | `ff_cold` | 16.26 nV/rtHz | 15.01 nV/rtHz | -7.71 % |
+| supply current | 5 % | 0 | `sf_cold` | 259 uA | 250.3 uA | -3.38 % |
+| reference current | 5 % | 0 | `sf_cold` | 4.439 uA | 4.369 uA | -1.57 % |
+| offset sigma | 15 % | 9 | `fs_cold` | 1.105 mV | 1.335 mV | +20.81 % |
+| slew rate | factor 1.5 | 0 | `sf_hot` | 12.85 V/us | 9.087 V/us | x 0.707 |
+
+| Operating-point rule | Beyond | Of |
+|---|---|---|
+| node, 20 mV | 0 | 216 |
+| device current, 5 % | 12 | 297 |
+| saturation margin, 20 mV | 0 | 198 |
+| margin below zero | 0 | 198 |
+| MS1 current, MS2 leak, MS3 hold | 0 | 9 each |
+
+The relations of the folded-cascode document, section III, are evaluated at `tt` from the sizing's device figures and held to the same runs.
 
 | Figure | Relation | Hand | Bench | Bound |
 |---|---|---|---|---|
-| DC gain | gm1 (Rocas_n \|\| Rocas_p) (gm_MON + gm_MOP) (ro_MON \|\| ro_MOP), with Rocas_n = gm6 ro6 (ro4 \|\| ro2) and Rocas_p = gm10 ro10 ro8 | 100.7 dB | 99.08 dB | 6 dB |
-| unity-gain frequency | gm1 / (2 pi Cc) | 15.13 MHz | 14.18 MHz | factor 1.5 |
-| phase margin | 90 deg - 2 atan(fu / fp2,3), fp2,3 = sqrt(gm2 gmc / (C1 CL)) / 2 pi | 65.39 deg | 64.69 deg | 15 deg |
-| slew rate | Is / Cc | 9.708 V/us | 8.525 V/us | factor 1.5 |
-| input noise | the noise relation of the sizer | 18.98 nV/rtHz | 17.65 nV/rtHz | factor 1.3 |
-| supply current | the sizer's operating point | 325.1 uA | 313.0 uA | factor 1.15 |
-| reference current | the sizer's operating point, MB1 | 5.721 uA | 5.696 uA | factor 1.15 |
-| offset sigma | the offset relation of the sizer | 1.048 mV | 1.332 mV | factor 1.5 |
+| DC gain | gm1 (Rocas_n \|\| Rocas_p) (gm_MON + gm_MOP) (ro_MON \|\| ro_MOP), with Rocas_n = gm6 ro6 (ro4 \|\| ro2) and Rocas_p = gm10 ro10 ro8 | 115.1 dB | 117.6 dB | 6 dB |
+| unity-gain frequency | gm1 / (2 pi Cc) | 14.95 MHz | 14.12 MHz | factor 1.5 |
+| phase margin | 90 deg - 2 atan(fu / fp2,3), fp2,3 = sqrt(gm2 gmc / (C1 CL)) / 2 pi | 72.76 deg | 66.66 deg | 15 deg |
+| slew rate | Is / Cc | 9.625 V/us | 7.793 V/us | factor 1.5 |
+| input noise | the noise relation of the sizer | 19.22 nV/rtHz | 17.91 nV/rtHz | factor 1.3 |
+| supply current | the sizer's operating point | 337.9 uA | 334.3 uA | factor 1.15 |
+| reference current | the sizer's operating point, MB1 | 5.658 uA | 5.600 uA | factor 1.15 |
+| offset sigma | the offset relation of the sizer | 1.057 mV | 1.249 mV | factor 1.5 |
 
-In the phase-margin relation gm2 is gm of MOP and MON together, gmc of M6 and M10 together, C1 the capacitance of `x2` and `y2` besides Cc from the sizer's small-signal model (2145 fF), and the non-dominant pair is taken as two poles at its natural frequency (69.3 MHz). Every relation holds at `tt`.
+In the phase-margin relation gm2 is gm of MOP and MON together (2421 uS), gmc of M6 and M10 together (1325 uS), and C1 the capacitance of `x2` and `y2` besides Cc from the sizer's small-signal model with the schematic's passives (1669 fF), so it holds the devices' charges and junctions at the two nodes and no MIM bottom plate. The non-dominant pair is taken as two poles at its natural frequency (98.67 MHz). Every relation holds at `tt`.
 
 Each figure beyond its bound is a disagreement, and each must stand in `signoff/pending` as `icepole:hand_check:FIGURE` with both figures and the corner. A disagreement without its row, or a row without its disagreement, fails the command, so the list follows the design.
 
 ## Separating the causes
 
-`icepole check causes` reads the same runs and takes each figure from the prediction to the bench in steps. Each step changes one kind of input of the model, and the last step reproduces the bench, so every part of a disagreement is assigned to one step. It writes `build/check/causes.md` and `causes.json`.
+`icepole check causes` reads the same runs and takes each figure from the prediction to the bench in steps. Each step changes one kind of input of the model, so every part of a disagreement is assigned to one step, and a gap that the last step leaves is named as an element the model lacks. It writes `build/check/causes.md` and `causes.json`.
 
-The devices come from a second simulation of each device of the sizing alone (`icepole.isolated`), at the bias that the operating-point bench found at that corner, with its own W, L, fingers and junction areas, one ngspice process a corner. It prints every small-signal figure, the whole charge matrix dQx/dVy, and the drain's terminal conductance with and without the substrate current of impact ionization (a central difference of 5 mV in VDS).
+The devices come from a second simulation of each device of the sizing and each bypass device alone (`icepole.isolated`), at the bias that the operating-point bench found at that corner, with its own W, L, fingers and junction areas, one ngspice process a corner. It prints every small-signal figure, the whole charge matrix dQx/dVy, and the drain's terminal conductance with and without the substrate current of impact ionization (a central difference of 5 mV in VDS).
 
 | Loop step | The model's input that changes |
 |---|---|
-| sized | none: the sizer's operating point, tables and passives |
-| passives | the MIM bottom plate and the wiring between the plates taken out, which the schematic lacks |
+| sized | none: the sizer's operating point, tables and the schematic's passives, every node of the block but `st` a node, the bypass devices on their lines, the slope of `isub` from drain to body, and the loop taken by double injection as the loop bench takes it |
 | operating point | the tables read at the node voltages of the operating-point bench |
-| conductances | gm, gds and gmb of each device alone at that bias |
-| capacitances | its capacitances too, in the model's convention of one capacitance between two terminals |
-| charges | ngspice's whole charge matrix, and the loop opened at `out` as the loop bench opens it |
-| impact ionization | the slope of `isub` in VDS, from drain to body |
-| bias lines | every node of the block a node of the model, the bias lines held by their own devices |
+| conductances | gm, gmb, the drain's terminal conductance and its `isub` slope of each device simulated alone at that bias |
+| capacitances | the charge block and the junctions of each device and bypass device simulated alone, from ngspice's whole charge matrix |
 
-The charges and the loop break are one step, because the pair's gate charge couples `out` to `t` and `x1` across either break, and either change alone moves the loop further than both together. The currents go through the sized value, the tables at each device's simulated bias, the channel current that the bench probes, and the drain's terminal current. The offset goes through the sizer's relation, one mismatch coefficient a kind pooled from the characterisation's pair runs at ten seeds (400 pairs a length), and the simulated gm ratios.
+The currents go through the sized value, the tables at each device's simulated bias, and the drain's terminal current at that bias as the operating-point bench probes it. The offset goes through the sizer's relation, one mismatch coefficient a kind pooled over every length and seed of the characterisation's pair runs at ten seeds (1000 pairs a length), and the gm of pair, sinks and mirror from the operating-point bench.
 
-The last loop step reproduces the loop bench within 0.11 deg of phase margin, 0.2 % of unity-gain frequency, 0.08 dB of gain margin and 0.06 dB of DC gain at every corner, so the steps account for the whole of each loop disagreement.
+The last loop step reproduces the loop bench within 0.09 deg of phase margin, 0.1 % of unity-gain frequency, 0.11 dB of gain margin and 0.1 dB of DC gain at every corner. No loop step moves a figure by more than 0.6 deg, 3.2 % or 1.2 dB. The largest is the operating point's at `sf_cold`, which moves the unity-gain frequency from 13.61 to 13.18 MHz before the conductances bring it to 13.43 MHz, and the conductances' at `fs_cold`, which take 1.2 dB of DC gain, where M3 and M4, the tightest devices there, read a `gds` 21.3 % low in the tables at their simulated bias.
+
+`causes.md` also gives the phase margin with every bias line and inner node of the bias cell held at AC ground, with one line at a time free, and with all of them free, from the devices simulated alone. With every line free it agrees with the loop bench within 0.08 deg at every corner. Freeing `vbn2` alone raises the margin by 0.8 to 1.6 deg, and freeing `vbp2` alone, with its bypass capacitor, lowers it by 0.42 to 0.50 deg.
 
 ## Disagreements
 
-Each table gives the corners beyond the bound, and the step that moves the figure most. The runs are those named at the top.
-
-### Phase margin
-
-| Corner | Predicted | Simulated | Passives | Operating point | Capacitances | Bias lines |
-|---|---|---|---|---|---|---|
-| `ff_hot` | 56.59 | 48.99 | -1.74 | -2.35 | +2.29 | -6.35 |
-| `sf_hot` | 62.71 | 55.41 | -1.41 | -1.69 | +2.11 | -5.83 |
-| `ss_hot` | 69.35 | 66.09 | -1.05 | -0.39 | +1.66 | -3.10 |
-| `tt` | 66.85 | 64.69 | -1.29 | -1.01 | +1.52 | -2.15 |
-| `fs_hot` | 64.08 | 62.07 | -1.36 | -0.57 | +1.91 | -2.86 |
-
-The cause is the bias lines, which the stability model grounds (design review, finding 29). Holding every line but one, `vbp2` alone costs 4.3 to 5.5 deg at every corner (`vbp2` is held by MPB3, a 1.02/2 um diode, and carries the gates of M9 and M10), `vbn2` gives back 0.8 to 1.5 deg at seven corners and costs 1.7 and 1.3 deg at `ff_hot` and `sf_hot`, and every other line moves the margin by less than 0.5 deg. The model's own errors partly cancel: the MIM parasitics that it adds cost 1.0 to 1.7 deg that the schematic does not have, the tables' capacitances at the same bias cost 1.5 to 2.3 deg that ngspice's do not, among them the drain junction, which the tables' drain capacitance already holds in part and the model adds again (M2's drain to body 309 fF in the model against 212 fF from ngspice at `tt`; this run does not split that step further), and the operating point of the bias lines (finding 30) costs up to 2.4 deg.
-
-### Unity-gain frequency
-
-| Corner | Predicted | Simulated | Passives | Operating point | Charges | Bias lines |
-|---|---|---|---|---|---|---|
-| `sf_cold` | 14.14 | 13.22 | +0.62 | -0.50 | -0.99 | -0.34 |
-| `tt` | 15.07 | 14.18 | +0.65 | -0.19 | -1.00 | -0.53 |
-| `ff_cold` | 19.19 | 18.15 | +0.90 | -0.10 | -1.24 | -0.64 |
-
-The largest step is the charges: the sizer's model puts the gate capacitance of M1 on `out` as capacitances between terminal pairs, where ngspice's charge partition and the bench's break at `out` give the pair's gate charge another path. The bias lines add to it, and the MIM parasitics that the model adds but the schematic lacks work the other way (4 to 5 %).
-
-### DC gain
-
-| Corner | Predicted | Simulated | Operating point | Conductances | Impact ionization |
-|---|---|---|---|---|---|
-| `ss_cold` | 104.8 | 83.07 | -2.93 | -0.90 | -17.96 |
-| `sf_hot` | 87.43 | 80.58 | -3.38 | -3.48 | 0 |
-| `ff_hot` | 87.26 | 81.00 | -3.48 | -2.79 | 0 |
-| `ff_cold` | 104.7 | 99.16 | -2.60 | -2.90 | 0 |
-| `fs_cold` | 103.9 | 98.48 | -4.28 | -1.10 | -0.02 |
-| `sf_cold` | 104.6 | 100.5 | -2.90 | -1.19 | -0.03 |
-| `tt` | 102.9 | 99.08 | -0.68 | -3.12 | -0.01 |
-
-At `ss_cold` the cause is impact ionization (finding 31), confirmed by the project's own run: M10 alone at its `ss_cold` bias carries 0.106 uA of `isub` beside 51.2 uA, its drain's terminal conductance is 4.220 uS against a `gds` of 3.592 uS, and with that 0.63 uS from drain to body the model reads 83.02 dB against the bench's 83.07. In a trial of the same run, not kept, the slope added to `gds` instead, from drain to source, cost only 1 dB, because the cascode then multiplies it away. The substrate current leaves through the body, so it lands directly on `gp`. At the other corners two causes share the loss. The operating point is the bias lines' (finding 30), which leave M5 and M6 11 to 39 mV from triode at `ff_hot` and `sf_hot`. The conductances are the tables' at the same bias: their `gds` is 25 % low for M3 and M4 and 34 % low for M7 and M8 at `tt`. These four sit at a VDS of 0.43 to 0.44 V (M7 and M8 54 mV above VDSAT, M3 and M4 160 mV), between the tables' VDS points of 0.3 and 0.5 V, where `gds` falls steeply: a trial sweep, not kept, of a 10 um device at L = 3.31 um and VSG = 1.443 V at `tt` gave 11.5 uS at 0.3 V, 1.98 uS at 0.433 V and 0.97 uS at 0.5 V, where the tables give 1.30 uS at 0.433 V. That is a fault of the tables' grid, not of the finger width, since these devices have fingers of 5.0 to 5.1 um.
-
-### Gain margin
-
-| Corner | Predicted | Simulated | Capacitances | Charges | Bias lines |
-|---|---|---|---|---|---|
-| `ss_hot` | 15.76 | 12.80 | +0.56 | -0.74 | -2.13 |
-| `ss_cold` | 16.89 | 14.03 | +0.27 | -0.34 | -2.61 |
-| `tt` | 15.12 | 12.89 | +0.39 | -0.41 | -1.62 |
-| `fs_cold` | 15.64 | 13.57 | +0.26 | -0.02 | -1.55 |
-
-The cause is the bias lines (finding 29).
-
-### Supply current
-
-| Corner | Predicted | Simulated | Operating point | Same bias | Impact ionization |
-|---|---|---|---|---|---|
-| `sf_cold` | 249.5 | 222.0 | -25.8 | -1.6 | 0 |
-| `ff_cold` | 304.2 | 275.1 | -27.9 | -1.1 | 0 |
-| `ss_hot` | 374.1 | 413.3 | +39.1 | -0.9 | +1.0 |
-| `ss_cold` | 210.7 | 224.6 | +14.8 | -1.9 | +0.6 |
-
-Figures in uA. The cause is the operating point. At `sf_cold` and `ff_cold` it is the output current, 25 % under prediction, which follows `vpf` and `vnf` from the translinear replicas: MONR (0.56 um finger), MOPR (1.29 um) and MFNR (2.39 um) carry 45, 39 and 30 % other currents at their own simulated bias than the tables give, because the kit bins by finger width and the tables hold 5 um fingers (finding 30). At the ss corners it is the bias current, raised by MB3's substrate current (finding 32) through the beta multiplier, and each branch's own `isub` adds under 1 uA.
-
-### Reference current
-
-| Corner | Predicted | Simulated | Operating point | Same bias | Impact ionization |
-|---|---|---|---|---|---|
-| `ss_hot` | 6.581 | 7.453 | +0.556 | -0.171 | +0.487 |
-| `ss_cold` | 3.777 | 4.145 | +0.243 | -0.131 | +0.256 |
-
-Figures in uA, through MB3, whose drain current MB1 carries. MB3 at a VSD of 2.35 V carries 0.256 uA of `isub` beside 3.889 uA at `ss_cold`, and its terminal conductance is 0.547 uS against a `gds` of 0.246 uS (finding 32). The operating point's share is the beta multiplier's response to that current: the loop settles higher when MB1 receives more than MB2's leg. The sizer's solver has no `isub`, so this run does not split the operating point's share further.
+Two items of `signoff/pending` remain, the offset sigma at every corner and twelve device currents of the operating point.
 
 ### Offset sigma
 
-| Corner | Predicted | Simulated (40) | Pooled coefficient | Simulated gm | 300 samples |
-|---|---|---|---|---|---|
-| `ss_hot` | 1.027 | 1.341 | 1.100 | 1.111 | 1.220 |
-| `ss_cold` | 1.177 | 1.529 | 1.279 | 1.288 | 1.396 |
-| `tt` | 1.048 | 1.332 | 1.126 | 1.127 | 1.216 |
+| Corner | Predicted | Simulated (40) | Pooled coefficient | Simulated gm |
+|---|---|---|---|---|
+| `tt` | 1.057 | 1.249 | 1.054 | 1.059 |
+| `ss_cold` | 1.184 | 1.422 | 1.181 | 1.194 |
+| `ss_hot` | 1.042 | 1.246 | 1.039 | 1.043 |
+| `ff_cold` | 1.066 | 1.249 | 1.063 | 1.068 |
+| `ff_hot` | 0.9336 | 1.112 | 0.9307 | 0.9341 |
+| `sf_cold` | 1.128 | 1.321 | 1.126 | 1.134 |
+| `sf_hot` | 0.9925 | 1.176 | 0.9896 | 0.9928 |
+| `fs_cold` | 1.105 | 1.335 | 1.103 | 1.123 |
+| `fs_hot` | 0.9876 | 1.183 | 0.9846 | 0.9893 |
 
-Every corner is beyond 15 %, by 25 to 31 %. Three causes multiply. The tables' coefficient is one 40-pair sample at each length: pooled over ten seeds the pfet's figure is 15.6 to 18.6 mV um at the ten lengths and 17.01 in all, and the nfet's 11.2 to 11.8 and 11.52, while the tables hold 19.32 at the pair's 1 um, 15.00 at the mirror's 3.31 um and 10.08 at the sinks' 8 um. The kit's threshold mismatch depends on W L alone, so one coefficient a kind is right, and it raises the prediction by 5 to 9 %. The simulated gm ratios change it by under 2 %. The rest is the bench: the 40 seeds read 8.6 to 9.9 % above 300 samples of the same bench at every corner (the 300-sample column is `signoff sim signoff/opamp.toml offset --schematic --samples 300` at commit b6094a6, on the same design), and the 300 samples stand 6 to 10 % above the pooled relation, of which a trial at b6094a6, not kept, gave the mirror's threshold sensitivity 6.5 % above its gm ratio. That last part is not traced here.
+Figures in mV. At every corner the bench reads 17.1 to 20.8 % above the prediction, beyond the 15 % bound. The pooled coefficient of ten seeds moves the prediction by about 0.3 % and the simulated gm ratios by under 2 %, so the rest is an element the model lacks.
+
+Runs outside CI on the netlist of commit 249b617 at `tt` take it further.
+
+| Run at `tt` | Figure |
+|---|---|
+| 300 samples of the offset bench | 1.185 mV, 12 % above the prediction of 1.057 mV |
+| the sign-off's 40 seeds | 1.249 mV, 5 % above the 300 samples |
+| offset for a 1 mV gate shift of each device, simulated | 1.000 (pair), 1.523 (sinks), 0.727 (mirror), 0.030 (M5, M6), 0.014 (M9, M10), under 0.002 for every other device |
+| the sizing's gm ratios | 1.512 (sinks), 0.718 (mirror), within 1 % of the simulated sensitivities |
+| the kit's threshold mismatch at each device's own size, 150 pairs each, over the tables' pooled coefficient | 1.03 (pair), 0.92 (sinks), 1.005 (mirror) |
+| gate-voltage mismatch at each device's own current over its threshold mismatch | 1.006 (pair), 1.009 (sinks), 1.054 (mirror) |
+| offset of a sample over the sum of its threshold shifts times the sensitivities, eight samples | 1.05 to 1.09 |
+
+The relation's sensitivities and coefficients hold, and the 40 seeds account for 5 % of the gap. The rest shows per sample as an offset 5 to 9 % above the threshold shifts times their sensitivities, of which the mirror's gate-voltage mismatch at its current explains part. This is not traced further, and `signoff/pending` lists it as `icepole:hand_check:offset_sigma`.
 
 ### Operating point
 
-94 of 216 nodes, 99 of 297 currents and 131 of 198 saturation margins are beyond their bounds, and no start-up rule and no margin below zero. The same-bias comparison separates the causes device by device:
+Every node is within 20 mV and every saturation margin within 20 mV at every corner. Twelve device currents are beyond 5 %, all at the sf and fs corners.
 
-| Device | Finger (um) | Current at the same bias | gds at the same bias |
+| Device | Predicted | Simulated | Corner |
 |---|---|---|---|
-| MONR | 0.56 | -45 % (`sf_cold`) | -35 % |
-| MOPR | 1.29 | -39 % (`fs_cold`) | -29 % |
-| MFNR | 2.39 | +30 % (`fs_cold`) | -60 % (`sf_hot`) |
-| MPB3 | 1.02 | -21 % (`ff_cold`) | -57 % (`ff_hot`) |
-| MNB2 | 1.48 | +17 % (`ss_cold`) | -55 % (`ff_cold`) |
-| M7, M8 | 5.10 | under 2 % | -34 % (`tt`) |
-| M3, M4 | 5.03 | under 2 % | -25 % (`tt`) |
+| MFP1 | 0.3316 uA | 0.2804 uA (-15.4 %) | `sf_cold` |
+| MFP1 | 0.2691 uA | 0.2362 uA (-12.2 %) | `fs_cold` |
+| MFP1 | 0.2201 uA | 0.2042 uA (-7.2 %) | `fs_hot` |
+| MFP1 | 0.2412 uA | 0.2291 uA (-5.0 %) | `sf_hot` |
+| MFN | 21.65 uA | 24.40 uA (+12.7 %) | `fs_cold` |
+| MFN | 24.52 uA | 21.50 uA (-12.3 %) | `sf_cold` |
+| MFN | 39.40 uA | 36.82 uA (-6.6 %) | `sf_hot` |
+| MFN | 37.17 uA | 39.44 uA (+6.1 %) | `fs_hot` |
+| MFP | 27.13 uA | 25.18 uA (-7.2 %) | `fs_cold` |
+| MFP | 25.43 uA | 27.07 uA (+6.4 %) | `sf_cold` |
+| MOP, MON | 99.26 uA | 94.19 uA (-5.1 %) | `sf_cold` |
 
-The devices with fingers outside the tables' bin set `vbp2`, `vbn2`, `vpf` and `vnf` wrong (finding 30), and the nodes and margins follow. The device currents add the solver's `x2` and `y2` taken equal to `x1` and `y1` and, at the ss corners, `isub`. MS1, whose table is its own, reads 144 % high at `ss_hot` at the same bias, and the start-up rules still hold there.
+MFP1 is nearly off, as the plan expects, and the relative bound takes its fractions of a microampere as it takes every other current. The other items are the split of the output leg's floating source between MFP and MFN, which moves with the skew of the sf and fs corners and with `gp` and `gn`, while their sum stays within 3 % of the prediction. The same-bias comparison of `causes.md` puts the tables' current at each device's simulated bias within -6.7 % (MFNR, `sf_cold`) and +7.1 % (MB2, `sf_cold`) of the model's for every unit-finger device but MFP1, which reads 29.9 % high at `sf_cold`. The solver also solves the mirror leg's floating source and the output stage in turn within each sweep and takes `x2` and `y2` equal to `x1` and `y1`, which this run does not separate from the tables' share. MS1, whose table is its own, reads 144 % high at `ss_hot` at the same bias in that comparison, and its rule against the bench holds at every corner. `signoff/pending` lists the comparison as `icepole:hand_check:oppoint`.
 
-## What the repairs need
+## Repaired causes
 
-| Cause | Figures | Repair |
+The causes that the hand check found on the earlier sizing (the design review, findings 29 to 32 and causes C1 to C4) were repaired in the tables, the stability model and the sizer, and the run at commit 249b617 shows each repair.
+
+| Cause | Repair | Figure in the run at 249b617 |
 |---|---|---|
-| bias lines grounded in the stability model, `vbp2` above all | phase margin, gain margin, unity-gain frequency | every line a node of the model, and a bypass capacitor where a line costs more than 0.5 deg |
-| fingers outside the tables' bin | operating point, supply, DC gain | unit fingers of one width a kind |
-| `isub` left out of the tables | DC gain at `ss_cold`, reference and supply currents at the ss corners | terminal current and conductance in the tables, the slope from drain to body in the model |
-| the tables' VDS grid at the saturation edge | DC gain, gds of M3, M4, M7, M8 | VDS points between 0.3 and 0.5 V, or more room above VDSAT |
-| the tables' mismatch coefficient a 40-pair sample a length | offset sigma | one coefficient a kind from many pairs |
-| the drain junction counted twice, MIM parasitics on the schematic's prediction, the charge matrix and the loop break | phase margin, unity-gain frequency | the model's capacitances as ngspice's, and the schematic's prediction without the layout's parasitics |
+| bias lines grounded in the stability model, `vbp2` above all | every line a node of the model, a bypass capacitor on each line costing more than 0.5 deg | phase margin within 0.52 deg of the bench at every corner, and freeing `vbp2` costs 0.42 to 0.50 deg |
+| fingers outside the tables' bin | unit fingers of 4 um (nfet) and 5 um (pfet) for every device but MS1 | every node within 20 mV, 12 of 297 currents beyond 5 % |
+| `isub` left out of the tables | terminal current and conductance in the tables, the slope from drain to body in the model | DC gain within 1.1 dB and reference current within 1.6 % at every corner |
+| the tables' VDS grid at the saturation edge (C1) | a VDS grid with points at 0.4 and 0.65 V | DC gain within 1.1 dB, M3 and M4 `gds` 21.3 % low at `fs_cold` |
+| the tables' mismatch coefficient a 40-pair sample a length (C2) | one coefficient a kind pooled over 100 pairs at each of 14 lengths | the pooled coefficient of ten seeds moves the prediction by about 0.3 % |
+| the MIM parasitics on the schematic's prediction (C3) | the schematic's passives by default | unity-gain frequency within 1.3 % at every corner |
+| the drain junction counted twice, the charge matrix and the loop break (C4) | the charge block without the junctions, the whole charge matrix, double injection at the bench's break | the capacitances step moves the phase margin by at most 0.34 deg |

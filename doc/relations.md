@@ -47,30 +47,19 @@ The gain is held to the document's figure within 0.5 dB (`tests/test_hand.py`). 
 
 ## Stability model
 
-`stability.follower(devices, passives)` builds the unity-gain follower as nodal matrices G and C from the small-signal parameters of every device (gm, gds, gmb, cgs, cgd, cgb, cdb and csb) and the passives. The caller fills cdb and csb with the junction capacitance of each drain and source area from the tables. The supplies, `inp` and every bias line are AC ground.
-
-| Device | Drain | Gate | Source | Body |
-|---|---|---|---|---|
-| MT | t | vbp1 | vdd | vdd |
-| M1 | x1 | inn | t | t |
-| M2 | x2 | inp | t | t |
-| M3, M4 | x1, x2 | vbn1 | vss | vss |
-| M5, M6 | gn1, gn | vbn2 | x1, x2 | vss |
-| M7, M8 | y1, y2 | gp1 | vdd | vdd |
-| M9, M10 | gp1, gp | vbp2 | y1, y2 | vdd |
-| MFP1, MFN1 | gn1, gp1 | vpf, vnf | gp1, gn1 | vdd, vss |
-| MFP, MFN | gn, gp | vpf, vnf | gp, gn | vdd, vss |
-| MOP | out | gp | vdd | vdd |
-| MON | out | gn | vss | vss |
+`stability.follower(devices, passives)` builds the unity-gain follower as nodal matrices G and C of the whole block. Every device of the bias generator, of the cascode and replica bias and of the amplifier is a node-to-node model with gm, gds less the slope of the substrate current, that slope (gsub) from drain to body, gmb, its whole charge matrix (cgg, cgd, cgs, cdg, cdd, cds, csg, csd and css from the tables, with the body row and column taken from zero sums) and the junction capacitance of its drain and source areas. The beta multiplier's resistor sits between `rb` and `vss`, and a bypass capacitor of the sizing adds its gate capacitance from its line to its rail. The start-up devices are left out, since MS2 is off and MS3 holds `st` at `vss` in deep triode. Only the supplies, ground and `inp` are AC ground, so every bias line (`vbp`, `vbn`, `vbn1`, `vbn2`, `vbp2`, `vpf`, `vnf`) and the inner nodes of the bias cell are nodes of the model (design review, finding 29).
 
 | Passive | Between |
 |---|---|
 | `cc1`, `cc2` | `out` and `x2`, `out` and `y2` |
-| `cc1_coupling`, `cc2_coupling` | the same nodes, the plate wiring that the MIM model lacks |
-| `cc1_bottom`, `cc2_bottom` | `x2` and `y2` to ground, the bottom plates |
+| `cc1_coupling`, `cc2_coupling` | the same nodes, the plate wiring that the kit's two-terminal MIM model lacks, zero for the schematic |
+| `cc1_bottom`, `cc2_bottom` | `x2` and `y2` to ground, the bottom plates, zero for the schematic |
+| `rb` | `rb` and `vss` |
 | `cload`, `out_extra` | `out` to ground |
 
-M2 drains into `x2`, the fold node of the output leg, and its gate is `inp`. A rise of `inp` lowers the current of M2, so M6 pulls `gn` and `gp` down and the output stage drives `out` up. The inverting input `inn` is therefore on M1 in the mirror leg. The loop is broken at the gate of M1, which is driven by the test source, while the gate capacitance of M1 is placed at `out` so that the loop keeps its load. The loop gain is T = -v(out) / v(inn), solved point by point on a grid from 1 Hz to 100 GHz with 200 points a decade. Poles and zeros come from `scipy.linalg.eig` on the matrix pencil, the zeros from the system matrix of the transfer from `inn` to `out`.
+`circuit.loop_passives` gives the schematic's passives unless it is asked for a drawn block, since the block is signed off on its schematic until it is laid out.
+
+M2 drains into `x2`, the fold node of the output leg, and its gate is `inp`. A rise of `inp` lowers the current of M2, so M6 pulls `gn` and `gp` down and the output stage drives `out` up. The inverting input `inn` is therefore on M1 in the mirror leg. The loop is broken between `out` and the gate of M1 and the loop gain is taken there by Middlebrook's double injection, a voltage and a current injection as the loop bench takes them, on a grid from 1 Hz to 100 GHz with 200 points a decade. Poles and zeros come from `scipy.linalg.eig` on the matrix pencil of the open loop with `inn` driven. `stability.line_costs` holds each bias line at AC ground in turn in the same solve and gives the phase margin that the line's impedance costs.
 
 `stability.margins` reads the loop gain as follows:
 
