@@ -345,11 +345,8 @@ def test_committed_rows_carry_every_corner_and_their_worst():
 def test_committed_supply_is_the_sum_of_the_supply_devices():
     sizing = committed()
     for name, corner in sizing["corners"].items():
-        # a pmos whose body is on vdd and whose source is not draws its isub from vdd through the body
-        bodies = [name for name, (kind, _, _, source, body) in circuit.DEVICES.items()
-                  if kind == PFET and body == "vdd" and source != "vdd"]
         drawn = (sum(corner["devices"][device]["id"] for device in circuit.SUPPLY)
-                 + sum(corner["devices"][device]["isub"] for device in bodies))
+                 + sum(corner["devices"][device]["isub"] for device in circuit.BODY_SUPPLY))
         assert corner["currents"]["supply"] == pytest.approx(drawn, rel=1e-3), name
         assert sizing["rows"]["supply_current"]["values"][name] == pytest.approx(
             corner["currents"]["supply"] * 1e6, rel=1e-3), name

@@ -80,6 +80,10 @@ OFF = ("MS2", "MS3")
 # devices whose current is drawn from vdd
 SUPPLY = ("MB3", "MB4", "MS1", "MPB1", "MPB2", "MPB3", "MOPR", "MPB5", "MT", "M7", "M8", "MOP")
 
+# pmos whose body is on vdd and whose source is not, which draw their isub from vdd beside the supply devices
+BODY_SUPPLY = tuple(name for name, (kind, _, _, source, body) in DEVICES.items()
+                    if kind == PFET and body == "vdd" and source != "vdd")
+
 # the kit's layout convention of source and drain diffusion, 0.29 um long, shared between fingers
 DIFFUSION = 0.29
 
@@ -193,11 +197,9 @@ class OperatingPoint:
     hold: float
     notes: list = field(default_factory=list)
 
-    # a PMOS whose body is vdd and whose source is not draws its isub from vdd beside the supply devices' currents
     @property
     def supply(self):
-        body = [name for name, (kind, _, _, s, b) in DEVICES.items() if kind == PFET and b == "vdd" and s != "vdd"]
-        return sum(self.points[name].id for name in SUPPLY) + sum(self.points[name].isub for name in body)
+        return sum(self.points[name].id for name in SUPPLY) + sum(self.points[name].isub for name in BODY_SUPPLY)
 
 
 def terminals(name):
@@ -555,11 +557,13 @@ def compensation(passives, sizes, environment):
 
 # stability reads the topology above when it is imported, so it is imported where it is called
 
-def loop(tables, passives, sizes, op):
+def loop(tables, passives, sizes, op, lines=()):
+    """the loop's analysis, with the cost in phase margin of each of lines"""
     from icepole import stability
 
     devices = small_signal(tables, sizes, op)
-    return stability.analyse(devices, loop_passives(passives, sizes, op.environment), op.environment.name)
+    return stability.analyse(devices, loop_passives(passives, sizes, op.environment), op.environment.name,
+                             lines=lines)
 
 
 def line_costs(tables, passives, sizes, op):

@@ -40,14 +40,14 @@ def predict(tables, passives, sizes, corner, frequencies):
     notes = []
     op = circuit.operating_point(tables, passives, sizes, corner)
     notes += [f"{corner.name}: {note}" for note in op.notes]
-    analysis = circuit.loop(tables, passives, sizes, op)
+    analysis = circuit.loop(tables, passives, sizes, op, lines=circuit.LINES)
     pair, sink, mirror = (_device(tables, op, name, corner.name, notes) for name in ("M2", "M4", "M8"))
     noise = {frequency: hand.input_noise(pair, sink, mirror, frequency, corner.temp) for frequency in frequencies}
     offset, offset_terms = hand.offset_sigma(pair, sink, mirror)
     compensation = circuit.compensation(passives, sizes, corner)
     slew = hand.slew_rate(op.currents["tail"], compensation)
-    line_costs = circuit.line_costs(tables, passives, sizes, op)
-    return Prediction(corner, op, analysis, noise, offset, offset_terms, slew, compensation, notes, line_costs)
+    return Prediction(corner, op, analysis, noise, offset, offset_terms, slew, compensation, notes,
+                      analysis.line_costs)
 
 
 def ceiling(prediction):

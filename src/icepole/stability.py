@@ -394,6 +394,7 @@ class Analysis:
     poles: np.ndarray
     zeros: np.ndarray
     summary: str
+    line_costs: dict
 
 
 def _hertz(value):
@@ -433,29 +434,29 @@ def summary(result, poles, zeros):
     return "\n".join(lines)
 
 
-def _margins(network, frequency, case):
+def _held_margins(network, frequency, case, lines):
+    """the margins with every node free, and the phase margin that each line's impedance costs, the margin with the
+    line held at AC ground less that with it free, from one solve"""
     try:
-        loop = loop_gain(network, frequency)
+        loops = held_loop_gains(network, frequency, lines)
     except StabilityError as error:
         raise StabilityError(f"{case}: {error}") from None
-    return margins(frequency, loop, case)
+    free = margins(frequency, loops[None], case)
+    costs = {line: margins(frequency, loops[line], f"{case}, {line} held").phase_margin - free.phase_margin
+             for line in lines}
+    return free, costs
 
 
-def analyse(devices, passives, case, frequency=None):
+def analyse(devices, passives, case, frequency=None, lines=()):
     network = follower(devices, passives)
     frequency = grid() if frequency is None else frequency
-    result = _margins(network, frequency, case)
+    result, costs = _held_margins(network, frequency, case, lines)
     found_poles, found_zeros = poles(network), zeros(network)
-    return Analysis(result, found_poles, found_zeros, summary(result, found_poles, found_zeros))
+    return Analysis(result, found_poles, found_zeros, summary(result, found_poles, found_zeros), costs)
 
 
 def line_costs(devices, passives, case, lines=circuit.LINES, frequency=None):
     """phase margin in degrees with each line held at AC ground less that with every line free, so a line whose
     impedance costs margin has a positive cost"""
     frequency = grid() if frequency is None else frequency
-    try:
-        loops = held_loop_gains(follower(devices, passives), frequency, lines)
-    except StabilityError as error:
-        raise StabilityError(f"{case}: {error}") from None
-    free = margins(frequency, loops[None], case).phase_margin
-    return {line: margins(frequency, loops[line], f"{case}, {line} held").phase_margin - free for line in lines}
+    return _held_margins(follower(devices, passives), frequency, case, lines)[1]
