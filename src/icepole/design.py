@@ -104,12 +104,15 @@ class Designer:
     def longest(self, group):
         return min(self.targets.groups[group].get("l_max", self.lengths[1]), self.lengths[1])
 
-    def stretched(self, kind, width, l, longest):
-        """length at which width(l) is exactly one finger, for a device narrower than one finger"""
+    def fingered(self, kind, width, l, longest):
+        """whole fingers of width(l) at length l, or, for a device narrower than one finger, one finger at the
+        length up to longest where width reaches it"""
         finger = self.finger(kind)
+        if width(l) >= finger:
+            return self.made(kind, whole(width(l), finger), l)
         if width(longest) <= finger:
-            return longest
-        return brentq(lambda length: width(length) - finger, l, longest, xtol=1e-4)
+            return self.made(kind, 1, longest)
+        return self.made(kind, 1, brentq(lambda length: width(length) - finger, l, longest, xtol=1e-4))
 
     def at_density(self, kind, group, current, vds, vsb=0.0, gm_id=None):
         """whole fingers at the group's gm/id and length; below one finger the length grows instead"""
@@ -119,10 +122,7 @@ class Designer:
         def width(l):
             return current / self._table(kind, l, gm_id, vds, vsb)["id_w"]
 
-        l = choice["l"]
-        if width(l) >= self.finger(kind):
-            return self.made(kind, whole(width(l), self.finger(kind)), l)
-        return self.made(kind, 1, self.stretched(kind, width, l, self.longest(group)))
+        return self.fingered(kind, width, choice["l"], self.longest(group))
 
     def from_area(self, kind, group, current, area, vds):
         """whole fingers and a length that give the group's gm/id at this current within this gate area"""
@@ -177,11 +177,8 @@ class Designer:
         def width(l):
             return current / self.tables.point(kind, process, temp, l, gate_drive, gate_drive)["id_w"]
 
-        l = self.targets.groups[group]["l"]
         try:
-            if width(l) >= self.finger(kind):
-                return self.made(kind, whole(width(l), self.finger(kind)), l)
-            return self.made(kind, 1, self.stretched(kind, width, l, self.lengths[1]))
+            return self.fingered(kind, width, self.targets.groups[group]["l"], self.lengths[1])
         except TableError as error:
             raise SizeError(f"{self.where}: {error}") from None
 
