@@ -82,7 +82,7 @@ Besides the locked specification, `tests/test_size.py` sizes three variants in `
 
 ## Benches
 
-Each bench is a plain ngspice deck in `benches/` that instantiates a cell by name and prints `name = number`. It runs only under `signoff sim signoff/opamp.toml BENCH --schematic` and `signoff run`, which supply the models, corner, temperature, `vdd`, `cload` and `vcm`. A bench that a row holds measures only node voltages and the currents of its own sources.
+Each bench is a plain ngspice deck in `benches/` that instantiates a cell by name and prints `name = number`. It runs only under `signoff sim signoff/opamp.toml BENCH --schematic` and `signoff run`, which supply the models, corner, temperature, `vdd`, `cload` and `vcm`. Every bench of `opamp` drives `inp` from an ideal voltage source, and the rows are claimed for such a source only; a resistance in series with `inp` lowers the phase margin. A bench that a row holds measures only node voltages and the currents of its own sources.
 
 | Bench | Circuit | Figures | Rows |
 |---|---|---|---|
